@@ -12,7 +12,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all setup netlists cosim demo test bench signoff clean
+.PHONY: all setup netlists cosim demo test bench signoff crossed area clean
 
 all: netlists cosim
 
@@ -47,6 +47,24 @@ test: setup
 
 signoff: all
 	signoff run $(CONFIG)
+
+# each block's shortest bench at the crossed corners, outside CI
+CROSSED_BENCHES := bias_startup ota_loop ota_cm comparator_gain comparator_skew phases sfdr
+CROSSED_CORNERS := sf fs ss_cold_high ff_hot_low tt_wcs tt_bcs
+crossed: all
+	@mkdir -p build
+	rm -f build/crossed.log
+	for bench in $(CROSSED_BENCHES); do \
+	  for corner in $(CROSSED_CORNERS); do \
+	    echo "running $$bench at $$corner"; \
+	    signoff sim sweeps/crossed.toml $$bench --corner $$corner >> build/crossed.log 2>&1 || exit 1; \
+	  done; \
+	done
+	cat build/crossed.log
+
+# device area of every leaf cell
+area: netlists
+	$(PYTHON) -m ingaro.area $(NETLISTS) --lef $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
 
 clean:
 	rm -rf build

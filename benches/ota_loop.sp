@@ -1,6 +1,7 @@
 OTA loop gain in amplify
 
 .param idle=0
+.param swing=0
 
 * supplies and reference, phases held in amplify
 Vdd vdd 0 {vdd}
@@ -48,13 +49,17 @@ Xcln nsn 0 cap_cmim w=11.55e-6 l=11.55e-6 m=1
 * The top plates and the CMFB gate only float in ph2, so the operating point takes the charge state of a
 * settled converter through DC-only ties (1e12 H, open in the AC sweep): the top plates at vcm plus the
 * differential feedback of unity, and the CMFB gate at the output CM less vcm plus the refresh level.
-Bip tie_p 0 v=v(vcm)+0.5*(v(oap)-v(oan))
-Bin tie_n 0 v=v(vcm)-0.5*(v(oap)-v(oan))
+Bip tie_p 0 v=v(vcm)+0.5*(v(oap)-v(oan)-v(swing))
+Bin tie_n 0 v=v(vcm)-0.5*(v(oap)-v(oan)-v(swing))
 Bctl tie_ctl 0 v=max(0, min(v(vdd), 0.5*(v(oap)+v(oan))-v(vcm)+v(xota.vref)))
+Vswing swing 0 {swing}
 Lip tie_p inp 1e12
 Lin tie_n inn 1e12
 Lctl tie_ctl xota.ctl 1e12
-.nodeset v(inp)=0.6 v(inn)=0.6 v(oap)=0.6 v(oan)=0.6 v(xota.o1p)=0.6 v(xota.o1n)=0.6 v(xota.ctl)=0.65
+* The hints keep the first stage near its working point. Without them the operating point at ss_cold can
+* settle with the first stage collapsed and both outputs at the rail, so a common-mode offset over 200 mV
+* voids every figure.
+.nodeset v(inp)=0.6 v(inn)=0.6 v(oap)={0.6+swing/2} v(oan)={0.6-swing/2} v(xota.o1p)=0.55 v(xota.o1n)=0.55 v(xota.ctl)=0.45
 
 * CM probe current into the CMFB gate, and the holding capacitors of the reference runs
 Ict 0 xota.ctl dc 0 ac 0
@@ -68,6 +73,9 @@ set num_threads=1
 op
 let power_mw = -1e3*v(vdd)*i(vdd)
 echo "power_mw = $&power_mw"
+let cm_offset_mv = 1e3*(0.5*(v(oap)+v(oan))-v(vcm))
+echo "cm_offset_mv = $&cm_offset_mv"
+let op_valid = abs(cm_offset_mv) lt 200
 
 * differential voltage injection
 alter vbp acmag=0.5
@@ -126,6 +134,25 @@ alter chn c=1
 ac dec 20 1 10g
 let tcm = ac8.v(xota.ctl)/ac7.v(xota.ctl)-1
 
+* gain with the outputs at 0.3 and 0.9 V, from a fresh operating point with its own hints
+alterparam swing=0.6
+reset
+op
+let swing_v = v(oap)-v(oan)
+echo "swing_v = $&swing_v"
+if abs(swing_v-0.6) lt 0.01
+  alter vbp acmag=0.5
+  alter vbn acmag=-0.5
+  ac dec 20 1 10
+  let swing_gain_db = db((v(oap)-v(oan))/(v(inp)-v(inn)))
+  let dc_gain_swing_db = swing_gain_db[0]
+  alter vbp acmag=0
+  alter vbn acmag=0
+else
+  let dc_gain_swing_db = 0
+end
+echo "dc_gain_swing_db = $&dc_gain_swing_db"
+
 * crossover and phase of each loop
 setplot ac2
 let dm_db = db(tdm)
@@ -138,7 +165,7 @@ let pos_db = db(ac6.lpos)
 let pos_dc_db = pos_db[40]
 let cm_dc_db = cm_db[40]
 let gain_db = db(ac1.gain)
-let dc_gain_db = gain_db[0]
+let dc_gain_db = gain_db[0]*op1.op_valid
 let n = length(frequency)
 let k = 1
 while k < n
@@ -153,6 +180,7 @@ while k < n
     if cm_db[k] < 0
       let x = cm_db[k-1]/(cm_db[k-1]-cm_db[k])
       let cm_pm_deg = 180+cm_ph[k-1]+x*(cm_ph[k]-cm_ph[k-1])
+      let cm_ugf_mhz = 1e-6*exp(ln(frequency[k-1])+x*(ln(frequency[k])-ln(frequency[k-1])))
     end
   end
   if held_db[k-1] >= 0
@@ -163,11 +191,13 @@ while k < n
   end
   let k = k+1
 end
-let pm_deg = pm_deg-360*floor((pm_deg+180)/360)
-let cm_pm_deg = cm_pm_deg-360*floor((cm_pm_deg+180)/360)
+let pm_deg = (pm_deg-360*floor((pm_deg+180)/360))*op1.op_valid
+let cm_pm_deg = (cm_pm_deg-360*floor((cm_pm_deg+180)/360))*op1.op_valid
 let cm_pm_held_deg = cm_pm_held_deg-360*floor((cm_pm_held_deg+180)/360)
+let ugf_mhz = ugf_mhz*op1.op_valid
 echo "pm_deg = $&pm_deg"
 echo "cm_pm_deg = $&cm_pm_deg"
+echo "cm_ugf_mhz = $&cm_ugf_mhz"
 echo "cm_pm_held_deg = $&cm_pm_held_deg"
 echo "cm_gain_db = $&cm_dc_db"
 echo "pos_gain_db = $&pos_dc_db"

@@ -1,20 +1,33 @@
-Stage residue
+Core residue
 .param idle=0
-.include stage_harness.sp
+.param period = {idle > 0.5 ? 200n : 50n}
+.param warmup = {idle > 0.5 ? 10 : 20}
+.param period_a = {period}
+.param period_b = {period}
+.param idle_a = {idle}
+.param idle_b = {idle}
+.param rest = 1
+.param first = 100000
+.param second = 0
 
-* zero, then one level a segment near its largest residue, each held for four conversions
-.param start = {warmup * period + 2n}
-.func volts(n) {n == 1 ? 0.055 : n == 2 ? 0.18 : n == 3 ? 0.305 : n == 4 ? 0.48 : n == 5 ? -0.055 : n == 6 ? -0.18 : n == 7 ? -0.305 : n == 8 ? -0.48 : 0}
-.func level(n) {n < 4 ? 0 : volts(floor(n / 4))}
-.func stair(t) {level(floor((t - start) / period) - 1) + (level(floor((t - start) / period)) - level(floor((t - start) / period) - 1)) * min(1, (t - start - floor((t - start) / period) * period) / 100p)}
-Bvin vin_d 0 V = stair(time)
-Binp inp_src 0 V = 0.6 + V(vin_d) / 2
-Binn inn_src 0 V = 0.6 - V(vin_d) / 2
+* Four zero-input conversions, one a configuration, then each stage code from -3 to 3 in the four
+* configurations at a residue of +/-0.49 V. The sign alternates from one conversion to the next, and
+* the pattern flips from one code to the next, so every code and every configuration meets both ends of
+* the output range, and most amplify phases start from the other end.
+.func group(m) {floor((m - 4) / 4)}
+.func odd(n) {n - 2 * floor(n / 2)}
+.func sign(m) {(1 - 2 * odd(m)) * (1 - 2 * odd(group(m)))}
+.func active(m) {(m >= 4) * (m < 32)}
+.func dval(m) {active(m) * (group(m) - 3)}
+.func vlevel(m) {active(m) * (0.5 * dval(m) + 0.49 * sign(m)) / 4}
+.include core_harness.sp
 
+.option rshunt=1e12
 .save v(ph2) v(vin_d) v(next_p) v(next_n) v(code2) v(code1) v(code0) v(cfg0) v(cfg1) v(cfg2) v(cfg3) v(outp) v(outn)
-.tran 0.1n {(warmup + 37) * period + 5n} {(warmup - 6) * period} 0.5n uic
+.tran 0.1n {(warmup + 33) * period + 5n} {(warmup - 6) * period} 0.5n uic
 
 .control
+set num_threads=1
 run
 
 * write the measured window for the post step

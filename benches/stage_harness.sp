@@ -1,9 +1,10 @@
 * Whole-stage harness
 
 .include ../spice/ingaro_stage.spice
+.include next_stage.sp
 
 .param period = {idle > 0.5 ? 200n : 50n}
-.param warmup = {max(20, ceil(2u / period))}
+.param warmup = {idle > 0.5 ? 10 : 20}
 
 * Power up from 0 V in 20 ns with every node discharged, then warm up. At ss_cold the operating point
 * of the whole stage does not converge, with or without hints on the latches and phases, so no run
@@ -47,11 +48,8 @@ Xbuf1 cfg1 cfg_a1 vdd 0 sg13g2_buf_1
 Xbuf2 cfg2 cfg_a2 vdd 0 sg13g2_buf_1
 Xbuf3 cfg3 cfg_a3 vdd 0 sg13g2_buf_1
 
-* next-stage replica: 0.2 pF a side behind a switch that opens at ph2 falling
-Xph2b ph2b ph2 vdd 0 sg13g2_inv_1
-Xnext_pn next_p ph2 outp 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-Xnext_pp next_p ph2b outp vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
-Xnext_cp next_p vcm cap_cmim w=11.5e-6 l=11.5e-6 m=1
-Xnext_nn next_n ph2 outn 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-Xnext_np next_n ph2b outn vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
-Xnext_cn next_n vcm cap_cmim w=11.5e-6 l=11.5e-6 m=1
+* next-stage input on a supply and common mode of its own
+Vnext vdd_next 0 pwl(0 0 20n {vdd})
+Vnext_cm next_cm_src 0 0.35
+Rnext_cm next_cm_src next_cm 10
+Xnext vdd_next 0 clk ph2 outp outn next_cm next_p next_n next_stage

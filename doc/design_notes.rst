@@ -27,6 +27,13 @@ Fingers wider than 10 um
    The MOS model is valid up to 10 um a finger, and a 48 um single finger in the OTA carried 2.5 times its
    mirrored current. Every device wider than 5 um is now drawn with fingers of 5 um or less.
 
+Start-up half on at 1.32 V and -40 C
+   At the crossed corner ss with 1.32 V and -40 C the 0.5/10 um start-up load pulled the sense node
+   harder than the quarter-size sense device could hold it, so the start-up device stayed half on and the
+   loop oscillated between 10.2 and 13 uA with a period of 2.5 us (``bias_startup``, 15 us to settle).
+   The load is now 0.5/40 um. ``bias_startup`` settles within 0.16 us at the four corners and the six
+   crossed corners, where the first cut took 0.81 us at ss_cold.
+
 OTA
 ---
 
@@ -50,10 +57,17 @@ Common-mode loop too fast
    The cut above raised the common-mode crossover to 72 MHz at 44 degrees. The control device now runs in
    strong inversion.
 
-Gain falls at the hot corners
-   The window between the tail and the first-stage output leaves the input pair about 0.16 V and the NMOS
-   cascode about 0.19 V at ss_hot. The DC gain there is 68.8 dB, and 57.7 dB at ff_hot where the bias
-   generator delivers 16.5 uA, against the 72 dB row of the project. It stays open in ``signoff/pending``.
+Gain fell at the hot corners
+   The window between the tail and the first-stage output left the input pair and the tail 0.12 to
+   0.17 V against a saturation voltage of 0.19 to 0.22 V at ss_hot and ff_hot, while the NMOS cascode kept
+   0.5 V and the PMOS cascode went into triode. The DC gain was 68.8 dB at ss_hot and 57.7 dB at ff_hot
+   (``ota_loop``). The tail now has its own 1:7 mirror (120/2 um on ``vbt``), the cascode bias device has
+   the cascode's L, the PMOS cascode bias is 3/0.4 um, and the cascodes and the second-stage devices
+   (160/0.3 um) are wider. The gain is now 73.8 to 84.9 dB at the four corners in both modes.
+
+Tail bias shared with the output sinks
+   The sinks' gate-drain capacitance coupled the output common mode into the tail current through the
+   shared gate net. A separate ``vbt`` net raised the common-mode phase margin by about 4 degrees.
 
 Output common mode ran away in the stage
    The input common mode follows the output common mode through the capacitor array, and the tail's low
@@ -65,16 +79,44 @@ Output common mode ran away in the stage
    common-mode control could not turn down, so once the pair carried less than that the state held itself.
    The loads are now wholly driven by the common-mode control (18/0.5 um, 43 uA), so the control can take
    them to zero when the pair starves, and the sense capacitors are 10 fF. The bench ``ota_cm`` kicks the
-   common mode and shows recovery at every corner (row ``ota_cm_recovery``). Two things stay open: the
-   common-mode phase margin with the positive loop included is under 45 degrees at tt, ss_cold and ff_hot
-   in idle, and the output common mode settles 40 to 76 mV away from 0.6 V, because the load current is
-   set by a replica ratio that the pair's current does not follow. A second, fast common-mode path to the
-   output sinks is the next step.
+   common mode and shows recovery at every corner (row ``ota_cm_recovery``).
+
+Output common mode set by a replica ratio that did not track
+   The output common mode settled 40 to 76 mV away from 0.6 V. The cascode bias drew its 4 uA from the
+   tail, the tail ratio drifted from 6.3 to 7.4 over the corners at L = 1 um, and the common-mode mirror
+   saw 0.25 V more drain voltage than the loads at ff_hot. The tail is now at L = 2 um, a copy of the PMOS
+   cascode sits in the common-mode mirror, the replica ratio is 15% under 1:7 and the control device runs
+   in moderate inversion. The static error is now -5 to -16 mV (``ota_loop``) and ``ota_cm_error`` holds
+   it under 25 mV in the MDAC.
+
+Common-mode loop slowed by wide loads
+   64 um loads put about 0.5 pF on ``vpl``, and the common-mode phase margin fell to 22 to 37 degrees.
+   The loads are now 36 um and the sense and refresh capacitors 5 and 7.5 fF, for at least 51 degrees.
+
+Common-mode sense without reach at ss_cold
+   With 2.5 and 3.8 fF sense and refresh capacitors the start of ph2 pulled the top plates to 0.32 V and
+   the tail to 0.04 V at ss_cold, and the output common mode swung by -316 mV. 5 and 7.5 fF give a
+   common-mode error of 16.9 mV there.
+
+Loop bench settled in a collapsed state
+   With its hint on the common-mode gate at 0.65 V, the operating point of ``ota_loop`` at ss_cold settled
+   with the first-stage outputs at 0.04 V and the outputs at a rail, and the AC figures described a state
+   the stage never has. The hints are now 0.55 V on the first-stage outputs and 0.45 V on the gate, and
+   the bench prints 0 for every loop figure when the output common mode is more than 200 mV off, so such a
+   state fails its rows.
 
 Extra capacitor on the common-mode gate
    A capacitor on the common-mode control gate kept the small-signal gain but cut the control's reach, and
    at ss_cold the output common mode alternated between two states on alternate conversions, a 320 mV
    error. It was removed.
+
+Output held the last residue through ph1
+   The 4/0.3 um reset across the outputs fought the second stage, whose differential drive the Miller
+   capacitors held on the first-stage outputs. In ``residue`` 50% of a 0.49 V residue stayed on the
+   output through ph1 at ss_cold, so each amplify started from the conversion before, and the error of a
+   conversion depended on the sign of the one before by about 0.7 mV. A 1/0.13 and 2/0.13 um transmission
+   gate now shorts the first-stage outputs in ph1. In ``overrange`` at tt the output is within 4 mV of
+   zero 5 ns into ph1 after a 0.49 V residue, and the error after the overrange fell from 0.60 to 0.36 mV.
 
 Comparator
 ----------
@@ -84,6 +126,31 @@ Gate capacitance swallowed the input
    Miller-multiplied overlap of the pair adds about 5.4 fF a side. A 4.6 fF MIM neutralisation capacitor
    now crosses each gate to the opposite drain, and the input capacitors are 144 fF, so 0.81 of the input
    reaches the gates.
+
+Threshold moved with the input slope
+   The input gate's 2/0.13 um NMOS barely conducts at mid-rail with 1.08 V at -40 C, because the lv
+   threshold is highest at minimum length, and it fed 144 fF in series with an 8/0.5 um pair into a
+   26 kohm, 15 uA preamp. Under the slope of a full-scale 9.7 MHz sine the threshold moved by 33.4 mV at
+   ss_cold (``comparator_skew``). The gate is now a 2/0.3 um NMOS and a 3/0.2 um PMOS, where each conducts
+   best at mid-rail, the pair is 6/0.25 um with 80 fF input capacitors, and the loads are 12 kohm at
+   40 uA a side. The auto-zero stores the smaller pair's offset. The shift is now at most 5.5 mV, and the
+   tracking bandwidth at 20 MS/s at least 403 MHz.
+
+Threshold search stopped at clock edges
+   The single-transient threshold search first stepped its input with a B-source built on
+   ``floor(time)``, which jumped 50 ps after each clock edge, and 4 of 30 samples stopped with a timestep
+   too small. The steps now come from pulse windows that change between clock edges, and the clock
+   edges take 200 ps. One sample in idle still stopped at a strobe edge with KLU, and ran with the
+   default solver, which ``subadc_mc`` now uses.
+
+Braced sum in a B-source
+   In ngspice 45, ``floor(time/{per} - {start/per + 2})`` evaluated as if the braced term had the
+   opposite sign, as a test deck showed. The terms are written apart.
+
+Accumulated search level drifted in idle
+   With gear steps of up to 8 ns the levels applied by the search drifted by up to 0.2 mV from their
+   accumulator. Each threshold is read as the midpoint of the input values that were applied, read
+   back, and gave a low and a high decision.
 
 Gain at ff_hot
    The gain fell to 2.68 at ff_hot. The tail now runs at 30 uA with a larger load, for a higher gm/Id.
@@ -120,9 +187,24 @@ Gate peak at ff_hot
 Turn-off overlapped amplify
    The gate discharge device was sized to discharge the 1 pF gate in 2 ns, while ph2 rises about 0.5 ns
    after ph1 falls. The sampling devices then still tied the bottom plates to the input while the feedback
-   and reference switches closed. It is now 100/0.6 um. In a scratch run at tt the gate was at 1 mV
-   2.5 ns after ph1 fell, where the first cut left 1.45 V. Its level at the moment ph2 rises was not
-   measured.
+   and reference switches closed. A 100/0.6 um discharge device took the gate to 1 mV 2.5 ns after ph1
+   fell, but ``phases`` later showed 1.74 to 1.80 V of drive still on the gate when ph2 rose at tt,
+   because ph1b carried about 0.8 pF of sg13_hv turn-off gates and rose slowly. The switch now drives its
+   turn-off gates from ph1 through a local 16/0.13 and 8/0.13 um inverter, and a 68/0.6 um device
+   discharges the gate, which leaves at most 0.08 V of drive at 20 MS/s and 0.37 V at 5 MS/s
+   (row ``boot_turn_off``).
+
+Sized for the power budget
+   The first cut sampled through 80/0.6 um devices with two 20 pF boot capacitors and a 19 pF reservoir
+   a side, 0.3 mW and 0.08 mm2. The switch's power is its gate charge twice over, once to refill the
+   upper capacitor through the clamp feed and once for the lower capacitor. 44/0.6 um devices, two
+   12.2 pF capacitors, a 9.4 pF reservoir and a 7.3 kohm feed give 0.249 mW at tt for the phase
+   generator, both switches and the decoder (``phases``). Ron is now 80 to 90 ohm at tt, 138 to 160 ohm
+   at ss_hot, and ``sampled_sfdr`` is at least 81.4 dBc (ff_hot).
+
+Clamp at high supply and cold
+   With a 4/1 um clamp diode a scratch run at ss with 1.32 V and -40 C put the gate at 3.00 V, because
+   the diode's threshold is highest there. A 5/1 um diode gives 2.93 V.
 
 Merged units left the top-plate common mode floating
    For a zero, a unit's two bottom plates are shorted together and left floating. With D = 0 all three
@@ -138,11 +220,19 @@ Phase generator
 ---------------
 
 Non-overlap spread over the corners
-   The gate delays that set the non-overlap change by a factor of 2.4 from ff_hot to ss_cold, which leaves
-   almost no room in the 0.4 to 1.0 ns window. With a delay cell on each feedback path and no extra delay
-   in the ph2 branch, a scratch run with lumped loads gave 0.38 to 0.56 ns at ff_hot and tt and
-   0.92 to 0.97 ns at ss_cold. The ff_hot edge sits just under 0.4 ns and stays open until the phase
-   generator is tuned with the stage's real loads.
+   The gate delays that set the non-overlap change by a factor of 2.4 from ff_hot to ss_cold, which left
+   almost no room in the plan's 0.4 to 1.0 ns window. With lumped loads a scratch run gave 0.38 ns at
+   ff_hot. Both phase starts now wait for a ``dlygate4sd3``, whose long-channel stages spread by 1.8 times
+   from ff_hot to ss_hot against 2.1 for plain inverters, and ph1 rises with ph1e through a NOR of the
+   direct and delayed branches, so only its fall lags.
+
+Complements late on the shared lines
+   The first ``phases`` run at tt gave 0.19 ns from ph2 to ph1e and 0.21 ns from ph1 to ph2 when the
+   complements were counted, because ph1b carried the sg13_hv turn-off gates of both switches and rose
+   0.21 ns after ph1. The switches now drive those gates from ph1 themselves, and each phase waits for
+   the complement of the other (``nor2b`` on ph1b and ph2b). The shortest non-overlap is now 0.505 ns
+   (ff_hot) and the longest 1.16 ns (ph2 to ph1 at ss_hot), which is over the plan's 1.0 ns and costs only
+   track time.
 
 MDAC switches
 -------------
@@ -168,3 +258,49 @@ Residue read after the next stage
    switch's charge injection added a gain error of about 0.8%, so ``residue`` gave 2.84 mV at tt, while
    the amplifier output at the end of amplify was within 0.39 mV. The row figure is now the amplifier
    output 0.2 ns before ph2 falls, and the replica's figure is printed beside it.
+
+Next-stage replica at ss_cold
+   ``stage_ramp`` gave 1.39 LSB at ss_cold on the first cut. Its waveforms, rerun with the amplifier output
+   saved, show that the amplifier was right within 0.11 LSB at every step, while the value held by the
+   next-stage replica was off by up to 11.7 mV where the residue passed within 40 mV of zero. The replica
+   tracked the output through a 2/0.13 and 4/0.13 um transmission gate that has 15 kohm at 0.6 V at
+   ss_cold (2.4 kohm at tt), and sampled on that gate, so near mid-rail it neither settled nor injected a
+   constant charge. The replica is now a bottom-plate sampled next-stage input whose top-plate switches
+   work at a 0.35 V common mode.
+
+Core bench stalled at ss_cold
+   The core residue bench first made its clock in a B-source from the conversion count, so that the mode
+   change could alter the period. At ss_cold the transient stopped at 49.7 ns with "timestep too small"
+   at ``clk`` and ``vrefp``. The clock now comes from two pulse sources, one for each period, and the bench
+   passes from one to the other 2 ns before a change of period, where both are low. Its operating point
+   does not converge at ss_cold either, so the core benches power up from 0 V as the stage benches do.
+
+Stimulus sources cost more than the circuit
+   The control words of the core bench were B-sources that each called the conversion-count function.
+   ngspice expands nested ``.func`` calls into one expression, so sixteen word sources took 16 ms a time
+   step on their own, more than every transistor of the bench. The count and the age of its last step
+   now sit on two nodes of their own and the word sources read those (0.3 ms a step). A B-source also
+   fails to parse a ternary around a ``.func`` call in ngspice 45, so the level functions use arithmetic
+   on comparisons.
+
+Decoder cost half of the core bench
+   The switch decoder is about 300 transistors of kit cells, more than the OTA, the switches and the
+   bootstrapped switches together, and a 16-conversion run at tt took 114 s with it and 51 s with the
+   words held. The core benches set the words from the forced stage code through the decoder's own output
+   gates (and2_2 enabled by ph2 and by ph2 with the decoder's delay cell), so the words keep the decoder's
+   timing and drive, and the decoder itself is run in the whole-stage benches.
+
+Next-stage replica kicked by its own switches
+   The first bottom-plate replica opened its top plates on the clock edge and its bottom plates at ph2
+   falling. The bottom switches' gate feedthrough lifted the floating bottom plate by 0.25 V, and the top
+   plates' junctions (transmission gates at 0.6 V, about 4% of the 0.2 pF) turned that into a 1% gain
+   error of the held value (4.7 mV at 0.49 V at tt). The next stage's input common mode is now 0.35 V, so
+   small NMOS switches hold the top plates, and the bottom transmission gates have equal widths. The held
+   value was then within 1.75 mV of the amplifier output at 0.49 V at tt.
+
+Replica bottom switches at mid-rail at ss_cold
+   With 4/0.13 um bottom switches ``stage_ramp`` still gave 1.11 LSB at ss_cold, and the held value was
+   4 to 8 mV off wherever the residue was within 0.1 V of zero, because the 0.13 um NMOS is below
+   threshold at 0.6 V at -40 C and the plates did not follow the output within ph2. A core run at ss_cold
+   with residues of +/-0.03 and +/-0.09 V put the held value 6.6 mV off. 8/0.3 um NMOS and 8/0.2 um PMOS
+   bottom switches, the lengths where each conducts best at mid-rail, brought that to 0.42 mV.

@@ -121,3 +121,100 @@ the design as it stands.
        against the preamp's gate capacitance.
      - Rows ``threshold_*_idle`` (``subadc_mc`` at 5 MS/s with ``idle`` high) and ``preamp_gain`` at
        ``idle`` 1.
+
+Review of the first cut
+-----------------------
+
+The first cut of the whole stage was read as a designer would read it, from its netlists, its benches and
+the waveforms of a sign-off run on a clean clone. Each case below names the run that now covers it. The
+figures are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 15
+     - The comparators track the input through a 2/0.13 and 4/0.13 um gate into 144 fF, 126 MHz at
+       ss_cold, so with the preamp they lag about 1.7 ns and a full-scale 9.7 MHz sine moves their
+       thresholds by about 50 mV at its zero crossing. Only ``stage_sine`` at tt ran a fast input.
+     - serious
+     - A 2/0.3 um NMOS and 3/0.2 um PMOS input gate, each at the length where it conducts best at
+       mid-rail, a 6/0.25 um pair behind 80 fF input capacitors, and 12 kohm loads at 40 uA a side. The
+       shift at ss_cold fell from 33.4 to 5.5 mV.
+     - Row ``comparator_skew`` (``comparator_skew``): the largest threshold shift under the slope of a
+       full-scale 9.7 MHz sine, both signs, at every corner and in both modes, at most 15 mV, and
+       ``comparator_bandwidth`` (``comparator_gain``).
+   * - 16
+     - The residue bench reached at most 0.42 V of residue, while a threshold at the edge of the
+       redundancy gives up to 0.5 V.
+     - serious
+     - ``residue`` forces the stage code one step off for a residue of +/-0.49 V at every code from -3
+       to +3, in every configuration and both signs.
+     - Rows ``residue_error`` and ``residue_error_idle`` (``residue``) at every corner.
+   * - 17
+     - The OTA gain was 61.6 dB at ff_hot, the common-mode phase margin 36.9 degrees at ss_cold with the
+       positive loop through the array, and the output common mode up to 76 mV off, which left 0.06 mV of
+       the residue budget for the layout.
+     - serious
+     - Own tail mirror, cascode bias with the cascode's L, wider cascodes and second stage, a tracking
+       common-mode replica and smaller sense capacitors. Gain 73.8 to 84.9 dB, common-mode phase margin
+       at least 51 degrees, static common-mode error -5 to -16 mV (``ota_loop``).
+     - Rows ``ota_dc_gain``, ``ota_swing_gain``, ``cm_phase_margin``, ``phase_margin``,
+       ``ota_bandwidth`` (``ota_loop``), ``ota_cm_error`` (``ota_cm``) and ``residue_error`` at every
+       corner, ``ota_offset`` (``ota_offset``, 30 samples).
+   * - 18
+     - The sampling devices were 80/0.6 um (45 ohm) for 100 fF units, with two 20 pF boot capacitors
+       and a 19 pF reservoir a side, about 0.04 mm2 and 0.3 mW.
+     - moderate
+     - 44/0.6 um sampling devices, two 12.2 pF boot capacitors and a 9.4 pF reservoir a side, sized for
+       the 0.25 mW budget of the phase generator, switches and decoder (0.249 mW at tt). Ron rose to 80 to
+       90 ohm at tt, over the plan's 60 ohm, and ``sampled_sfdr`` fell to at least 81.4 dBc. The area of
+       the two switches fell from 0.080 to 0.045 mm2.
+     - Rows ``sampled_sfdr`` and ``boost_peak`` (``sfdr``) at every corner, and the device area of every
+       cell in the README (``make area``).
+   * - 19
+     - The non-overlap of the phases was 0.38 ns at ff_hot in a scratch run, and no bench printed it.
+     - moderate
+     - Both phase starts wait for a long-channel delay cell, each phase waits for the other's complement,
+       and the bootstrapped switches drive their own turn-off gates from ph1, so ph1b is lightly loaded.
+       The shortest non-overlap is 0.505 ns (ff_hot), the longest 1.16 ns (ss_hot), and ph1e leads ph1
+       by 0.25 to 0.51 ns.
+     - Rows ``phase_nonoverlap``, ``phase_lead`` and ``boot_turn_off`` (``phases``, the whole stage as load) at every corner and in both modes.
+   * - 20
+     - 40 of the 105 conversions of each 20 MS/s stage run were warm-up.
+     - moderate
+     - The warm-up is 20 conversions at 20 MS/s and 10 at 5 MS/s from power-up, which the core settles
+       within: two zero-input conversions of one configuration at its end agree within 2 uV.
+     - Row ``warm_up`` (``residue.warm_delta_mv``, at most 0.1 mV) at every corner and in both modes.
+   * - 21
+     - The output reset left 80 to 180 mV of a 0.42 V residue on the output through ph1, so each amplify
+       started from the one before.
+     - moderate
+     - The first-stage outputs of the OTA are shorted in ph1, so the Miller capacitors drop the last
+       residue, and the output is within 4 mV of zero 5 ns into ph1 at tt.
+     - ``residue`` alternates the residue between +0.49 and -0.49 V from one conversion to the next;
+       row ``overrange_recovery`` (``overrange``) at tt.
+   * - 22
+     - The operating point of ``ota_cm`` converged only through ngspice's transient fallback.
+     - moderate
+     - ``ota_cm`` powers up from 0 V in 20 ns and warms up before its kick, as the stage benches do.
+     - Rows ``ota_cm_recovery`` and ``ota_cm_error`` (``ota_cm``) at every corner.
+   * - 23
+     - A size note disagreed with its device (a 15 fF refresh called half of a 10 fF sense capacitor).
+     - minor
+     - Every size note of the OTA was rewritten against its device. The notes of the comparator, the
+       phase generator and the bootstrapped switch were rewritten with their new sizes.
+     - Reading of every schematic's notes against its netlist.
+   * - 24
+     - CI took 101 minutes and 702 CPU-minutes on 8 cores, within 20 minutes of its limit before the
+       extracted core, and would not land on 2 cores.
+     - serious
+     - The residue rows run on the core with the stage code forced and the words set through the
+       decoder's output gates, the warm-up is as long as the stage needs, and the threshold search is one
+       transient a sample.
+     - CI's CPU-minutes and wall time of the last clean-clone run, in the README.

@@ -12,19 +12,32 @@ from . import measure, post
 RUNS = {"stage_ramp": "ramp", "stage_sine": "sine"}
 
 
-def simulate(bench, corner, reuse):
+def run_folder(bench, corner, reuse):
     folder = Path("build/signoff") / f"ingaro.sim.{bench}" / "spec" / bench / corner
     if reuse and reuse != "build/signoff":
         folder = Path(reuse) / bench / corner
-    if reuse and (folder / "wave.txt").exists():
-        print(f"reading the earlier run of {bench} at {corner}", flush=True)
-        return folder
-    print(f"simulating {bench} at {corner}", flush=True)
-    done = subprocess.run(["signoff", "sim", "signoff/ingaro.toml", bench, "--corner", corner, "-j", "1"], text=True, capture_output=True)
-    print(done.stdout.strip().split("\n")[-3] if done.stdout.strip() else done.stderr, flush=True)
-    if not (folder / "wave.txt").exists():
-        sys.exit(f"{bench} left no waveform in {folder}")
     return folder
+
+
+def simulate(corner, reuse):
+    """Run the benches side by side, each in its own run folder on one core, and return their folders."""
+    folders = {bench: run_folder(bench, corner, reuse) for bench in RUNS}
+    started = {}
+    for bench, folder in folders.items():
+        if reuse and (folder / "wave.txt").exists():
+            print(f"reading the earlier run of {bench} at {corner}", flush=True)
+            continue
+        print(f"simulating {bench} at {corner}", flush=True)
+        started[bench] = subprocess.Popen(["signoff", "sim", "signoff/ingaro.toml", bench, "--corner", corner, "-j", "1"],
+                                          text=True, stdout=subprocess.PIPE, stderr=subprocess.PIPE)
+    for bench, process in started.items():
+        out, err = process.communicate()
+        lines = out.strip().split("\n")
+        print(lines[-3] if len(lines) >= 3 else err, flush=True)
+    for bench, folder in folders.items():
+        if not (folder / "wave.txt").exists():
+            sys.exit(f"{bench} left no waveform in {folder}")
+    return folders
 
 
 def table(name, record):
@@ -70,9 +83,9 @@ def main(argv=None):
     parser.add_argument("--reuse", nargs="?", const="build/signoff", help="read the runs that signoff sim left (or the spec folder given), where there are any")
     args = parser.parse_args(argv)
     records = {}
+    folders = simulate(args.corner, args.reuse)
     for bench, name in RUNS.items():
-        folder = simulate(bench, args.corner, args.reuse)
-        records[name] = post.last(post.conversions(measure.read_wave(folder / "wave.txt")), post.RECORD)
+        records[name] = post.last(post.conversions(measure.read_wave(folders[bench] / "wave.txt")), post.RECORD)
         table(name, records[name])
     Path(args.plot).parent.mkdir(parents=True, exist_ok=True)
     plot(records, args.plot)

@@ -10,6 +10,7 @@ import numpy as np
 from . import measure
 
 RECORD = 64
+RECOVERY = 20
 SINE_CYCLES = 31
 
 
@@ -30,6 +31,9 @@ def conversions(wave):
     words = np.column_stack([measure.sample(time, measure.column(wave, f"v(cfg{bit})"), ends - 2e-9) > threshold for bit in range(4)])
     vin = measure.sample(time, measure.column(wave, "v(vin_d)"), ends - 1e-9)
     record = {"end": ends, "residue": residue, "code": code, "config": measure.one_hot(words), "vin": vin}
+
+    if "v(idle)" in wave:
+        record["idle"] = measure.sample(time, measure.column(wave, "v(idle)"), ends - 1e-9) > threshold
 
     # the amplifier output just before the next stage opens, where the deck saved it
     if "v(outp)" in wave:
@@ -102,6 +106,56 @@ def residue(folder):
     print(f"next_stage_error_mv = {measure.residue_error_mv(*parts, record['residue'][window]):.4f}")
 
 
+def amplifier_error_mv(record, references, judged):
+    """Residue error at the amplifier output of the judged conversions against the references' zero input."""
+    if "output" not in record:
+        raise measure.MeasureError("the waveform needs v(outp) and v(outn), the amplifier output")
+    index = np.concatenate([references, judged])
+    parts = [record[name][index] for name in ("vin", "code", "config", "output")]
+    return measure.residue_error_mv(*parts)
+
+
+def overrange(folder):
+    record = conversions(measure.read_wave(folder / "wave.txt"))
+    over = np.nonzero(np.abs(record["vin"]) > 0.5)[0]
+    if over.size == 0:
+        raise measure.MeasureError("no conversion beyond full scale")
+    moving = np.nonzero(np.abs(record["vin"]) > 1e-6)[0]
+    references = np.arange(moving[0])
+    after = np.arange(over[-1] + 1, record["end"].size)
+    if after.size < 4:
+        raise measure.MeasureError(f"only {after.size} conversions after the overrange")
+
+    # the first conversion after the overrange is shown, the rest are judged from the second on
+    print(f"first_error_mv = {amplifier_error_mv(record, references, after[:1]):.4f}")
+    print(f"error_mv = {amplifier_error_mv(record, references, after[1:]):.4f}")
+
+
+def mode_change(folder, settle=RECOVERY):
+    record = conversions(measure.read_wave(folder / "wave.txt"))
+    if "idle" not in record:
+        raise measure.MeasureError("the mode-change waveform needs v(idle)")
+    changes = np.nonzero(record["idle"][1:] != record["idle"][:-1])[0] + 1
+    if changes.size != 2:
+        raise measure.MeasureError(f"{changes.size} mode changes in the record, not 2")
+    bounds = list(changes) + [record["end"].size]
+    worst = 0.0
+    for start, stop in zip(bounds[:-1], bounds[1:]):
+        segment = np.arange(start, stop)
+        if segment.size < settle + 8:
+            raise measure.MeasureError(f"a mode holds {segment.size} conversions, fewer than {settle + 8}")
+
+        # zero input of the settled last eight against every level from the settle count on
+        zero = np.abs(record["vin"][segment]) < 1e-6
+        references = segment[-8:][zero[-8:]]
+        judged = segment[settle:][~zero[settle:]]
+        error = amplifier_error_mv(record, references, judged)
+        mode = "idle" if record["idle"][start] else "active"
+        print(f"error_{mode}_mv = {error:.4f}")
+        worst = max(worst, error)
+    print(f"error_mv = {worst:.4f}")
+
+
 def sfdr(folder):
     path = folder / "sfdr_samples.txt"
     try:
@@ -115,7 +169,7 @@ def sfdr(folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ingaro.post")
-    parser.add_argument("figure", choices=["ramp", "sine", "residue", "sfdr"])
+    parser.add_argument("figure", choices=["ramp", "sine", "residue", "overrange", "mode_change", "sfdr"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
     print(f"reading the {args.figure} run in {args.dir}", file=sys.stderr)

@@ -187,3 +187,104 @@ def test_conversions_read_the_amplifier_before_ph2_falls(tmp_path):
     wave["v(outn)"] = np.where(phase > 25e-9, 0.55, 0.6)
     record = post.conversions(wave)
     assert record["output"] == pytest.approx([0.1, 0.1, 0.1])
+
+
+def conversion_wave(path, vin, code, config, output, idle=None, period=50e-9):
+    """A waveform of whole conversions: ph2 high in the second half, every value changing 2 ns into ph1."""
+    count = len(vin)
+    time = np.arange(0, (count + 1) * period, 0.5e-9)
+    index = np.clip(((time - 2e-9) // period).astype(int), 0, count - 1)
+    phase = np.mod(time, period)
+    ph2 = np.where(phase > period / 2, 1.2, 0.0)
+    columns = {"time": time, "v(ph2)": ph2, "v(vin_d)": np.asarray(vin, dtype=float)[index]}
+    residue = np.asarray(output, dtype=float)[index]
+    columns["v(outp)"] = 0.6 + residue / 2
+    columns["v(outn)"] = 0.6 - residue / 2
+    columns["v(next_p)"] = residue / 2
+    columns["v(next_n)"] = -residue / 2
+    shown = np.asarray(code)[np.maximum(((time - 0.5e-9) // period).astype(int) - 1, 0)]
+    for bit in (2, 1, 0):
+        columns[f"v(code{bit})"] = np.where((shown >> bit) & 1, 1.2, 0.0)
+    for bit in range(4):
+        columns[f"v(cfg{bit})"] = np.where(np.asarray(config)[index] == bit, 1.2, 0.0)
+    if idle is not None:
+        columns["v(idle)"] = np.asarray(idle, dtype=float)[index] * 1.2
+    write_wave(path, columns)
+
+
+def ideal_output(vin, code, config, offsets):
+    return np.asarray(offsets)[config] + 4 * np.asarray(vin) - (np.asarray(code) - 3) * 0.5
+
+
+def overrange_case(path, late_errors):
+    vin = np.array([0, 0, 0, 0, 0.1225, -0.1225, 0.1225, -0.1225, 0.55, 0.55, 0.55, 0.55] + [0.1225, -0.1225] * 4 + [0])
+    code = np.array([3] * 8 + [6] * 4 + [3] * 9)
+    config = np.arange(vin.size) % 4
+    output = ideal_output(vin, code, config, [0.001, -0.002, 0.0, 0.003])
+    output[8:12] = 0.35
+    output[12:20] += late_errors
+    conversion_wave(path, vin, code, config, output)
+
+
+def test_overrange_judges_from_the_second_conversion_after(tmp_path, capsys):
+    late = np.zeros(8)
+    late[0] = 0.050
+    late[3] = -0.0012
+    overrange_case(tmp_path / "wave.txt", late)
+    assert post.main(["overrange", "--dir", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "first_error_mv = 50.0000" in out
+    assert "error_mv = 1.2000" in out.splitlines()[-1]
+
+
+def test_overrange_takes_the_worst_in_either_order(tmp_path, capsys):
+    for late in ([0, 0.0008, 0, -0.0015, 0, 0, 0, 0], [0, -0.0015, 0, 0.0008, 0, 0, 0, 0]):
+        overrange_case(tmp_path / "wave.txt", np.array(late))
+        assert post.main(["overrange", "--dir", str(tmp_path)]) == 0
+        assert capsys.readouterr().out.splitlines()[-1] == "error_mv = 1.5000"
+
+
+def test_overrange_needs_an_overrange(tmp_path, capsys):
+    vin = np.array([0, 0, 0, 0] + [0.1225, -0.1225] * 8)
+    code = np.full(vin.size, 3)
+    config = np.arange(vin.size) % 4
+    conversion_wave(tmp_path / "wave.txt", vin, code, config, ideal_output(vin, code, config, [0, 0, 0, 0]))
+    assert post.main(["overrange", "--dir", str(tmp_path)]) == 1
+    assert "beyond full scale" in capsys.readouterr().out
+
+
+def mode_case(path, errors_by_segment, settle=20):
+    pattern = np.array([0, 0, 0, 0, 0.1225, -0.1225, 0.1225, -0.1225])
+    segments = [np.tile(pattern, 2), np.tile(pattern, 4), np.tile(pattern, 4)]
+    idle = np.concatenate([np.ones(16), np.zeros(32), np.ones(32)])
+    vin = np.concatenate(segments)
+    code = np.full(vin.size, 3)
+    config = np.arange(vin.size) % 4
+    offsets = np.where(idle > 0.5, 0.002, -0.001)
+    output = offsets + 4 * vin
+    for segment, (position, error) in zip((1, 2), errors_by_segment):
+        output[16 + 32 * (segment - 1) + position] += error
+    conversion_wave(path, vin, code, config, output, idle)
+
+
+def test_mode_change_ignores_the_first_conversions_after_a_change(tmp_path, capsys):
+    mode_case(tmp_path / "wave.txt", [(5, 0.1), (13, -0.2)])
+    assert post.main(["mode_change", "--dir", str(tmp_path)]) == 0
+    assert capsys.readouterr().out.splitlines()[-1] == "error_mv = 0.0000"
+
+
+def test_mode_change_judges_each_mode_in_either_order(tmp_path, capsys):
+    mode_case(tmp_path / "wave.txt", [(21, 0.0013), (22, -0.0017)])
+    assert post.main(["mode_change", "--dir", str(tmp_path)]) == 0
+    out = capsys.readouterr().out.splitlines()
+    assert out[-3:] == ["error_active_mv = 1.3000", "error_idle_mv = 1.7000", "error_mv = 1.7000"]
+    mode_case(tmp_path / "wave.txt", [(21, -0.0017), (22, 0.0013)])
+    assert post.main(["mode_change", "--dir", str(tmp_path)]) == 0
+    assert capsys.readouterr().out.splitlines()[-3:] == ["error_active_mv = 1.7000", "error_idle_mv = 1.3000", "error_mv = 1.7000"]
+
+
+def test_mode_change_needs_the_idle_pin(tmp_path, capsys):
+    vin = np.zeros(16)
+    conversion_wave(tmp_path / "wave.txt", vin, np.full(16, 3), np.arange(16) % 4, np.zeros(16))
+    assert post.main(["mode_change", "--dir", str(tmp_path)]) == 1
+    assert "v(idle)" in capsys.readouterr().out

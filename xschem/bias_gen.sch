@@ -30,7 +30,7 @@ T {wide for a small Vgs: gate2 sits near 0.83 V, so M4 keeps about 0.25 V at 1.0
 C {sg13g2_pr/rhigh.sym} 640 0 0 0 {name=R1 w=1e-6 l=22e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 640 -30 0 1 {name=l9 lab=vref}
 C {lab_pin.sym} 640 30 0 1 {name=l10 lab=vss}
-T {rhigh 30 kohm: 10 uA from 0.3 V in M2, and its -2300 ppm/K offsets the drift of Vth, and its -2300 ppm/K offsets the drift of Vth} 700 -50 0 0 0.15 0.15 {}
+T {rhigh 30 kohm: 10 uA from 0.3 V in M2, and its -2300 ppm/K offsets the drift of Vth} 700 -50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 0 0 0 {name=M3 l=2u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 30 0 1 {name=l11 lab=mirror}
 C {lab_pin.sym} 940 0 0 0 {name=l12 lab=mirror}
@@ -61,12 +61,12 @@ C {lab_pin.sym} 300 220 0 0 {name=l28 lab=vref}
 C {lab_pin.sym} 340 250 0 1 {name=l29 lab=vss}
 C {lab_pin.sym} 340 220 0 1 {name=l30 lab=vss}
 T {start-up sense: a quarter of M1, so start-up lets go only near full current} 380 170 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 220 0 0 {name=M6 l=10u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 220 0 0 {name=M6 l=40u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 250 0 1 {name=l31 lab=kick}
 C {lab_pin.sym} 620 220 0 0 {name=l32 lab=vss}
 C {lab_pin.sym} 660 190 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 660 220 0 1 {name=l34 lab=vdd}
-T {start-up load, under 1 uA} 700 170 0 0 0.15 0.15 {}
+T {start-up load: L of 40 um keeps it far under the sense current at 1.32 V and -40 C, where a 10 um load held the start-up half on and the loop oscillated} 700 170 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 220 0 0 {name=M7 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 190 0 1 {name=l35 lab=mirror}
 C {lab_pin.sym} 940 220 0 0 {name=l36 lab=kick}

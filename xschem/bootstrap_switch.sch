@@ -7,6 +7,7 @@ E {}
 T {Bootstrapped input switch} 0 -400 0 0 0.4 0.4 {}
 T {Thick-oxide devices carry the boosted nodes, as in Section 2 of "A 12-bit 200-MS/s pipelined A/D converter with sampling skew reduction technique".} 0 -350 0 0 0.2 0.2 {}
 T {The upper of the two stacked capacitors is charged to a clamped level, so the gate stays under 3.0 V at 1.32 V.} 0 -330 0 0 0.2 0.2 {}
+T {ph1b is not used inside. Mhold drives the turn-off gates from ph1, because 0.8 pF of hv gate from the two switches delayed the shared ph1b line by 0.2 ns.} 0 -310 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -280 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -260 0 0 {name=p3 lab=ph1}
@@ -16,28 +17,28 @@ C {opin.sym} -400 -200 0 0 {name=p6 lab=out1}
 C {opin.sym} -400 -180 0 0 {name=p7 lab=out2}
 C {opin.sym} -400 -160 0 0 {name=p8 lab=out3}
 C {opin.sym} -400 -140 0 0 {name=p9 lab=out4}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=Rfeed w=1e-6 l=12e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=Rfeed w=1e-6 l=28e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 30 0 1 {name=l2 lab=vclamp}
-T {3.1 kohm feed: carries the upper capacitor's refresh, about 50 uA, with at most 0.15 V drop at 1.08 V} 60 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 140 0 0 {name=Mclamp l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {7.3 kohm feed: carries the upper capacitor's refresh, about 30 uA, with 0.2 V drop at 1.08 V; lower wastes current in the diode at tt} 60 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 140 0 0 {name=Mclamp l=1u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 110 0 1 {name=l3 lab=vclamp}
 C {lab_pin.sym} -20 140 0 0 {name=l4 lab=vclamp}
 C {lab_pin.sym} 20 170 0 1 {name=l5 lab=vss}
 C {lab_pin.sym} 20 140 0 1 {name=l6 lab=vss}
-T {W/L 8/1 diode: holds vclamp near one threshold, so the boost falls where VDD and Vth are high} 60 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 280 0 0 {name=Creserve model=cap_cmim w=40e-6 l=40e-6 m=8 spiceprefix=X}
+T {W/L 5/1 diode: holds vclamp near 1.0 V at 1.32 V and -40 C, where its threshold is highest} 60 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 280 0 0 {name=Creserve model=cap_cmim w=28e-6 l=28e-6 m=8 spiceprefix=X}
 C {lab_pin.sym} 0 250 0 1 {name=l7 lab=vclamp}
 C {lab_pin.sym} 0 310 0 1 {name=l8 lab=vss}
-T {19 pF reservoir: keeps vclamp within 0.1 V while the upper capacitor refills} 60 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 420 0 0 {name=Cvdd model=cap_cmim w=57.7e-6 l=57.7e-6 m=4 spiceprefix=X}
+T {9.4 pF reservoir: keeps vclamp within 0.1 V while the upper capacitor refills} 60 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 420 0 0 {name=Cvdd model=cap_cmim w=45e-6 l=45e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 0 390 0 1 {name=l9 lab=t1}
 C {lab_pin.sym} 0 450 0 1 {name=l10 lab=b1}
-T {20 pF lower boot capacitor, charged to VDD: 10 pF in series with the upper one against about 1 pF of gate load} 60 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 560 0 0 {name=Cclamp model=cap_cmim w=57.7e-6 l=57.7e-6 m=4 spiceprefix=X}
+T {12.2 pF lower boot capacitor, charged to VDD: 6.1 pF in series with the upper one, nine times the 0.7 pF gate load} 60 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 560 0 0 {name=Cclamp model=cap_cmim w=45e-6 l=45e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 0 530 0 1 {name=l11 lab=t2}
 C {lab_pin.sym} 0 590 0 1 {name=l12 lab=b2}
-T {20 pF upper boot capacitor, charged to vclamp} 60 550 0 0 0.2 0.2 {}
+T {12.2 pF upper boot capacitor, charged to vclamp} 60 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=Mb1 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 670 0 1 {name=l13 lab=b1}
 C {lab_pin.sym} -20 700 0 0 {name=l14 lab=rel2}
@@ -50,66 +51,78 @@ C {lab_pin.sym} -20 840 0 0 {name=l18 lab=b2}
 C {lab_pin.sym} 20 810 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 20 840 0 1 {name=l20 lab=t1}
 T {W/L 20/0.13: recharges the lower capacitor to VDD; its gate follows b2, so every pair stays within the input swing} 60 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 980 0 0 {name=Mb2 l=0.6u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 980 0 0 {name=Mb2 l=0.6u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 950 0 1 {name=l21 lab=b2}
 C {lab_pin.sym} -20 980 0 0 {name=l22 lab=rel1}
 C {lab_pin.sym} 20 1010 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 20 980 0 1 {name=l24 lab=vss}
 T {W/L 40/0.6 hv: grounds b2, which reaches Vin + VDD} 60 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1120 0 0 {name=Mt2 l=0.6u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1120 0 0 {name=Mt2 l=0.6u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1150 0 1 {name=l25 lab=t2}
 C {lab_pin.sym} -20 1120 0 0 {name=l26 lab=gate}
 C {lab_pin.sym} 20 1090 0 1 {name=l27 lab=vclamp}
 C {lab_pin.sym} 20 1120 0 1 {name=l28 lab=t2}
 T {W/L 40/0.6 hv: refills the upper capacitor from vclamp with only Vsg = vclamp, so wide} 60 1110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1260 0 0 {name=Mdis l=0.6u w=100u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1260 0 0 {name=Mdis l=0.6u w=68u ng=17 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1230 0 1 {name=l29 lab=gate}
-C {lab_pin.sym} -20 1260 0 0 {name=l30 lab=ph1b}
+C {lab_pin.sym} -20 1260 0 0 {name=l30 lab=hold}
 C {lab_pin.sym} 20 1290 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 20 1260 0 1 {name=l32 lab=vss}
-T {W/L 100/0.6 hv: five times the first cut, which left the gate at 1.45 V 2.5 ns after ph1 fell; now 1 mV by then at tt} 60 1250 0 0 0.2 0.2 {}
+T {W/L 68/0.6 hv: takes the gate below threshold before ph2 rises} 60 1250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 0 0 0 {name=Min l=0.6u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l33 lab=in}
 C {lab_pin.sym} 880 0 0 0 {name=l34 lab=gate}
 C {lab_pin.sym} 920 30 0 1 {name=l35 lab=b1}
 C {lab_pin.sym} 920 0 0 1 {name=l36 lab=vss}
 T {W/L 20/0.6 hv: lifts the stack onto the input, slow enough that Mt2 stays off} 960 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 140 0 0 {name=Mseries l=0.6u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 140 0 0 {name=Mseries l=0.6u w=12u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 170 0 1 {name=l37 lab=b2}
-C {lab_pin.sym} 880 140 0 0 {name=l38 lab=ph1b}
+C {lab_pin.sym} 880 140 0 0 {name=l38 lab=hold}
 C {lab_pin.sym} 920 110 0 1 {name=l39 lab=t1}
 C {lab_pin.sym} 920 140 0 1 {name=l40 lab=t1}
-T {W/L 20/0.6 hv: stacks the capacitors with Vsg of at least VDD} 960 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 280 0 0 {name=Mgate l=0.6u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {W/L 12/0.6 hv: stacks the capacitors with Vsg of at least VDD} 960 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 280 0 0 {name=Mgate l=0.6u w=12u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 310 0 1 {name=l41 lab=gate}
-C {lab_pin.sym} 880 280 0 0 {name=l42 lab=ph1b}
+C {lab_pin.sym} 880 280 0 0 {name=l42 lab=hold}
 C {lab_pin.sym} 920 250 0 1 {name=l43 lab=t2}
 C {lab_pin.sym} 920 280 0 1 {name=l44 lab=t2}
-T {W/L 20/0.6 hv: connects the stack to the gate; wider adds turn-off kick to the gate peak} 960 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 420 0 0 {name=Msample1 l=0.6u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {W/L 12/0.6 hv: connects the stack to the gate; wider adds turn-off kick and hold-driver power} 960 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 420 0 0 {name=Msample1 l=0.6u w=44u ng=9 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 390 0 1 {name=l45 lab=in}
 C {lab_pin.sym} 880 420 0 0 {name=l46 lab=gate}
 C {lab_pin.sym} 920 450 0 1 {name=l47 lab=out1}
 C {lab_pin.sym} 920 420 0 1 {name=l48 lab=vss}
-T {W/L 80/0.6 hv, one a unit: about 45 ohm at 1.85 V Vgs over 0.35 to 0.85 V} 960 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 560 0 0 {name=Msample2 l=0.6u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {W/L 44/0.6 hv, one a unit: 80 to 90 ohm at tt, 9 ps with 100 fF; sized by the 0.25 mW budget, SFDR leaves room} 960 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 560 0 0 {name=Msample2 l=0.6u w=44u ng=9 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 530 0 1 {name=l49 lab=in}
 C {lab_pin.sym} 880 560 0 0 {name=l50 lab=gate}
 C {lab_pin.sym} 920 590 0 1 {name=l51 lab=out2}
 C {lab_pin.sym} 920 560 0 1 {name=l52 lab=vss}
-T {W/L 80/0.6 hv, one a unit: about 45 ohm at 1.85 V Vgs over 0.35 to 0.85 V} 960 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 700 0 0 {name=Msample3 l=0.6u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {W/L 44/0.6 hv, one a unit: 80 to 90 ohm at tt, 9 ps with 100 fF; sized by the 0.25 mW budget, SFDR leaves room} 960 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 700 0 0 {name=Msample3 l=0.6u w=44u ng=9 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 670 0 1 {name=l53 lab=in}
 C {lab_pin.sym} 880 700 0 0 {name=l54 lab=gate}
 C {lab_pin.sym} 920 730 0 1 {name=l55 lab=out3}
 C {lab_pin.sym} 920 700 0 1 {name=l56 lab=vss}
-T {W/L 80/0.6 hv, one a unit: about 45 ohm at 1.85 V Vgs over 0.35 to 0.85 V} 960 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 840 0 0 {name=Msample4 l=0.6u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {W/L 44/0.6 hv, one a unit: 80 to 90 ohm at tt, 9 ps with 100 fF; sized by the 0.25 mW budget, SFDR leaves room} 960 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 840 0 0 {name=Msample4 l=0.6u w=44u ng=9 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 810 0 1 {name=l57 lab=in}
 C {lab_pin.sym} 880 840 0 0 {name=l58 lab=gate}
 C {lab_pin.sym} 920 870 0 1 {name=l59 lab=out4}
 C {lab_pin.sym} 920 840 0 1 {name=l60 lab=vss}
-T {W/L 80/0.6 hv, one a unit: about 45 ohm at 1.85 V Vgs over 0.35 to 0.85 V} 960 830 0 0 0.2 0.2 {}
+T {W/L 44/0.6 hv, one a unit: 80 to 90 ohm at tt, 9 ps with 100 fF; sized by the 0.25 mW budget, SFDR leaves room} 960 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1120 0 0 {name=Mhold_p l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 1150 0 1 {name=l134 lab=hold}
+C {lab_pin.sym} 880 1120 0 0 {name=l135 lab=ph1}
+C {lab_pin.sym} 920 1090 0 1 {name=l136 lab=vdd}
+C {lab_pin.sym} 920 1120 0 1 {name=l137 lab=vdd}
+T {W/L 16/0.13: drives the 0.3 pF of turn-off gates from ph1} 960 1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1260 0 0 {name=Mhold_n l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 1230 0 1 {name=l138 lab=hold}
+C {lab_pin.sym} 880 1260 0 0 {name=l139 lab=ph1}
+C {lab_pin.sym} 920 1290 0 1 {name=l140 lab=vss}
+C {lab_pin.sym} 920 1260 0 1 {name=l141 lab=vss}
+T {W/L 8/0.13: turn-on edge, not critical} 960 1250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 0 0 0 {name=Mnor1 l=0.6u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 30 0 1 {name=l61 lab=nor_mid}
 C {lab_pin.sym} 1780 0 0 0 {name=l62 lab=ph1}

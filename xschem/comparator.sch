@@ -38,47 +38,47 @@ C {lab_pin.sym} 780 0 0 0 {name=l10 lab=nbias}
 C {lab_pin.sym} 820 30 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 820 0 0 1 {name=l12 lab=vss}
 T {W/L 2/1: diode for the tail mirror} 860 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MN2 l=1u w=2u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MN2 l=1u w=2u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l13 lab=tail}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=nbias}
 C {lab_pin.sym} 1220 30 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 1220 0 0 1 {name=l16 lab=vss}
-T {W/L 2/1 m=6: tail of 30 uA, a quarter in idle} 1260 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=R3 w=0.5e-6 l=150e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {W/L 2/1 m=16: tail of 80 uA, a quarter in idle} 1260 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=R3 w=0.5e-6 l=69e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 270 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 0 330 0 1 {name=l18 lab=xp}
 T {three times R1: idle load, shorted by MP3 at full bias} 40 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 300 0 0 {name=R4 w=0.5e-6 l=150e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 300 0 0 {name=R4 w=0.5e-6 l=69e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 270 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 400 330 0 1 {name=l20 lab=xn}
 T {as R3} 440 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 300 0 0 {name=MP3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 300 0 0 {name=MP3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 330 0 1 {name=l21 lab=xp}
 C {lab_pin.sym} 780 300 0 0 {name=l22 lab=idle}
 C {lab_pin.sym} 820 270 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 820 300 0 1 {name=l24 lab=vdd}
-T {W/L 2/0.13: shorts R3 unless idle, Ron far below R1} 860 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=MP4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {W/L 4/0.13: shorts R3 unless idle, Ron far below R1} 860 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=MP4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 330 0 1 {name=l25 lab=xn}
 C {lab_pin.sym} 1180 300 0 0 {name=l26 lab=idle}
 C {lab_pin.sym} 1220 270 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 1220 300 0 1 {name=l28 lab=vdd}
 T {as MP3} 1260 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 500 0 0 {name=R1 w=0.5e-6 l=50e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 500 0 0 {name=R1 w=0.5e-6 l=23e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 470 0 1 {name=l29 lab=xp}
 C {lab_pin.sym} 0 530 0 1 {name=l30 lab=dp}
-T {26 kohm: intrinsic gain about 6 at 15 uA, 0.4 V drop} 40 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 500 0 0 {name=R2 w=0.5e-6 l=50e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {12 kohm: 0.48 V drop at 40 uA, gain 3.5 at ss_hot} 40 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 500 0 0 {name=R2 w=0.5e-6 l=23e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 470 0 1 {name=l31 lab=xn}
 C {lab_pin.sym} 400 530 0 1 {name=l32 lab=dn}
 T {as R1} 440 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=MN3 l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=MN3 l=0.25u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 670 0 1 {name=l33 lab=dp}
 C {lab_pin.sym} -20 700 0 0 {name=l34 lab=gp}
 C {lab_pin.sym} 20 730 0 1 {name=l35 lab=tail}
 C {lab_pin.sym} 20 700 0 1 {name=l36 lab=vss}
-T {W*L 4 um2 for 2 mV offset, weak inversion for gm/Id and low Cgg} 60 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 700 0 0 {name=MN4 l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W/L 6/0.25: small gate load, its offset is stored on C1} 60 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 700 0 0 {name=MN4 l=0.25u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 670 0 1 {name=l37 lab=dn}
 C {lab_pin.sym} 380 700 0 0 {name=l38 lab=gn}
 C {lab_pin.sym} 420 730 0 1 {name=l39 lab=tail}
@@ -96,46 +96,46 @@ C {lab_pin.sym} 1180 700 0 0 {name=l46 lab=ph2b}
 C {lab_pin.sym} 1220 670 0 1 {name=l47 lab=dn}
 C {lab_pin.sym} 1220 700 0 1 {name=l48 lab=vdd}
 T {as MP5} 1260 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 700 0 0 {name=C3 model=cap_cmim w=1.7e-6 l=1.7e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 700 0 0 {name=C3 model=cap_cmim w=1.5e-6 l=1.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 670 0 1 {name=l49 lab=gp}
 C {lab_pin.sym} 1600 730 0 1 {name=l50 lab=dn}
-T {4.6 fF, the gate-drain overlap of MN3: cancels its Miller capacitance} 1640 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 700 0 0 {name=C4 model=cap_cmim w=1.7e-6 l=1.7e-6 m=1 spiceprefix=X}
+T {3.4 fF, the gate-drain overlap of MN3: cancels its Miller capacitance} 1640 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 700 0 0 {name=C4 model=cap_cmim w=1.5e-6 l=1.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 670 0 1 {name=l51 lab=gn}
 C {lab_pin.sym} 2000 730 0 1 {name=l52 lab=dp}
 T {as C3} 2040 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=C1 model=cap_cmim w=9.8e-6 l=9.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=C1 model=cap_cmim w=7.3e-6 l=7.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 870 0 1 {name=l53 lab=gp}
 C {lab_pin.sym} 0 930 0 1 {name=l54 lab=op}
-T {144 fF: four times the gate load, so 80% of the input reaches MN3} 40 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 900 0 0 {name=C2 model=cap_cmim w=9.8e-6 l=9.8e-6 m=1 spiceprefix=X}
+T {80 fF, about six times the gate load of MN3} 40 880 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 900 0 0 {name=C2 model=cap_cmim w=7.3e-6 l=7.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 870 0 1 {name=l55 lab=gn}
 C {lab_pin.sym} 400 930 0 1 {name=l56 lab=on}
 T {as C1} 440 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1100 0 0 {name=MN5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1100 0 0 {name=MN5 l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1070 0 1 {name=l57 lab=op}
 C {lab_pin.sym} -20 1100 0 0 {name=l58 lab=ph1}
 C {lab_pin.sym} 20 1130 0 1 {name=l59 lab=inp}
 C {lab_pin.sym} 20 1100 0 1 {name=l60 lab=vss}
-T {about 1 kohm with MP7 at mid-rail, for tracking within 0.5 ns} 60 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1100 0 0 {name=MP7 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {L 0.3, where the threshold is lower than at 0.13: about 9 kohm with MP7 at mid-rail at ss_cold} 60 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1100 0 0 {name=MP7 l=0.2u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 1130 0 1 {name=l61 lab=op}
 C {lab_pin.sym} 380 1100 0 0 {name=l62 lab=ph1b}
 C {lab_pin.sym} 420 1070 0 1 {name=l63 lab=inp}
 C {lab_pin.sym} 420 1100 0 1 {name=l64 lab=vdd}
-T {as MN5} 460 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1100 0 0 {name=MN6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {L 0.2, where the PMOS conducts best at mid-rail} 460 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1100 0 0 {name=MN6 l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1070 0 1 {name=l65 lab=on}
 C {lab_pin.sym} 780 1100 0 0 {name=l66 lab=ph1}
 C {lab_pin.sym} 820 1130 0 1 {name=l67 lab=inn}
 C {lab_pin.sym} 820 1100 0 1 {name=l68 lab=vss}
 T {as MN5} 860 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1100 0 0 {name=MP8 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1100 0 0 {name=MP8 l=0.2u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1130 0 1 {name=l69 lab=on}
 C {lab_pin.sym} 1180 1100 0 0 {name=l70 lab=ph1b}
 C {lab_pin.sym} 1220 1070 0 1 {name=l71 lab=inn}
 C {lab_pin.sym} 1220 1100 0 1 {name=l72 lab=vdd}
-T {as MN5} 1260 1080 0 0 0.2 0.2 {}
+T {as MP7} 1260 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=MN7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1270 0 1 {name=l73 lab=op}
 C {lab_pin.sym} -20 1300 0 0 {name=l74 lab=ph2}

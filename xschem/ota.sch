@@ -18,301 +18,332 @@ C {ipin.sym} -400 -120 0 0 {name=p10 lab=ph1b}
 C {ipin.sym} -400 -100 0 0 {name=p11 lab=ph2}
 C {ipin.sym} -400 -80 0 0 {name=p12 lab=ph2b}
 T {bias} 0 -120 0 0 0.3 0.3 {}
-T {first stage} 0 580 0 0 0.3 0.3 {}
-T {second stage} 0 1280 0 0 0.3 0.3 {}
-T {common-mode feedback} 0 1980 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MB0 l=1u w=4.0u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MB0 l=1u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l0 lab=ib}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=ib}
 C {lab_pin.sym} 20 -30 0 1 {name=l2 lab=vdd}
 C {lab_pin.sym} 20 0 0 1 {name=l3 lab=vdd}
 T {W/L 4/1: reference diode for the 10 uA from bias_gen, long L for the mirrors} 60 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 0 0 0 {name=MB1 l=1u w=4.0u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 0 0 0 {name=MB1 l=1u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 30 0 1 {name=l4 lab=vbn}
 C {lab_pin.sym} 480 0 0 0 {name=l5 lab=ib}
 C {lab_pin.sym} 520 -30 0 1 {name=l6 lab=vdd}
 C {lab_pin.sym} 520 0 0 1 {name=l7 lab=vdd}
-T {W/L 4/1: 1:1 copy of the reference into the NMOS diode} 560 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MB2 l=2u w=4.0u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W/L 4/1: 1:1 copy of the reference into MB2} 560 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MB2 l=2u w=4.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 1 {name=l8 lab=vbn}
 C {lab_pin.sym} 980 0 0 0 {name=l9 lab=vbn}
 C {lab_pin.sym} 1020 30 0 1 {name=l10 lab=vss}
 C {lab_pin.sym} 1020 0 0 1 {name=l11 lab=vss}
-T {W/L 4/2: NMOS reference, long L so the sinks track over Vds} 1060 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=MB3 l=1u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 30 0 1 {name=l12 lab=vnc}
+T {W/L 4/2: reference of the output sinks, L as M13} 1060 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=MB9 l=1u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 30 0 1 {name=l12 lab=vbt}
 C {lab_pin.sym} 1480 0 0 0 {name=l13 lab=ib}
 C {lab_pin.sym} 1520 -30 0 1 {name=l14 lab=vdd}
 C {lab_pin.sym} 1520 0 0 1 {name=l15 lab=vdd}
-T {W/L 1.2/1: 3 uA for the NMOS cascode bias} 1560 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MB4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 -30 0 1 {name=l16 lab=vnc}
-C {lab_pin.sym} 1980 0 0 0 {name=l17 lab=vnc}
-C {lab_pin.sym} 2020 30 0 1 {name=l18 lab=tail}
+T {W/L 4/1: 1:1 copy of the reference into MB10} 1560 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MB10 l=2u w=17.14u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 -30 0 1 {name=l16 lab=vbt}
+C {lab_pin.sym} 1980 0 0 0 {name=l17 lab=vbt}
+C {lab_pin.sym} 2020 30 0 1 {name=l18 lab=vss}
 C {lab_pin.sym} 2020 0 0 1 {name=l19 lab=vss}
-T {W/L 0.3/0.13: short L has the higher Vth, so the input pair keeps about 0.2 V of Vds} 2060 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 0 0 0 {name=MB5 l=2u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2520 -30 0 1 {name=l20 lab=vpc}
-C {lab_pin.sym} 2480 0 0 0 {name=l21 lab=vbn}
-C {lab_pin.sym} 2520 30 0 1 {name=l22 lab=vss}
-C {lab_pin.sym} 2520 0 0 1 {name=l23 lab=vss}
-T {W/L 1.2/2: 3 uA for the PMOS cascode bias} 2560 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 260 0 0 {name=MB6 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 290 0 1 {name=l24 lab=vpc}
-C {lab_pin.sym} -20 260 0 0 {name=l25 lab=vpc}
-C {lab_pin.sym} 20 230 0 1 {name=l26 lab=vdd}
-C {lab_pin.sym} 20 260 0 1 {name=l27 lab=vdd}
-T {hv W/L 1/0.4: hv Vth over the lv cascode leaves about 0.24 V across the loads} 60 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 260 0 0 {name=MB7 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 290 0 1 {name=l28 lab=vref}
-C {lab_pin.sym} 480 260 0 0 {name=l29 lab=ib}
-C {lab_pin.sym} 520 230 0 1 {name=l30 lab=vdd}
-C {lab_pin.sym} 520 260 0 1 {name=l31 lab=vdd}
-T {W/L 2/1: 5 uA into the CMFB replica} 560 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 260 0 0 {name=MB8 l=2u w=0.35u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 230 0 1 {name=l32 lab=vref}
-C {lab_pin.sym} 980 260 0 0 {name=l33 lab=vref}
-C {lab_pin.sym} 1020 290 0 1 {name=l34 lab=vss}
-C {lab_pin.sym} 1020 260 0 1 {name=l35 lab=vss}
-T {W/L 0.35/2: replica of the CMFB device at a third of its current, sets the refresh level} 1060 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=M1 l=0.5u w=8.0u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 670 0 1 {name=l36 lab=dp}
-C {lab_pin.sym} -20 700 0 0 {name=l37 lab=inp}
-C {lab_pin.sym} 20 730 0 1 {name=l38 lab=tail}
-C {lab_pin.sym} 20 700 0 1 {name=l39 lab=vss}
-T {W/L 8/0.5: gm 0.48 mS at 37 uA, small area for beta, L at least 0.5} 60 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 700 0 0 {name=M2 l=0.5u w=8.0u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 670 0 1 {name=l40 lab=dn}
-C {lab_pin.sym} 480 700 0 0 {name=l41 lab=inn}
-C {lab_pin.sym} 520 730 0 1 {name=l42 lab=tail}
-C {lab_pin.sym} 520 700 0 1 {name=l43 lab=vss}
-T {W/L 8/0.5: matched to M1} 560 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 700 0 0 {name=MT l=2u w=34.0u ng=17 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 670 0 1 {name=l44 lab=tail}
-C {lab_pin.sym} 980 700 0 0 {name=l45 lab=vbn}
-C {lab_pin.sym} 1020 730 0 1 {name=l46 lab=vss}
-C {lab_pin.sym} 1020 700 0 1 {name=l47 lab=vss}
-T {W/L 34/2: 85 uA tail, wide so it saturates in 0.12 V at ss_cold} 1060 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 700 0 0 {name=M3 l=1u w=12.0u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 670 0 1 {name=l48 lab=o1n}
-C {lab_pin.sym} 1480 700 0 0 {name=l49 lab=vnc}
-C {lab_pin.sym} 1520 730 0 1 {name=l50 lab=dp}
-C {lab_pin.sym} 1520 700 0 1 {name=l51 lab=vss}
-T {W/L 12/1: NMOS cascode, L=1 for its intrinsic gain} 1560 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 700 0 0 {name=M4 l=1u w=12.0u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 670 0 1 {name=l52 lab=o1p}
-C {lab_pin.sym} 1980 700 0 0 {name=l53 lab=vnc}
-C {lab_pin.sym} 2020 730 0 1 {name=l54 lab=dn}
-C {lab_pin.sym} 2020 700 0 1 {name=l55 lab=vss}
+T {W/L 17.14/2: tail reference at 1/7 of MT, on its own net so the sinks' Cgd does not couple the output CM into the tail} 2060 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 0 0 0 {name=MB3 l=1u w=1.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2520 30 0 1 {name=l20 lab=vnc}
+C {lab_pin.sym} 2480 0 0 0 {name=l21 lab=ib}
+C {lab_pin.sym} 2520 -30 0 1 {name=l22 lab=vdd}
+C {lab_pin.sym} 2520 0 0 1 {name=l23 lab=vdd}
+T {W/L 1.7/1: 4 uA into MB4} 2560 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=MB4 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 230 0 1 {name=l24 lab=vnc}
+C {lab_pin.sym} -20 260 0 0 {name=l25 lab=vnc}
+C {lab_pin.sym} 20 290 0 1 {name=l26 lab=tail}
+C {lab_pin.sym} 20 260 0 1 {name=l27 lab=vss}
+T {W/L 0.3/1: L as M3 at 5 times its current density, so vnc sits 0.56 V over the tail at tt and M1 stays saturated at 20 MS/s at every corner} 60 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 260 0 0 {name=MB5 l=2u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 230 0 1 {name=l28 lab=vpc}
+C {lab_pin.sym} 480 260 0 0 {name=l29 lab=vbn}
+C {lab_pin.sym} 520 290 0 1 {name=l30 lab=vss}
+C {lab_pin.sym} 520 260 0 1 {name=l31 lab=vss}
+T {W/L 1.2/2: 3 uA into MB6} 560 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 260 0 0 {name=MB6 l=0.4u w=3.0u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 290 0 1 {name=l32 lab=vpc}
+C {lab_pin.sym} 980 260 0 0 {name=l33 lab=vpc}
+C {lab_pin.sym} 1020 230 0 1 {name=l34 lab=vdd}
+C {lab_pin.sym} 1020 260 0 1 {name=l35 lab=vdd}
+T {hv W/L 3/0.4: vpc 0.71 V under vdd at tt, which shares the top 0.43 V between M9 (0.25 V) and M5 (0.19 V)} 1060 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 260 0 0 {name=MB7 l=1u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 290 0 1 {name=l36 lab=vref}
+C {lab_pin.sym} 1480 260 0 0 {name=l37 lab=ib}
+C {lab_pin.sym} 1520 230 0 1 {name=l38 lab=vdd}
+C {lab_pin.sym} 1520 260 0 1 {name=l39 lab=vdd}
+T {W/L 2/1: 5 uA into the CMFB replica} 1560 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 260 0 0 {name=MB8 l=2u w=2.02u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 230 0 1 {name=l40 lab=vref}
+C {lab_pin.sym} 1980 260 0 0 {name=l41 lab=vref}
+C {lab_pin.sym} 2020 290 0 1 {name=l42 lab=vss}
+C {lab_pin.sym} 2020 260 0 1 {name=l43 lab=vss}
+T {W/L 2.02/2: replica of M15 at 1/5.95 of its width sets the refresh level; the ratio is 15% under the 1:7 of the tail to allow for the 4 uA that MB4 takes from the tail} 2060 210 0 0 0.2 0.2 {}
+T {first stage} 0 580 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=M1 l=0.5u w=12.0u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 670 0 1 {name=l44 lab=dp}
+C {lab_pin.sym} -20 700 0 0 {name=l45 lab=inp}
+C {lab_pin.sym} 20 730 0 1 {name=l46 lab=tail}
+C {lab_pin.sym} 20 700 0 1 {name=l47 lab=vss}
+T {W/L 12/0.5: gm 0.50 mS at 32 uA at tt, moderate inversion for a small vdsat over the tail, L at least 0.5} 60 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 700 0 0 {name=M2 l=0.5u w=12.0u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 670 0 1 {name=l48 lab=dn}
+C {lab_pin.sym} 480 700 0 0 {name=l49 lab=inn}
+C {lab_pin.sym} 520 730 0 1 {name=l50 lab=tail}
+C {lab_pin.sym} 520 700 0 1 {name=l51 lab=vss}
+T {W/L 12/0.5: matched to M1} 560 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 700 0 0 {name=MT l=2u w=120.0u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 670 0 1 {name=l52 lab=tail}
+C {lab_pin.sym} 980 700 0 0 {name=l53 lab=vbt}
+C {lab_pin.sym} 1020 730 0 1 {name=l54 lab=vss}
+C {lab_pin.sym} 1020 700 0 1 {name=l55 lab=vss}
+T {W/L 120/2: 67 uA tail at tt, 7 x MB10, wide so it saturates in 0.16 V at ss_cold, L 2 so the ratio holds over the corners} 1060 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 700 0 0 {name=M3 l=1u w=12.0u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 670 0 1 {name=l56 lab=o1n}
+C {lab_pin.sym} 1480 700 0 0 {name=l57 lab=vnc}
+C {lab_pin.sym} 1520 730 0 1 {name=l58 lab=dp}
+C {lab_pin.sym} 1520 700 0 1 {name=l59 lab=vss}
+T {W/L 12/1: NMOS cascode, L 1 for its intrinsic gain} 1560 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 700 0 0 {name=M4 l=1u w=12.0u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 670 0 1 {name=l60 lab=o1p}
+C {lab_pin.sym} 1980 700 0 0 {name=l61 lab=vnc}
+C {lab_pin.sym} 2020 730 0 1 {name=l62 lab=dn}
+C {lab_pin.sym} 2020 700 0 1 {name=l63 lab=vss}
 T {W/L 12/1: NMOS cascode} 2060 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 700 0 0 {name=M5 l=0.5u w=12.0u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2520 730 0 1 {name=l56 lab=o1n}
-C {lab_pin.sym} 2480 700 0 0 {name=l57 lab=vpc}
-C {lab_pin.sym} 2520 670 0 1 {name=l58 lab=sn}
-C {lab_pin.sym} 2520 700 0 1 {name=l59 lab=vdd}
-T {W/L 12/0.5: PMOS cascode} 2560 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 960 0 0 {name=M6 l=0.5u w=12.0u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 990 0 1 {name=l60 lab=o1p}
-C {lab_pin.sym} -20 960 0 0 {name=l61 lab=vpc}
-C {lab_pin.sym} 20 930 0 1 {name=l62 lab=sp}
-C {lab_pin.sym} 20 960 0 1 {name=l63 lab=vdd}
-T {W/L 12/0.5: PMOS cascode} 60 910 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 960 0 0 {name=M9 l=0.5u w=18.0u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 990 0 1 {name=l72 lab=sn}
-C {lab_pin.sym} 1480 960 0 0 {name=l73 lab=vpl}
-C {lab_pin.sym} 1520 930 0 1 {name=l74 lab=vdd}
-C {lab_pin.sym} 1520 960 0 1 {name=l75 lab=vdd}
-T {W/L 18/0.5: the whole first-stage load, 43 uA from M16, so the CMFB can take it to zero when the pair starves} 1560 910 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 960 0 0 {name=M10 l=0.5u w=18.0u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 990 0 1 {name=l76 lab=sp}
-C {lab_pin.sym} 1980 960 0 0 {name=l77 lab=vpl}
-C {lab_pin.sym} 2020 930 0 1 {name=l78 lab=vdd}
-C {lab_pin.sym} 2020 960 0 1 {name=l79 lab=vdd}
-T {W/L 18/0.5: load as M9} 2060 910 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=M11 l=0.4u w=64.0u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 700 0 0 {name=M5 l=0.5u w=60.0u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2520 730 0 1 {name=l64 lab=o1n}
+C {lab_pin.sym} 2480 700 0 0 {name=l65 lab=vpc}
+C {lab_pin.sym} 2520 670 0 1 {name=l66 lab=sn}
+C {lab_pin.sym} 2520 700 0 1 {name=l67 lab=vdd}
+T {W/L 60/0.5: PMOS cascode, wide for a small vdsat; at ff_hot the first-stage output sits 0.36 V under vdd and M5 is 0.03 V short of saturation} 2560 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 960 0 0 {name=M6 l=0.5u w=60.0u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 990 0 1 {name=l68 lab=o1p}
+C {lab_pin.sym} -20 960 0 0 {name=l69 lab=vpc}
+C {lab_pin.sym} 20 930 0 1 {name=l70 lab=sp}
+C {lab_pin.sym} 20 960 0 1 {name=l71 lab=vdd}
+T {W/L 60/0.5: PMOS cascode} 60 910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 960 0 0 {name=M9 l=0.5u w=36.0u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 990 0 1 {name=l72 lab=sn}
+C {lab_pin.sym} 480 960 0 0 {name=l73 lab=vpl}
+C {lab_pin.sym} 520 930 0 1 {name=l74 lab=vdd}
+C {lab_pin.sym} 520 960 0 1 {name=l75 lab=vdd}
+T {W/L 36/0.5: the whole first-stage load, mirrored from M16, so the CMFB can take it to zero when the pair starves} 560 910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 960 0 0 {name=M10 l=0.5u w=36.0u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 990 0 1 {name=l76 lab=sp}
+C {lab_pin.sym} 980 960 0 0 {name=l77 lab=vpl}
+C {lab_pin.sym} 1020 930 0 1 {name=l78 lab=vdd}
+C {lab_pin.sym} 1020 960 0 1 {name=l79 lab=vdd}
+T {W/L 36/0.5: load as M9} 1060 910 0 0 0.2 0.2 {}
+T {second stage} 0 1280 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=M11 l=0.3u w=160.0u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1430 0 1 {name=l80 lab=outp}
 C {lab_pin.sym} -20 1400 0 0 {name=l81 lab=o1p}
 C {lab_pin.sym} 20 1370 0 1 {name=l82 lab=vdd}
 C {lab_pin.sym} 20 1400 0 1 {name=l83 lab=vdd}
-T {W/L 64/0.4: gm 1.6 mS at 130 uA for the second pole, low Vsg keeps the first stage in its window} 60 1350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 1400 0 0 {name=M12 l=0.4u w=64.0u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {W/L 160/0.3: gm 2.7 mS at 158 uA at tt; wide for a small vdsat, so it stays saturated with the output at 0.9 V at 1.08 V; L 0.3 keeps the gate capacitance on the first-stage output small} 60 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 1400 0 0 {name=M12 l=0.3u w=160.0u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 1430 0 1 {name=l84 lab=outn}
 C {lab_pin.sym} 480 1400 0 0 {name=l85 lab=o1n}
 C {lab_pin.sym} 520 1370 0 1 {name=l86 lab=vdd}
 C {lab_pin.sym} 520 1400 0 1 {name=l87 lab=vdd}
-T {W/L 64/0.4: matched to M11} 560 1350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1400 0 0 {name=M13 l=2u w=48.0u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W/L 160/0.3: matched to M11} 560 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1400 0 0 {name=M13 l=2u w=60.0u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 1370 0 1 {name=l88 lab=outp}
 C {lab_pin.sym} 980 1400 0 0 {name=l89 lab=vbn}
 C {lab_pin.sym} 1020 1430 0 1 {name=l90 lab=vss}
 C {lab_pin.sym} 1020 1400 0 1 {name=l91 lab=vss}
-T {W/L 48/2: 120 uA sink, long L for gain} 1060 1350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1400 0 0 {name=M14 l=2u w=48.0u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W/L 60/2: 158 uA sink at tt, 15 x MB2, long L for gain} 1060 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1400 0 0 {name=M14 l=2u w=60.0u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 1370 0 1 {name=l92 lab=outn}
 C {lab_pin.sym} 1480 1400 0 0 {name=l93 lab=vbn}
 C {lab_pin.sym} 1520 1430 0 1 {name=l94 lab=vss}
 C {lab_pin.sym} 1520 1400 0 1 {name=l95 lab=vss}
-T {W/L 48/2: 120 uA sink} 1560 1350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 1400 0 0 {name=CC1 model=cap_cmim w=8.94e-6 l=8.94e-6 m=1 spiceprefix=X}
+T {W/L 60/2: 158 uA sink} 1560 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 1400 0 0 {name=CC1 model=cap_cmim w=7.5e-6 l=7.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 1370 0 1 {name=l96 lab=outp}
 C {lab_pin.sym} 2000 1430 0 1 {name=l97 lab=zp}
-T {120 fF: loop crossover of 85 MHz with beta 0.23} 2060 1350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2500 1400 0 0 {name=CC2 model=cap_cmim w=8.94e-6 l=8.94e-6 m=1 spiceprefix=X}
+T {84 fF: loop crossover of 95 MHz at tt and 74 MHz at ss_hot with the array's feedback factor of 0.22} 2060 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2500 1400 0 0 {name=CC2 model=cap_cmim w=7.5e-6 l=7.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2500 1370 0 1 {name=l98 lab=outn}
 C {lab_pin.sym} 2500 1430 0 1 {name=l99 lab=zn}
-T {120 fF Miller} 2560 1350 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 1660 0 0 {name=RZ1 w=1e-6 l=6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {84 fF Miller} 2560 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1660 0 0 {name=RZ1 w=1e-6 l=12e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1630 0 1 {name=l100 lab=zp}
 C {lab_pin.sym} 0 1690 0 1 {name=l101 lab=o1p}
-T {6 squares, 1.6 kOhm: above 1/gm of M11, zero in the left half plane} 60 1610 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 500 1660 0 0 {name=RZ2 w=1e-6 l=6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {12 squares, about 3.1 kOhm: zero in the left half plane near the second pole, for 65 deg or more at every corner} 60 1610 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 500 1660 0 0 {name=RZ2 w=1e-6 l=12e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 1630 0 1 {name=l102 lab=zn}
 C {lab_pin.sym} 500 1690 0 1 {name=l103 lab=o1n}
 T {nulling resistor as RZ1} 560 1610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2100 0 0 {name=M15 l=2u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {common-mode feedback} 0 1980 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2100 0 0 {name=M15 l=2u w=12.0u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2070 0 1 {name=l104 lab=vpl}
 C {lab_pin.sym} -20 2100 0 0 {name=l105 lab=ctl}
 C {lab_pin.sym} 20 2130 0 1 {name=l106 lab=vss}
 C {lab_pin.sym} 20 2100 0 1 {name=l107 lab=vss}
-T {W/L 3/2: CMFB control, 43 uA at the refresh level as 8.6 x MB8, strong inversion to hold the CM loop below the DM loop} 60 2050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 2100 0 0 {name=M16 l=0.5u w=18.0u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 2130 0 1 {name=l108 lab=vpl}
+T {W/L 12/2: CMFB control at the pair current, moderate inversion (gm 0.32 mS at 32 uA at tt), so a 10% current error moves the output CM by about 10 mV; its gate also sets the CM loop gain against the sense capacitors} 60 2050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 2100 0 0 {name=M16 l=0.5u w=36.0u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 2130 0 1 {name=l108 lab=vplx}
 C {lab_pin.sym} 480 2100 0 0 {name=l109 lab=vpl}
 C {lab_pin.sym} 520 2070 0 1 {name=l110 lab=vdd}
 C {lab_pin.sym} 520 2100 0 1 {name=l111 lab=vdd}
-T {W/L 18/0.5: CMFB mirror diode, sized as M9 so the gate node pole stays above the CM crossover} 560 2050 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 2100 0 0 {name=CS1 model=cap_cmim w=2.58e-6 l=2.58e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1000 2070 0 1 {name=l112 lab=outp}
-C {lab_pin.sym} 1000 2130 0 1 {name=l113 lab=ctl}
-T {10 fF sense: about a third of the output CM reaches the control gate against the gate of M15} 1060 2050 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1500 2100 0 0 {name=CS2 model=cap_cmim w=2.58e-6 l=2.58e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1500 2070 0 1 {name=l114 lab=outn}
-C {lab_pin.sym} 1500 2130 0 1 {name=l115 lab=ctl}
-T {10 fF sense} 1560 2050 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 2100 0 0 {name=CR1 model=cap_cmim w=3.16e-6 l=3.16e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2000 2070 0 1 {name=l116 lab=rpa}
-C {lab_pin.sym} 2000 2130 0 1 {name=l117 lab=rpb}
-T {15 fF refresh: half the sense capacitor, settles the CM charge in a few cycles} 2060 2050 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2500 2100 0 0 {name=CR2 model=cap_cmim w=3.16e-6 l=3.16e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2500 2070 0 1 {name=l118 lab=rna}
-C {lab_pin.sym} 2500 2130 0 1 {name=l119 lab=rnb}
-T {15 fF refresh} 2560 2050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2360 0 0 {name=MS1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2330 0 1 {name=l120 lab=rpa}
-C {lab_pin.sym} -20 2360 0 0 {name=l121 lab=ph1}
-C {lab_pin.sym} 20 2390 0 1 {name=l122 lab=vcm}
-C {lab_pin.sym} 20 2360 0 1 {name=l123 lab=vss}
-T {minimum L switch, W 0.5 (N) and 1 (P) for a few kOhm into 15 fF} 60 2310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 2360 0 0 {name=MS1P l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 2390 0 1 {name=l124 lab=rpa}
-C {lab_pin.sym} 480 2360 0 0 {name=l125 lab=ph1b}
-C {lab_pin.sym} 520 2330 0 1 {name=l126 lab=vcm}
-C {lab_pin.sym} 520 2360 0 1 {name=l127 lab=vdd}
-T {minimum L switch, W 0.5 (N) and 1 (P) for a few kOhm into 15 fF} 560 2310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2360 0 0 {name=MS2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 2330 0 1 {name=l128 lab=rpb}
-C {lab_pin.sym} 980 2360 0 0 {name=l129 lab=ph1}
-C {lab_pin.sym} 1020 2390 0 1 {name=l130 lab=vref}
-C {lab_pin.sym} 1020 2360 0 1 {name=l131 lab=vss}
-T {minimum L switch, W 0.5 (N) and 1 (P) for a few kOhm into 15 fF} 1060 2310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 2360 0 0 {name=MS2P l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 2390 0 1 {name=l132 lab=rpb}
-C {lab_pin.sym} 1480 2360 0 0 {name=l133 lab=ph1b}
-C {lab_pin.sym} 1520 2330 0 1 {name=l134 lab=vref}
-C {lab_pin.sym} 1520 2360 0 1 {name=l135 lab=vdd}
-T {minimum L switch, W 0.5 (N) and 1 (P) for a few kOhm into 15 fF} 1560 2310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2360 0 0 {name=MS3N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 2330 0 1 {name=l136 lab=rpa}
-C {lab_pin.sym} 1980 2360 0 0 {name=l137 lab=ph2}
-C {lab_pin.sym} 2020 2390 0 1 {name=l138 lab=outp}
-C {lab_pin.sym} 2020 2360 0 1 {name=l139 lab=vss}
-T {minimum L switch, W 0.5 (N) and 1 (P) for a few kOhm into 15 fF} 2060 2310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 2360 0 0 {name=MS3P l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2520 2390 0 1 {name=l140 lab=rpa}
-C {lab_pin.sym} 2480 2360 0 0 {name=l141 lab=ph2b}
-C {lab_pin.sym} 2520 2330 0 1 {name=l142 lab=outp}
-C {lab_pin.sym} 2520 2360 0 1 {name=l143 lab=vdd}
-T {minimum L switch, W 0.5 (N) and 1 (P) for a few kOhm into 15 fF} 2560 2310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2620 0 0 {name=MS4N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2590 0 1 {name=l144 lab=rpb}
-C {lab_pin.sym} -20 2620 0 0 {name=l145 lab=ph2}
-C {lab_pin.sym} 20 2650 0 1 {name=l146 lab=ctl}
-C {lab_pin.sym} 20 2620 0 1 {name=l147 lab=vss}
-T {minimum L switch, W 0.5 (N) and 1 (P) for a few kOhm into 15 fF} 60 2570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 2620 0 0 {name=MS4P l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 2650 0 1 {name=l148 lab=rpb}
-C {lab_pin.sym} 480 2620 0 0 {name=l149 lab=ph2b}
-C {lab_pin.sym} 520 2590 0 1 {name=l150 lab=ctl}
-C {lab_pin.sym} 520 2620 0 1 {name=l151 lab=vdd}
-T {minimum L switch, W 0.5 (N) and 1 (P) for a few kOhm into 15 fF} 560 2570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2620 0 0 {name=MS5N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 2590 0 1 {name=l152 lab=rna}
-C {lab_pin.sym} 980 2620 0 0 {name=l153 lab=ph1}
-C {lab_pin.sym} 1020 2650 0 1 {name=l154 lab=vcm}
-C {lab_pin.sym} 1020 2620 0 1 {name=l155 lab=vss}
-T {minimum L switch, W 0.5 (N) and 1 (P) for a few kOhm into 15 fF} 1060 2570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 2620 0 0 {name=MS5P l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 2650 0 1 {name=l156 lab=rna}
-C {lab_pin.sym} 1480 2620 0 0 {name=l157 lab=ph1b}
-C {lab_pin.sym} 1520 2590 0 1 {name=l158 lab=vcm}
-C {lab_pin.sym} 1520 2620 0 1 {name=l159 lab=vdd}
-T {minimum L switch, W 0.5 (N) and 1 (P) for a few kOhm into 15 fF} 1560 2570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2620 0 0 {name=MS6N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 2590 0 1 {name=l160 lab=rnb}
-C {lab_pin.sym} 1980 2620 0 0 {name=l161 lab=ph1}
-C {lab_pin.sym} 2020 2650 0 1 {name=l162 lab=vref}
-C {lab_pin.sym} 2020 2620 0 1 {name=l163 lab=vss}
-T {minimum L switch, W 0.5 (N) and 1 (P) for a few kOhm into 15 fF} 2060 2570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 2620 0 0 {name=MS6P l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2520 2650 0 1 {name=l164 lab=rnb}
-C {lab_pin.sym} 2480 2620 0 0 {name=l165 lab=ph1b}
-C {lab_pin.sym} 2520 2590 0 1 {name=l166 lab=vref}
-C {lab_pin.sym} 2520 2620 0 1 {name=l167 lab=vdd}
-T {minimum L switch, W 0.5 (N) and 1 (P) for a few kOhm into 15 fF} 2560 2570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2880 0 0 {name=MS7N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2850 0 1 {name=l168 lab=rna}
-C {lab_pin.sym} -20 2880 0 0 {name=l169 lab=ph2}
-C {lab_pin.sym} 20 2910 0 1 {name=l170 lab=outn}
-C {lab_pin.sym} 20 2880 0 1 {name=l171 lab=vss}
-T {minimum L switch, W 0.5 (N) and 1 (P) for a few kOhm into 15 fF} 60 2830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 2880 0 0 {name=MS7P l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 2910 0 1 {name=l172 lab=rna}
-C {lab_pin.sym} 480 2880 0 0 {name=l173 lab=ph2b}
-C {lab_pin.sym} 520 2850 0 1 {name=l174 lab=outn}
-C {lab_pin.sym} 520 2880 0 1 {name=l175 lab=vdd}
-T {minimum L switch, W 0.5 (N) and 1 (P) for a few kOhm into 15 fF} 560 2830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2880 0 0 {name=MS8N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 2850 0 1 {name=l176 lab=rnb}
-C {lab_pin.sym} 980 2880 0 0 {name=l177 lab=ph2}
-C {lab_pin.sym} 1020 2910 0 1 {name=l178 lab=ctl}
-C {lab_pin.sym} 1020 2880 0 1 {name=l179 lab=vss}
-T {minimum L switch, W 0.5 (N) and 1 (P) for a few kOhm into 15 fF} 1060 2830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 2880 0 0 {name=MS8P l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 2910 0 1 {name=l180 lab=rnb}
-C {lab_pin.sym} 1480 2880 0 0 {name=l181 lab=ph2b}
-C {lab_pin.sym} 1520 2850 0 1 {name=l182 lab=ctl}
-C {lab_pin.sym} 1520 2880 0 1 {name=l183 lab=vdd}
-T {minimum L switch, W 0.5 (N) and 1 (P) for a few kOhm into 15 fF} 1560 2830 0 0 0.2 0.2 {}
-T {wire load estimate: 10 fF on each output route to the array, load and CMFB, 4 fF on the Miller nodes and the tail,} 0 2700 0 0 0.2 0.2 {}
-T {2 fF on the short CMFB gate and mirror nets} 0 2720 0 0 0.2 0.2 {}
-C {capa.sym} 0 2800 0 0 {name=Cw_outp m=1 value=10f}
-C {lab_pin.sym} 0 2770 0 1 {name=l184 lab=outp}
-C {lab_pin.sym} 0 2830 0 1 {name=l185 lab=vss}
-C {capa.sym} 150 2800 0 0 {name=Cw_outn m=1 value=10f}
-C {lab_pin.sym} 150 2770 0 1 {name=l186 lab=outn}
-C {lab_pin.sym} 150 2830 0 1 {name=l187 lab=vss}
-C {capa.sym} 300 2800 0 0 {name=Cw_o1p m=1 value=4f}
-C {lab_pin.sym} 300 2770 0 1 {name=l188 lab=o1p}
-C {lab_pin.sym} 300 2830 0 1 {name=l189 lab=vss}
-C {capa.sym} 450 2800 0 0 {name=Cw_o1n m=1 value=4f}
-C {lab_pin.sym} 450 2770 0 1 {name=l190 lab=o1n}
-C {lab_pin.sym} 450 2830 0 1 {name=l191 lab=vss}
-C {capa.sym} 600 2800 0 0 {name=Cw_ctl m=1 value=2f}
-C {lab_pin.sym} 600 2770 0 1 {name=l192 lab=ctl}
-C {lab_pin.sym} 600 2830 0 1 {name=l193 lab=vss}
-C {capa.sym} 750 2800 0 0 {name=Cw_tail m=1 value=4f}
-C {lab_pin.sym} 750 2770 0 1 {name=l194 lab=tail}
-C {lab_pin.sym} 750 2830 0 1 {name=l195 lab=vss}
-C {capa.sym} 900 2800 0 0 {name=Cw_vpl m=1 value=2f}
-C {lab_pin.sym} 900 2770 0 1 {name=l196 lab=vpl}
-C {lab_pin.sym} 900 2830 0 1 {name=l197 lab=vss}
+T {W/L 36/0.5: CMFB mirror diode, sized as M9} 560 2050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2100 0 0 {name=M16C l=0.5u w=60.0u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 2130 0 1 {name=l112 lab=vpl}
+C {lab_pin.sym} 980 2100 0 0 {name=l113 lab=vpc}
+C {lab_pin.sym} 1020 2070 0 1 {name=l114 lab=vplx}
+C {lab_pin.sym} 1020 2100 0 1 {name=l115 lab=vdd}
+T {W/L 60/0.5: replica of the cascode M5 on vpc, so M16 sees the drain voltage of M9 and the 1:1 mirror holds where the loads have 0.2 V} 1060 2050 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 2360 0 0 {name=CS1 model=cap_cmim w=1.82e-6 l=1.82e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 2330 0 1 {name=l116 lab=outp}
+C {lab_pin.sym} 1000 2390 0 1 {name=l117 lab=ctl}
+T {5 fF sense: small against the gate of M15, so the CM loop crosses over at 24 to 33 MHz at 20 MS/s, a third of the differential loop} 1060 2310 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 2360 0 0 {name=CS2 model=cap_cmim w=1.82e-6 l=1.82e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1500 2330 0 1 {name=l118 lab=outn}
+C {lab_pin.sym} 1500 2390 0 1 {name=l119 lab=ctl}
+T {5 fF sense} 1560 2310 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 2360 0 0 {name=CR1 model=cap_cmim w=2.24e-6 l=2.24e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2000 2330 0 1 {name=l120 lab=rpa}
+C {lab_pin.sym} 2000 2390 0 1 {name=l121 lab=rpb}
+T {7.5 fF refresh: 1.5 times the sense capacitor, so each ph2 moves the sense charge 60% of the way to vcm - vref} 2060 2310 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2500 2360 0 0 {name=CR2 model=cap_cmim w=2.24e-6 l=2.24e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2500 2330 0 1 {name=l122 lab=rna}
+C {lab_pin.sym} 2500 2390 0 1 {name=l123 lab=rnb}
+T {7.5 fF refresh} 2560 2310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2620 0 0 {name=MS1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2590 0 1 {name=l124 lab=rpa}
+C {lab_pin.sym} -20 2620 0 0 {name=l125 lab=ph1}
+C {lab_pin.sym} 20 2650 0 1 {name=l126 lab=vcm}
+C {lab_pin.sym} 20 2620 0 1 {name=l127 lab=vss}
+T {minimum L switch, W 0.5 (N) and 1 (P) for a few kOhm into 7.5 fF} 60 2570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 2620 0 0 {name=MS1P l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 2650 0 1 {name=l128 lab=rpa}
+C {lab_pin.sym} 480 2620 0 0 {name=l129 lab=ph1b}
+C {lab_pin.sym} 520 2590 0 1 {name=l130 lab=vcm}
+C {lab_pin.sym} 520 2620 0 1 {name=l131 lab=vdd}
+T {minimum L switch, W 0.5 (N) and 1 (P) for a few kOhm into 7.5 fF} 560 2570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2620 0 0 {name=MS2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 2590 0 1 {name=l132 lab=rpb}
+C {lab_pin.sym} 980 2620 0 0 {name=l133 lab=ph1}
+C {lab_pin.sym} 1020 2650 0 1 {name=l134 lab=vref}
+C {lab_pin.sym} 1020 2620 0 1 {name=l135 lab=vss}
+T {minimum L switch, W 0.5 (N) and 1 (P) for a few kOhm into 7.5 fF} 1060 2570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 2620 0 0 {name=MS2P l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 2650 0 1 {name=l136 lab=rpb}
+C {lab_pin.sym} 1480 2620 0 0 {name=l137 lab=ph1b}
+C {lab_pin.sym} 1520 2590 0 1 {name=l138 lab=vref}
+C {lab_pin.sym} 1520 2620 0 1 {name=l139 lab=vdd}
+T {minimum L switch, W 0.5 (N) and 1 (P) for a few kOhm into 7.5 fF} 1560 2570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2620 0 0 {name=MS3N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 2590 0 1 {name=l140 lab=rpa}
+C {lab_pin.sym} 1980 2620 0 0 {name=l141 lab=ph2}
+C {lab_pin.sym} 2020 2650 0 1 {name=l142 lab=outp}
+C {lab_pin.sym} 2020 2620 0 1 {name=l143 lab=vss}
+T {minimum L switch, W 0.5 (N) and 1 (P) for a few kOhm into 7.5 fF} 2060 2570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 2620 0 0 {name=MS3P l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2520 2650 0 1 {name=l144 lab=rpa}
+C {lab_pin.sym} 2480 2620 0 0 {name=l145 lab=ph2b}
+C {lab_pin.sym} 2520 2590 0 1 {name=l146 lab=outp}
+C {lab_pin.sym} 2520 2620 0 1 {name=l147 lab=vdd}
+T {minimum L switch, W 0.5 (N) and 1 (P) for a few kOhm into 7.5 fF} 2560 2570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2880 0 0 {name=MS4N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2850 0 1 {name=l148 lab=rpb}
+C {lab_pin.sym} -20 2880 0 0 {name=l149 lab=ph2}
+C {lab_pin.sym} 20 2910 0 1 {name=l150 lab=ctl}
+C {lab_pin.sym} 20 2880 0 1 {name=l151 lab=vss}
+T {minimum L switch, W 0.5 (N) and 1 (P) for a few kOhm into 7.5 fF} 60 2830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 2880 0 0 {name=MS4P l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 2910 0 1 {name=l152 lab=rpb}
+C {lab_pin.sym} 480 2880 0 0 {name=l153 lab=ph2b}
+C {lab_pin.sym} 520 2850 0 1 {name=l154 lab=ctl}
+C {lab_pin.sym} 520 2880 0 1 {name=l155 lab=vdd}
+T {minimum L switch, W 0.5 (N) and 1 (P) for a few kOhm into 7.5 fF} 560 2830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2880 0 0 {name=MS5N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 2850 0 1 {name=l156 lab=rna}
+C {lab_pin.sym} 980 2880 0 0 {name=l157 lab=ph1}
+C {lab_pin.sym} 1020 2910 0 1 {name=l158 lab=vcm}
+C {lab_pin.sym} 1020 2880 0 1 {name=l159 lab=vss}
+T {minimum L switch, W 0.5 (N) and 1 (P) for a few kOhm into 7.5 fF} 1060 2830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 2880 0 0 {name=MS5P l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 2910 0 1 {name=l160 lab=rna}
+C {lab_pin.sym} 1480 2880 0 0 {name=l161 lab=ph1b}
+C {lab_pin.sym} 1520 2850 0 1 {name=l162 lab=vcm}
+C {lab_pin.sym} 1520 2880 0 1 {name=l163 lab=vdd}
+T {minimum L switch, W 0.5 (N) and 1 (P) for a few kOhm into 7.5 fF} 1560 2830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2880 0 0 {name=MS6N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 2850 0 1 {name=l164 lab=rnb}
+C {lab_pin.sym} 1980 2880 0 0 {name=l165 lab=ph1}
+C {lab_pin.sym} 2020 2910 0 1 {name=l166 lab=vref}
+C {lab_pin.sym} 2020 2880 0 1 {name=l167 lab=vss}
+T {minimum L switch, W 0.5 (N) and 1 (P) for a few kOhm into 7.5 fF} 2060 2830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 2880 0 0 {name=MS6P l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2520 2910 0 1 {name=l168 lab=rnb}
+C {lab_pin.sym} 2480 2880 0 0 {name=l169 lab=ph1b}
+C {lab_pin.sym} 2520 2850 0 1 {name=l170 lab=vref}
+C {lab_pin.sym} 2520 2880 0 1 {name=l171 lab=vdd}
+T {minimum L switch, W 0.5 (N) and 1 (P) for a few kOhm into 7.5 fF} 2560 2830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3140 0 0 {name=MS7N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3110 0 1 {name=l172 lab=rna}
+C {lab_pin.sym} -20 3140 0 0 {name=l173 lab=ph2}
+C {lab_pin.sym} 20 3170 0 1 {name=l174 lab=outn}
+C {lab_pin.sym} 20 3140 0 1 {name=l175 lab=vss}
+T {minimum L switch, W 0.5 (N) and 1 (P) for a few kOhm into 7.5 fF} 60 3090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 3140 0 0 {name=MS7P l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 3170 0 1 {name=l176 lab=rna}
+C {lab_pin.sym} 480 3140 0 0 {name=l177 lab=ph2b}
+C {lab_pin.sym} 520 3110 0 1 {name=l178 lab=outn}
+C {lab_pin.sym} 520 3140 0 1 {name=l179 lab=vdd}
+T {minimum L switch, W 0.5 (N) and 1 (P) for a few kOhm into 7.5 fF} 560 3090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 3140 0 0 {name=MS8N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 3110 0 1 {name=l180 lab=rnb}
+C {lab_pin.sym} 980 3140 0 0 {name=l181 lab=ph2}
+C {lab_pin.sym} 1020 3170 0 1 {name=l182 lab=ctl}
+C {lab_pin.sym} 1020 3140 0 1 {name=l183 lab=vss}
+T {minimum L switch, W 0.5 (N) and 1 (P) for a few kOhm into 7.5 fF} 1060 3090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 3140 0 0 {name=MS8P l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 3170 0 1 {name=l184 lab=rnb}
+C {lab_pin.sym} 1480 3140 0 0 {name=l185 lab=ph2b}
+C {lab_pin.sym} 1520 3110 0 1 {name=l186 lab=ctl}
+C {lab_pin.sym} 1520 3140 0 1 {name=l187 lab=vdd}
+T {minimum L switch, W 0.5 (N) and 1 (P) for a few kOhm into 7.5 fF} 1560 3090 0 0 0.2 0.2 {}
+T {wire load estimate: 10 fF on each output route to the array, load and CMFB, 4 fF on the Miller nodes and the tail,} 0 3300 0 0 0.2 0.2 {}
+T {2 fF on the short CMFB gate and mirror nets} 0 3320 0 0 0.2 0.2 {}
+C {capa.sym} 0 3400 0 0 {name=Cw_outp m=1 value=10f}
+C {lab_pin.sym} 0 3370 0 1 {name=l188 lab=outp}
+C {lab_pin.sym} 0 3430 0 1 {name=l189 lab=vss}
+C {capa.sym} 150 3400 0 0 {name=Cw_outn m=1 value=10f}
+C {lab_pin.sym} 150 3370 0 1 {name=l190 lab=outn}
+C {lab_pin.sym} 150 3430 0 1 {name=l191 lab=vss}
+C {capa.sym} 300 3400 0 0 {name=Cw_o1p m=1 value=4f}
+C {lab_pin.sym} 300 3370 0 1 {name=l192 lab=o1p}
+C {lab_pin.sym} 300 3430 0 1 {name=l193 lab=vss}
+C {capa.sym} 450 3400 0 0 {name=Cw_o1n m=1 value=4f}
+C {lab_pin.sym} 450 3370 0 1 {name=l194 lab=o1n}
+C {lab_pin.sym} 450 3430 0 1 {name=l195 lab=vss}
+C {capa.sym} 600 3400 0 0 {name=Cw_ctl m=1 value=2f}
+C {lab_pin.sym} 600 3370 0 1 {name=l196 lab=ctl}
+C {lab_pin.sym} 600 3430 0 1 {name=l197 lab=vss}
+C {capa.sym} 750 3400 0 0 {name=Cw_tail m=1 value=4f}
+C {lab_pin.sym} 750 3370 0 1 {name=l198 lab=tail}
+C {lab_pin.sym} 750 3430 0 1 {name=l199 lab=vss}
+C {capa.sym} 900 3400 0 0 {name=Cw_vpl m=1 value=2f}
+C {lab_pin.sym} 900 3370 0 1 {name=l200 lab=vpl}
+C {lab_pin.sym} 900 3430 0 1 {name=l201 lab=vss}
+T {first-stage reset} 0 3560 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3700 0 0 {name=MRN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3670 0 1 {name=l400 lab=o1p}
+C {lab_pin.sym} -20 3700 0 0 {name=l401 lab=ph1}
+C {lab_pin.sym} 20 3730 0 1 {name=l402 lab=o1n}
+C {lab_pin.sym} 20 3700 0 1 {name=l403 lab=vss}
+T {Shorts the first-stage outputs in ph1, so the Miller capacitors drop the last residue and every amplify starts from a balanced output. 1/0.13 um puts under 2 fF on each side in ph2.} 60 3620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 3700 0 0 {name=MRP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 3730 0 1 {name=l404 lab=o1p}
+C {lab_pin.sym} 480 3700 0 0 {name=l405 lab=ph1b}
+C {lab_pin.sym} 520 3670 0 1 {name=l406 lab=o1n}
+C {lab_pin.sym} 520 3700 0 1 {name=l407 lab=vdd}
+T {2/0.13 um, twice the NMOS for equal drive at the first-stage output level} 560 3620 0 0 0.2 0.2 {}

@@ -23,16 +23,16 @@ C {sg13g2_stdcells/sg13g2_inv_2.sym} 320 0 0 0 {name=x2 VDD=vdd VSS=vss prefix=s
 C {lab_pin.sym} 280 0 0 0 {name=l3 lab=clkb}
 C {lab_pin.sym} 360 0 0 1 {name=l4 lab=clkd}
 T {true clock matched to clkb} 380 -50 0 0 0.15 0.15 {}
-C {sg13g2_stdcells/sg13g2_nor2_1.sym} 640 0 0 0 {name=x3 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_nor2b_1.sym} 640 0 0 0 {name=x3 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 580 -20 0 0 {name=l5 lab=clkb}
-C {lab_pin.sym} 580 20 0 0 {name=l6 lab=ph2}
+C {lab_pin.sym} 580 20 0 0 {name=l6 lab=hold2}
 C {lab_pin.sym} 700 0 0 1 {name=l7 lab=p1raw}
-T {ph1 waits for ph2 to fall} 700 -50 0 0 0.15 0.15 {}
-C {sg13g2_stdcells/sg13g2_nor2_1.sym} 960 0 0 0 {name=x4 VDD=vdd VSS=vss prefix=sg13g2_}
+T {ph1 waits for ph2b to rise, the later edge of the pair} 700 -50 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_nor2b_1.sym} 960 0 0 0 {name=x4 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 900 -20 0 0 {name=l8 lab=clkd}
 C {lab_pin.sym} 900 20 0 0 {name=l9 lab=hold1}
 C {lab_pin.sym} 1020 0 0 1 {name=l10 lab=p2raw}
-T {ph2 waits for ph1 to fall} 1020 -50 0 0 0.15 0.15 {}
+T {ph2 waits for ph1b to rise} 1020 -50 0 0 0.15 0.15 {}
 C {sg13g2_stdcells/sg13g2_inv_4.sym} 1280 0 0 0 {name=x5 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 1240 0 0 0 {name=l11 lab=p1raw}
 C {lab_pin.sym} 1320 0 0 1 {name=l12 lab=ph1e_n}
@@ -52,11 +52,12 @@ T {strobe of six latches, own driver} 380 170 0 0 0.15 0.15 {}
 C {sg13g2_stdcells/sg13g2_dlygate4sd2_1.sym} 640 220 0 0 {name=x9 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 600 220 0 0 {name=l19 lab=p1raw}
 C {lab_pin.sym} 680 220 0 1 {name=l20 lab=p1late}
-T {sets ph1 after ph1e: 0.25 ns at tt, 0.37 ns at ss_cold, 0.2 ns at ff_hot} 700 170 0 0 0.15 0.15 {}
-C {sg13g2_stdcells/sg13g2_inv_4.sym} 960 220 0 0 {name=x10 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 920 220 0 0 {name=l21 lab=p1late}
-C {lab_pin.sym} 1000 220 0 1 {name=l22 lab=ph1_n}
-T {late branch taper} 1020 170 0 0 0.15 0.15 {}
+T {sets the fall of ph1 after ph1e} 700 170 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_nor2_2.sym} 960 220 0 0 {name=x10 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 900 200 0 0 {name=l21 lab=p1late}
+C {lab_pin.sym} 900 240 0 0 {name=l51 lab=p1raw}
+C {lab_pin.sym} 1020 220 0 1 {name=l22 lab=ph1_n}
+T {ph1 rises with ph1e and falls after it} 1020 170 0 0 0.15 0.15 {}
 C {sg13g2_stdcells/sg13g2_inv_8.sym} 1280 220 0 0 {name=x11 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 1240 220 0 0 {name=l23 lab=ph1_n}
 C {lab_pin.sym} 1320 220 0 1 {name=l24 lab=ph1}
@@ -65,10 +66,14 @@ C {sg13g2_stdcells/sg13g2_inv_8.sym} 1600 220 0 0 {name=x12 VDD=vdd VSS=vss pref
 C {lab_pin.sym} 1560 220 0 0 {name=l25 lab=ph1}
 C {lab_pin.sym} 1640 220 0 1 {name=l26 lab=ph1b}
 T {complement of ph1} 1660 170 0 0 0.15 0.15 {}
-C {sg13g2_stdcells/sg13g2_dlygate4sd2_1.sym} 0 440 0 0 {name=x13 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} -40 440 0 0 {name=l27 lab=ph1}
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 0 440 0 0 {name=x13 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -40 440 0 0 {name=l27 lab=ph1b}
 C {lab_pin.sym} 40 440 0 1 {name=l28 lab=hold1}
-T {non-overlap after ph1 falls} 60 390 0 0 0.15 0.15 {}
+T {non-overlap after ph1: sd3 for its long-channel stages, whose delay spreads least over the corners} 60 390 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 0 880 0 0 {name=x15 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -40 880 0 0 {name=l49 lab=ph2b}
+C {lab_pin.sym} 40 880 0 1 {name=l50 lab=hold2}
+T {non-overlap after ph2} 60 830 0 0 0.15 0.15 {}
 C {sg13g2_stdcells/sg13g2_inv_4.sym} 320 440 0 0 {name=x14 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 280 440 0 0 {name=l29 lab=p2raw}
 C {lab_pin.sym} 360 440 0 1 {name=l30 lab=ph2_n}

@@ -63,4 +63,4 @@ C {sg13g2_pr/rppd.sym} 1500 0 0 0 {name=R16 w=2e-6 l=2.4e-6 model=rppd body=vss 
 C {lab_pin.sym} 1500 -30 0 1 {name=l31 lab=lrefp}
 C {lab_pin.sym} 1500 30 0 1 {name=l32 lab=r15}
 T {2/2.4 um rppd: 312 ohm a segment, 5 kohm in all, so 100 uA from a 0.5 V span and 0.3 mV of} 0 80 0 0 0.2 0.2 {}
-T {tap settling into the 30 fF comparator inputs in well under 1 ns; 2 um wide for matching} 0 100 0 0 0.2 0.2 {}
+T {tap settling into two comparator inputs of about 20 fF each in well under 1 ns; 2 um wide for matching} 0 100 0 0 0.2 0.2 {}
