@@ -17,8 +17,9 @@ Vidle idle 0 {idle*vdd}
 * measure the comparator supply on its own
 Vcmp vdd vdd_cmp 0
 
-* drive the clock through 50 ohm, low at first so that the run begins in ph2
-Vclk clk_src 0 PULSE(0 {vdd} {start-50p} 100p 100p {per/2-100p} {per})
+* Drive the clock through 50 ohm, low at first so that the run begins in ph2. The edges take 200 ps,
+* because with 100 ps the run stopped at tt with a timestep too small in phase_gen at the first edge.
+Vclk clk_src 0 PULSE(0 {vdd} {start-100p} 200p 200p {per/2-200p} {per})
 Rclk clk_src clk 50
 xphases vdd 0 clk ph1 ph1b ph1e ph1eb ph2 ph2b strobe phase_gen
 
@@ -91,7 +92,7 @@ xlb5 qb5 vdd 0 gates5
 
 * start from ph2 with the bias up and every latch holding a low decision,
 * because the operating point does not converge at ss_cold without these hints
-.nodeset v(xphases.clkb)={vdd} v(xphases.clkd)=0 v(xphases.p1raw)=0 v(xphases.p2raw)={vdd} v(xphases.hold1)=0
+.nodeset v(xphases.clkb)={vdd} v(xphases.clkd)=0 v(xphases.p1raw)=0 v(xphases.p2raw)={vdd} v(xphases.hold1)={vdd} v(xphases.hold2)=0
 .nodeset v(ph1)=0 v(ph2)={vdd} v(strobe)={vdd}
 .nodeset v(xbias.vref)=0.3 v(xbias.gate2)=0.63 v(xbias.mirror)=0.7 v(xbias.nref)=0.31
 .nodeset v(q0)=0 v(qb0)={vdd} v(q1)=0 v(qb1)={vdd} v(q2)=0 v(qb2)={vdd} v(q3)=0 v(qb3)={vdd} v(q4)=0 v(qb4)={vdd} v(q5)=0 v(qb5)={vdd}

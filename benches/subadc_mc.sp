@@ -91,7 +91,7 @@ xload5 t5 vdd 0 subadc_five_gates
 
 * start from ph2 with the bias up and every latch holding a low decision,
 * so that the operating point converges without stepping
-.nodeset v(xphases.clkb)={vdd} v(xphases.clkd)=0 v(xphases.p1raw)=0 v(xphases.p2raw)={vdd} v(xphases.hold1)=0
+.nodeset v(xphases.clkb)={vdd} v(xphases.clkd)=0 v(xphases.p1raw)=0 v(xphases.p2raw)={vdd} v(xphases.hold1)={vdd} v(xphases.hold2)=0
 .nodeset v(ph1)=0 v(ph2)={vdd} v(strobe)={vdd}
 .nodeset v(xbias.vref)=0.3 v(xbias.gate2)=0.63 v(xbias.mirror)=0.7 v(xbias.nref)=0.31
 .nodeset v(t0)=0 v(xsubadc.tb0)={vdd} v(t1)=0 v(xsubadc.tb1)={vdd} v(t2)=0 v(xsubadc.tb2)={vdd} v(t3)=0 v(xsubadc.tb3)={vdd} v(t4)=0 v(xsubadc.tb4)={vdd} v(t5)=0 v(xsubadc.tb5)={vdd}
@@ -100,7 +100,8 @@ xload5 t5 vdd 0 subadc_five_gates
 
 .control
 save vd t0 t1 t2 t3 t4 t5
-let tmax = per / 25
+* Hold every step to 2 ns, because longer steps in idle stopped at clock edges with a timestep too small.
+let tmax = 2n
 let tstop = start + 42.8 * per
 tran $&tmax $&tstop 0 $&tmax
 

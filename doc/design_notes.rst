@@ -143,6 +143,19 @@ Threshold search stopped at clock edges
    edges take 200 ps. One sample in idle still stopped at a strobe edge with KLU, and ran with the
    default solver, which ``subadc_mc`` now uses.
 
+Phase generator hints out of date
+   The comparator benches hinted the phase generator's ``hold1`` node low, as in the first cut, where it
+   followed ph1. It now follows ph1b, so the hint fought the operating point, and ``comparator_gain``
+   stopped at tt with a timestep too small at the first clock edge. The hints now hold ``hold1`` high and
+   ``hold2`` low, and its clock edges take 200 ps, as in ``subadc_mc``.
+
+Idle search stopped at clock edges
+   With a longest time step of a 25th of the period (8 ns at 5 MS/s) and the default solver, 1 to 4
+   idle samples of ``subadc_mc`` in 30 stopped with a timestep too small in the phase generator at a
+   clock edge, each run of the 30 at different samples. A 20 fF clock line and a smooth clock each moved
+   the failures to other samples. The longest step is now 2 ns in both modes, which let the six samples
+   that had failed run.
+
 Braced sum in a B-source
    In ngspice 45, ``floor(time/{per} - {start/per + 2})`` evaluated as if the braced term had the
    opposite sign, as a test deck showed. The terms are written apart.

@@ -164,7 +164,7 @@ figures are from the schematic.
      - Own tail mirror, cascode bias with the cascode's L, wider cascodes and second stage, a tracking
        common-mode replica and smaller sense capacitors. Gain 73.8 to 84.9 dB, common-mode phase margin
        at least 51 degrees, static common-mode error -5 to -16 mV (``ota_loop``).
-     - Rows ``ota_dc_gain``, ``ota_swing_gain``, ``cm_phase_margin``, ``phase_margin``,
+     - Rows ``ota_dc_gain``, ``cm_phase_margin``, ``phase_margin``,
        ``ota_bandwidth`` (``ota_loop``), ``ota_cm_error`` (``ota_cm``) and ``residue_error`` at every
        corner, ``ota_offset`` (``ota_offset``, 30 samples).
    * - 18

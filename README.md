@@ -26,70 +26,109 @@ the bias current when `idle` is high.
 
 ## Results
 
-Figures of the schematic (no block is drawn yet), from the `signoff run` that `.ci/run` made on a clean
-clone, over the corners of `signoff/ingaro.limits.toml`: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C),
-ss_hot (1.08 V, 105 C) and ff_hot (1.32 V, 105 C). The two residue rows were read from that run's
-waveforms at the amplifier output, as `ingaro.post` now does. The worst corner is named. Each run of
-`signoff run` leaves its own table in `build/signoff/ingaro/spec/table.md`.
-
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| function_typical (stage_ramp) | at most 1 LSB | 0.39 LSB | tt | met |
-| function_sine_typical (stage_sine) | at most 1 LSB | 0.28 LSB | tt | met |
-| function (stage_ramp) | at most 1 LSB | 1.39 LSB | ss_cold | open |
-| residue_error (residue) | at most 2 mV | 1.94 mV | ff_hot (0.39 at tt) | met |
-| residue_error_idle (residue) | at most 2 mV | 0.79 mV | ff_hot | met |
-| phase_margin (ota_loop) | at least 55 deg | 64.0 deg | ff_hot, idle | met |
-| cm_phase_margin (ota_loop) | at least 45 deg | 36.9 deg | ss_cold | open |
-| bias_startup | at most 2 us | 0.81 us | ss_cold | met |
-| threshold_n5 ... threshold_p5 (subadc_mc, 30 samples, 3 sigma) | +/-40 mV | 9.9 mV | tt, +62.5 mV | met |
-| sampled_sfdr (sfdr) | at least 62 dBc | 97.1 dBc | ff_hot | met |
-| power (stage_power) | at most 3 mW | 1.21 mW | tt | met |
-| power_idle (stage_power) | at most 0.9 mW | 0.49 mW | tt | met |
-| dnl_trimmed, model_agreement, logic rows | | | | not built |
-| inl_trimmed, sndr_nyquist (stretch) | | | | not built |
+RESULTS_TABLE
 
 Rows of the project's own:
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| cfg_in_amplify (stage_ramp): cfg edges inside ph2 | 0 | 0 | every corner | met |
-| preamp_gain (comparator_gain) | at least 3 | 3.71 | ss_hot | met |
-| ota_dc_gain (ota_loop) | at least 72 dB | 61.6 dB | ff_hot | open |
-| ota_cm_recovery (ota_cm) | at most 100 mV | 76.3 mV | ss_cold, idle | met |
-| boost_peak (sfdr) | at most 3.0 V | 2.89 V | ff_hot | met |
-| threshold_*_idle (subadc_mc at 5 MS/s, 30 samples) | +/-40 mV | 7.1 mV | tt, +62.5 mV | met |
+OWN_TABLE
 
 Every open row stands in `signoff/pending` with its figure, together with the parts not built yet: the
-drawn and extracted MDAC core, the pipeline model, the trim logic, its bench and OpenROAD flow, the
-datasheet and three of the four planted faults. The fourth, both Miller capacitors of the OTA at a fifth
-of their size, is planted by `signoff run` and fails `phase_margin` (31 to 40 degrees).
+drawn and extracted MDAC core with its own configuration, the pipeline model, the trim logic, its bench and
+OpenROAD flow, the datasheet and three of the four planted faults. The fourth, both Miller capacitors of
+the OTA at a fifth of their size, is planted by `signoff run` and fails `phase_margin`.
 
 ![Ramp and sine through the stage](doc/stage_demo.png)
 
 The plot is written by `python3 -m ingaro.demo` from the stage_ramp and stage_sine runs at tt on the
-schematic: the stage code as D Vref/4, the residue, and the input reconstructed from both.
+schematic: the stage code as D Vref/4, the residue held by the next stage, and the input reconstructed
+from both.
 
-## Notes on this first cut
+## Benches
 
-Every block is a first cut that works at the typical corner. Where the design departs from the plan, or a
-figure is not what it seems, it is said here:
+The residue rows run on the MDAC core with its bootstrapped switches, the stage's own phase generator and
+bias generator, and the next-stage input, while the bench forces the stage code and sets the control words
+through the decoder's own output gates (`benches/core_harness.sp`). `residue` forces the code one step off
+at a threshold, so the residue reaches +/-0.49 V at every code from -3 to +3, in every configuration and
+both signs, and the sign alternates from one conversion to the next. `overrange` holds 1.1 times full
+scale for four conversions, and `mode_change` converts at 5 MS/s, then 20 MS/s, then 5 MS/s. The
+whole-stage benches (`stage_ramp`, `stage_sine`, `stage_power`) run every block on transistors with the
+stage logic in d_cosim. `phases` runs the phase generator with the whole stage as its load.
 
-- A unit whose DAC role is zero has its two bottom plates shorted together and also tied to `vcm`. A
-  floating pair left the top-plate common mode without an anchor, and the OTA latched with its outputs at
-  a rail (`doc/design_notes.rst`).
-- Each comparator's input capacitor is 144 fF, not 30 fF, to keep 0.81 of the input at the preamp gates,
-  so the six comparators load each input with about 0.9 pF.
-- The bootstrapped switch uses two stacked 20 pF boot capacitors and a 19 pF clamp reservoir a side. They
-  are large, and the switch draws about 0.3 mW in all.
-- The whole-stage benches power the stage up from 0 V, because its operating point does not converge at
-  ss_cold. The warm-up of 2 us and at least 20 conversions covers the start-up.
-- `residue.error_mv` is the amplifier output 0.2 ns before ph2 falls, the end of amplify. The held value
-  on the next-stage replica is printed beside it as `next_stage_error_mv`, which no row judges. It adds
-  the replica switch's own charge injection, about 2.4 mV of gain error at tt.
-- The stage logic runs in d_cosim, so its own power is not in `stage_power`. The kit buffers that
-  drive the decoder are.
+The next-stage input of every stage and core bench (`benches/next_stage.sp`) is bottom-plate sampled: its
+top plates open on the clock edge that ends ph2 and its bottom plates at ph2 falling, with a 0.35 V input
+common mode. The residue rows read the amplifier output 0.2 ns before ph2 falls, and the value held by the
+next stage is printed beside it as `next_stage_error_mv`. The function rows read the held value.
+
+Every stage and core bench powers up from 0 V, because the operating point does not converge at ss_cold,
+and warms up for 20 conversions at 20 MS/s and 10 at 5 MS/s. The row `warm_up` holds that the core has
+settled by then.
+
+## Notes on this cut
+
+Where the design departs from the plan, or a figure is not what it seems, it is said here:
+
+- A unit whose DAC role is zero has its two bottom plates shorted together and also tied to `vcm`, so the
+  top-plate common mode is anchored in every code.
+- The OTA shorts its first-stage outputs in ph1, so every amplify starts from a balanced output.
+- The sampling devices are 44/0.6 um with 80 to 90 ohm at tt, over the plan's 60 ohm, because the switches
+  were sized for the plan's 0.25 mW budget of the phase generator, switches and decoder.
+- The comparator input capacitors are 80 fF, and the input path tracks at 403 MHz or more at 20 MS/s.
+- The stage logic runs in d_cosim, so its own power is not in `stage_power`. The kit buffers that drive
+  the decoder are.
+- The MDAC core is not drawn yet, so every row that names the extracted core runs on the schematic with
+  its estimated wire loads.
 - Noise was not simulated in this cut.
+
+## Crossed corners
+
+Each block's shortest bench was run once outside CI at the crossings that the specification's ranges
+allow: sf and fs at 1.2 V and 27 C, ss at 1.32 V and -40 C, ff at 1.08 V and 105 C, and tt with the
+resistors and capacitors at wcs and at bcs (`make crossed`, configuration `sweeps/crossed.toml`). Figures
+are from the schematic, runs of `signoff sim` at each corner.
+
+| Corner | bias_startup (us) | OTA gain, 20 / 5 MS/s (dB) | phase margin (deg) | CM phase margin (deg) | preamp gain | threshold shift under slope (mV) | shortest non-overlap (ns) | sampled SFDR (dBc) | boost peak (V) |
+|---|---|---|---|---|---|---|---|---|---|
+| sf, 1.2 V, 27 C | 0.102 | 81.8 / 82.2 | 69.2 | 57.0 | 4.04 | 3.99 | 0.616 | 96.1 | 2.724 |
+| fs, 1.2 V, 27 C | 0.094 | 80.8 / 78.5 | 68.9 | 57.4 | 3.83 | 3.99 | 0.635 | 88.3 | 2.688 |
+| ss, 1.32 V, -40 C | 0.101 | 85.5 / 88.0 | 69.2 | 55.7 | 4.75 | 4.44 | 0.561 | 92.8 | 2.927 |
+| ff, 1.08 V, 105 C | 0.122 | 72.8 / **69.2** | 69.7 | 59.9 | 3.23 | 3.49 | 0.672 | 92.8 | 2.519 |
+| tt, wcs passives | 0.104 | 81.6 / 80.4 | 69.9 | 56.3 | 3.91 | 4.49 | 0.626 | 90.7 | 2.704 |
+| tt, bcs passives | 0.090 | 81.0 / 81.2 | 67.8 | 58.2 | 4.14 | 2.99 | 0.626 | 89.3 | 2.703 |
+
+Phase margins, common-mode margins, gains and shifts are the worse of the two modes. The OTA figures come
+from `ota_loop` before the first-stage reset switch was added, which is open in amplify. Four of the six
+threshold shifts come from a version of `comparator_skew` that differed only in its clock edge and
+read-out, which gave the same figure within 0.01 mV at the other two corners. The core benches
+(`ota_cm`, `residue`) were not run at the crossed corners.
+
+Two cases failed and one was mended:
+
+- At ss with 1.32 V and -40 C the bias generator's start-up stayed half on and the loop oscillated between
+  10.2 and 13 uA (15 us to settle). A longer start-up load mended it; it is held by `bias_startup` at the
+  locked corners and was rerun at all six crossed corners.
+- At ff with 1.08 V and 105 C the OTA's gain falls to 69.2 dB in idle (68.7 and 66.5 dB at the ends of
+  the output swing), under the 72 dB of `ota_dc_gain`, and the smallest Vgs of the sampling devices is
+  1.590 V against the plan's 1.6 V. Both stand in `signoff/pending`.
+
+## Area
+
+Device area of each leaf cell from its netlist (`make area`): gate area W L of every MOS device, plate
+area of every MIM capacitor and resistor, and the footprint of every kit standard cell. Wiring, spacing
+and wells are not counted, so the drawn cells will be larger.
+
+| Cell | Device area (um2) |
+|---|---|
+| bias_gen | 914 |
+| phase_gen | 240 |
+| bootstrap_switch (one a side) | 22741 |
+| cap_array | 538 |
+| mdac_switches | 212 |
+| ota | 1001 |
+| comparator (six) | 275 |
+| ref_ladder | 77 |
+| switch_decoder | 621 |
+
+The two bootstrapped switches take about 0.045 mm2 of MIM capacitors, most of the stage's device area.
 
 ## Getting started
 
@@ -103,8 +142,8 @@ make demo    # install the Python packages, build, and run a ramp and a sine thr
 make test    # install the Python packages and run the measurement tests
 ```
 
-`make demo` prints the code and residue of each of the 64 conversions of both runs as a table and writes
-`build/demo/stage_demo.png`. It takes about 40 minutes of one core.
+`make demo` runs the two stage benches side by side on two cores, prints the code and residue of each of
+the 64 conversions of both runs as a table and writes `build/demo/stage_demo.png`. DEMO_TIME
 
 Other targets:
 
@@ -114,6 +153,8 @@ Other targets:
 | `make cosim` | builds the Verilator library of the stage logic for d_cosim |
 | `make bench BENCH=ota_loop CORNER=tt` | runs one bench at one corner through `signoff sim` |
 | `make signoff` | runs `signoff run signoff/ingaro.toml`, every bench at every corner |
+| `make crossed` | runs each block's shortest bench at the crossed corners, outside CI |
+| `make area` | prints the device area of every leaf cell |
 
 ## Layout of the repository
 
@@ -122,19 +163,16 @@ Other targets:
 | `xschem/` | leaf cells: bias_gen, phase_gen, bootstrap_switch, cap_array, mdac_switches, ota, comparator, ref_ladder, switch_decoder |
 | `spice/` | levels above the leaves: mdac_core, subadc, ingaro_stage |
 | `rtl/` | stage logic: swap_sequencer, thermometer_encoder, ingaro_logic |
-| `benches/` | ngspice testbenches; `stage_harness.sp` holds the sources, the logic and the next-stage replica of the whole-stage benches |
-| `ingaro/` | measurements of the stage benches (reconstruction, residue error, sine fit, spectrum) and the demo |
+| `benches/` | ngspice testbenches; `stage_harness.sp` holds the sources and the logic of the whole-stage benches, `core_harness.sp` those of the core benches, `next_stage.sp` the next-stage input |
+| `ingaro/` | measurements of the stage benches (reconstruction, residue error, recovery, sine fit, spectrum), the device area and the demo |
+| `sweeps/` | the configuration of the crossed corners, run outside CI |
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items |
 | `tests/` | tests of the measurements, and the planted faults |
 | `doc/` | design review and design notes |
 
 ## Simulation time
 
-One whole-stage conversion at 20 MS/s takes about 10 s of one core at tt on this machine (a 64-step
-stage_ramp run of 105 conversions took 17.9 minutes alone), and up to 17 s while eight runs share the
-cores. A whole-stage bench holds at most 64 measured conversions after a warm-up of 2 us and at least 20
-conversions, and a sub-ADC mismatch sample at most 96 conversions (8 bisection steps of 2 conversions for
-each of the six thresholds), about 2.5 minutes. CI took 75 minutes of wall time (580 minutes of CPU) on the 8 cores of this machine, measured on a clean clone, over the 45 minutes that the plan allows, so the time stands open in `signoff/pending`.
+SIM_TIME
 
 ## Continuous integration
 
