@@ -189,7 +189,7 @@ figures are from the schematic.
      - 40 of the 105 conversions of each 20 MS/s stage run were warm-up.
      - moderate
      - The warm-up is 20 conversions at 20 MS/s and 10 at 5 MS/s from power-up, which the core settles
-       within: two zero-input conversions of one configuration at its end agree within 2 uV.
+       within: two zero-input conversions of one configuration at its end agree within 2.1 uV at every corner.
      - Row ``warm_up`` (``residue.warm_delta_mv``, at most 0.1 mV) at every corner and in both modes.
    * - 21
      - The output reset left 80 to 180 mV of a 0.42 V residue on the output through ph1, so each amplify

@@ -26,11 +26,56 @@ the bias current when `idle` is high.
 
 ## Results
 
-RESULTS_TABLE
+Figures of the schematic (the core is not drawn yet), from the `signoff run` that `.ci/run` made on a clean
+clone, over the corners of `signoff/ingaro.limits.toml`: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C),
+ss_hot (1.08 V, 105 C) and ff_hot (1.32 V, 105 C). The worst corner is named. Each run of `signoff run`
+leaves its own table in `build/signoff/ingaro/spec/table.md`.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| function_typical (stage_ramp) | at most 1 LSB | 0.28 LSB | tt | met |
+| function_sine_typical (stage_sine) | at most 1 LSB | 0.39 LSB | tt | met |
+| function (stage_ramp) | at most 1 LSB | 0.29 LSB | ff_hot (0.28 at ss_cold) | met |
+| residue_error (residue) | at most 2 mV | 0.87 mV | ff_hot (0.34 at tt) | met |
+| residue_error_idle (residue) | at most 2 mV | 0.98 mV | ff_hot | met |
+| phase_margin (ota_loop) | at least 55 deg | 65.1 deg | ff_hot | met |
+| cm_phase_margin (ota_loop) | at least 45 deg | 51.0 deg | ss_cold | met |
+| bias_startup | at most 2 us | 0.15 us | ss_hot | met |
+| threshold_n5 ... threshold_p5 (subadc_mc, 30 samples, 3 sigma) | +/-40 mV | 10.2 mV | tt, +312.5 mV | met |
+| sampled_sfdr (sfdr) | at least 62 dBc | 81.4 dBc | ff_hot | met |
+| power (stage_power) | at most 3 mW | 1.48 mW | tt | met |
+| power_idle (stage_power) | at most 0.9 mW | 0.52 mW | tt | met |
+| dnl_trimmed, model_agreement, logic rows | | | | not built |
+| inl_trimmed, sndr_nyquist (stretch) | | | | not built |
 
 Rows of the project's own:
 
-OWN_TABLE
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| warm_up (residue.warm_delta_mv) | at most 0.1 mV | 0.0021 mV | ff_hot | met, see below |
+| overrange_recovery (overrange) | at most 2 mV | 0.26 mV | tt | met |
+| mode_recovery (mode_change) | at most 2 mV | 0.28 mV | tt | met |
+| cfg_in_amplify (stage_ramp): cfg edges inside ph2 | 0 | 0 | every corner | met |
+| preamp_gain (comparator_gain) | at least 3 | 3.55 | ss_hot | met |
+| comparator_skew (comparator_skew) | at most 15 mV | 5.5 mV | ss_cold, idle | met |
+| comparator_bandwidth (comparator_gain) | at least 300 MHz | 403 MHz | ss_cold | met |
+| ota_dc_gain (ota_loop) | at least 72 dB | 73.7 dB | ff_hot, idle | met |
+| ota_bandwidth (ota_loop) | at least 70 MHz | 73.6 MHz | ss_hot | met |
+| ota_offset (ota_offset, 30 samples, 3 sigma, at the stage input) | +/-10 mV | 8.2 mV | tt | met |
+| ota_cm_error (ota_cm) | at most 25 mV | 23.1 mV | ss_cold | met |
+| ota_cm_recovery (ota_cm) | at most 100 mV | 73.3 mV | ff_hot | met |
+| boost_peak (sfdr) | at most 3.0 V | 2.85 V | ff_hot | met |
+| phase_nonoverlap (phases) | at least 0.3 ns | 0.505 ns | ff_hot | met |
+| phase_lead (phases) | at least 0.1 ns | 0.246 ns | ff_hot | met |
+| boot_turn_off (phases) | at most 0.5 V | 0.37 V | ss_hot, idle | met |
+| threshold_*_idle (subadc_mc at 5 MS/s, 30 samples) | +/-40 mV | 8.0 mV | tt, +312.5 mV | met |
+
+That run ended SIGNOFF FAIL on one item: `warm_up` printed 0.0021 mV, and signoff took a figure so far
+under its 0.1 mV limit for one without its unit prefix. The figure is in mV, and the residue bench now says
+so (`as_printed`). After that change one `signoff sim` of `residue` at ff_hot was run, not the whole
+sign-off again. Every other failed item of that run is a part not built yet and stands in
+`signoff/pending`. The residue held by the next stage is within 2.7 mV of the amplifier output at every
+corner (`next_stage_error_mv`, no row).
 
 Every open row stands in `signoff/pending` with its figure, together with the parts not built yet: the
 drawn and extracted MDAC core with its own configuration, the pipeline model, the trim logic, its bench and
@@ -58,6 +103,8 @@ The next-stage input of every stage and core bench (`benches/next_stage.sp`) is 
 top plates open on the clock edge that ends ph2 and its bottom plates at ph2 falling, with a 0.35 V input
 common mode. The residue rows read the amplifier output 0.2 ns before ph2 falls, and the value held by the
 next stage is printed beside it as `next_stage_error_mv`. The function rows read the held value.
+`ota_cm` also prints `residue_error_mv`, the output at the ph2 crossing where it already moves, which no
+row reads.
 
 Every stage and core bench powers up from 0 V, because the operating point does not converge at ss_cold,
 and warms up for 20 conversions at 20 MS/s and 10 at 5 MS/s. The row `warm_up` holds that the core has
@@ -143,7 +190,7 @@ make test    # install the Python packages and run the measurement tests
 ```
 
 `make demo` runs the two stage benches side by side on two cores, prints the code and residue of each of
-the 64 conversions of both runs as a table and writes `build/demo/stage_demo.png`. DEMO_TIME
+the 64 conversions of both runs as a table and writes `build/demo/stage_demo.png`. In the CI run the two benches at tt took 33 and 35 minutes each while eight runs shared the cores; `make demo` itself was not timed in this cut.
 
 Other targets:
 
@@ -172,7 +219,18 @@ Other targets:
 
 ## Simulation time
 
-SIM_TIME
+The last clean-clone run of `.ci/run` took 58.9 minutes of wall time and 450 CPU-minutes (user and
+system time of the whole run) on the 8 cores of this machine, with an empty HOME. That is over the
+200 CPU-minutes and 45 minutes of the plan, and on a machine of 2 cores it would take over 120 minutes,
+so the time stands open in `signoff/pending`. The runs summed to 461 minutes of wall time while they
+shared the cores. The five most costly runs were `stage_ramp` at ss_cold (35.4 minutes), `stage_sine` at
+tt (34.7), and `stage_ramp` at ss_hot, tt and ff_hot (33.3, 33.0 and 32.7). By bench: `stage_ramp` 135,
+`subadc_mc` 119 (60 samples of about 2 minutes), `residue` 39, `stage_sine` 35, `phases` 33 minutes.
+
+A whole-stage conversion at 20 MS/s takes about 20 s of one core while eight runs share the cores, so
+the 85 conversions of a `stage_ramp` run (20 of warm-up) take about half an hour. A core conversion takes
+about 4 s. A whole-stage bench holds at most 64 measured conversions after its warm-up, and a sub-ADC
+mismatch sample 43 conversions in one transient.
 
 ## Continuous integration
 
