@@ -217,4 +217,6 @@ figures are from the schematic.
      - The residue rows run on the core with the stage code forced and the words set through the
        decoder's output gates, the warm-up is as long as the stage needs, and the threshold search is one
        transient a sample.
-     - CI's CPU-minutes and wall time of the last clean-clone run, in the README.
+     - CI's CPU-minutes and wall time of the last clean-clone run, in the README: 450 CPU-minutes and
+       59 minutes on 8 cores, still over the 200 CPU-minutes and 45 minutes of the plan, so the case
+       stays open in ``signoff/pending``.

@@ -84,8 +84,8 @@ the OTA at a fifth of their size, is planted by `signoff run` and fails `phase_m
 
 ![Ramp and sine through the stage](doc/stage_demo.png)
 
-The plot is written by `python3 -m ingaro.demo` from the stage_ramp and stage_sine runs at tt on the
-schematic: the stage code as D Vref/4, the residue held by the next stage, and the input reconstructed
+The plot is written by `python3 -m ingaro.demo --reuse build/signoff/ingaro/spec` from the stage_ramp and
+stage_sine runs at tt of the clean-clone sign-off run, on the schematic: the stage code as D Vref/4, the residue held by the next stage, and the input reconstructed
 from both.
 
 ## Benches
