@@ -63,7 +63,7 @@ Gain fell at the hot corners
    0.5 V and the PMOS cascode went into triode. The DC gain was 68.8 dB at ss_hot and 57.7 dB at ff_hot
    (``ota_loop``). The tail now has its own 1:7 mirror (120/2 um on ``vbt``), the cascode bias device has
    the cascode's L, the PMOS cascode bias is 3/0.4 um, and the cascodes and the second-stage devices
-   (160/0.3 um) are wider. The gain is now 73.8 to 84.9 dB at the four corners in both modes.
+   (160/0.3 um) are wider. The gain is now 73.7 to 84.9 dB at the four corners in both modes.
 
 Tail bias shared with the output sinks
    The sinks' gate-drain capacitance coupled the output common mode into the tail current through the

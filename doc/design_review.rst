@@ -162,7 +162,7 @@ figures are from the schematic.
        the residue budget for the layout.
      - serious
      - Own tail mirror, cascode bias with the cascode's L, wider cascodes and second stage, a tracking
-       common-mode replica and smaller sense capacitors. Gain 73.8 to 84.9 dB, common-mode phase margin
+       common-mode replica and smaller sense capacitors. Gain 73.7 to 84.9 dB, common-mode phase margin
        at least 51 degrees, static common-mode error -5 to -16 mV (``ota_loop``).
      - Rows ``ota_dc_gain``, ``cm_phase_margin``, ``phase_margin``,
        ``ota_bandwidth`` (``ota_loop``), ``ota_cm_error`` (``ota_cm``) and ``residue_error`` at every
