@@ -105,6 +105,13 @@ Loop bench settled in a collapsed state
    the bench prints 0 for every loop figure when the output common mode is more than 200 mV off, so such a
    state fails its rows.
 
+Swing operating point at ss_cold
+   ``ota_loop`` measures the gain with the outputs held at 0.3 and 0.9 V from a second operating point.
+   At ss_cold that point falls into gmin and source stepping failures and the bench prints 0, while
+   ss_hot and ff_hot give 72.6 dB. Stepping the swing from the first operating point kept the hold
+   capacitors of the earlier AC runs and gave nonsense. The figure has no row until its operating point
+   converges at every corner, and it stands in ``signoff/pending``.
+
 Extra capacitor on the common-mode gate
    A capacitor on the common-mode control gate kept the small-signal gain but cut the control's reach, and
    at ss_cold the output common mode alternated between two states on alternate conversions, a 320 mV

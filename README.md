@@ -227,9 +227,9 @@ shared the cores. The five most costly runs were `stage_ramp` at ss_cold (35.4 m
 tt (34.7), and `stage_ramp` at ss_hot, tt and ff_hot (33.3, 33.0 and 32.7). By bench: `stage_ramp` 135,
 `subadc_mc` 119 (60 samples of about 2 minutes), `residue` 39, `stage_sine` 35, `phases` 33 minutes.
 
-A whole-stage conversion at 20 MS/s takes about 20 s of one core while eight runs share the cores, so
-the 85 conversions of a `stage_ramp` run (20 of warm-up) take about half an hour. A core conversion takes
-about 4 s. A whole-stage bench holds at most 64 measured conversions after its warm-up, and a sub-ADC
+A whole-stage conversion at 20 MS/s took 23 to 25 s of one core while eight runs shared the cores, so
+the 85 conversions of a `stage_ramp` run (20 of warm-up) took 33 to 35 minutes. A core conversion took
+about 6 s (a `residue` run of 53 conversions, 5 to 6 minutes). A whole-stage bench holds at most 64 measured conversions after its warm-up, and a sub-ADC
 mismatch sample 43 conversions in one transient.
 
 ## Continuous integration
