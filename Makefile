@@ -5,6 +5,7 @@ $(error set PDK_ROOT to the folder that holds ihp-sg13g2)
 endif
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIG := signoff/ingaro.toml
 CORNER ?= tt
 
@@ -12,17 +13,42 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all setup netlists cosim demo test bench signoff crossed area clean
+.PHONY: all setup netlists cosim layout extracted layout-plot demo test bench signoff crossed area clean
 
-all: netlists cosim
+all: netlists cosim layout extracted
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/xschem/mdac_core_full.spice
+
+# the drawn core with its three leaves, for LVS
+build/xschem/mdac_core_full.spice: spice/mdac_core.spice build/xschem/ota.spice build/xschem/cap_array.spice build/xschem/mdac_switches.spice
+	cat $^ > $@
 
 # xschem comments out the top .subckt line, so restore it for the SPICE levels above
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem/$* $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem/$* $<
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*+/+/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/xschem/$*/$*.spice > $@
+
+# MDAC core layout, drawn from scratch in its own folder
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/mdac_core.mag
+
+build/layout/mdac_core.mag: $(wildcard layout/*.tcl)
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/mdac_core.tcl > magic.log 2>&1 < /dev/null
+	test -f build/layout/mdac_core.gds
+
+# Magic's extraction of the core with the fingers of each device merged, which the benches simulate
+extracted: build/layout/mdac_core_merged.spice
+
+build/layout/mdac_core_merged.spice: build/layout/mdac_core.mag build/xschem/mdac_core_full.spice
+	signoff extract layout/extract.toml mdac_core
+	$(PYTHON) -m ingaro.merge_fingers build/extracted/mdac_core.spice $@
+
+# picture of the drawn core for the documents
+layout-plot: layout
+	$(PYTHON_EXE) -m ingaro.layout_plot build/layout/mdac_core.gds doc/mdac_core_layout.png --width 640 --height 760
 
 # Verilator library for d_cosim
 cosim: build/cosim/ingaro_cosim.so

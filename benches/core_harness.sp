@@ -1,6 +1,5 @@
 * MDAC core harness
 
-.include ../spice/mdac_core.spice
 .include next_stage.sp
 
 * Conversion m of the measured record starts after warmup conversions. The including deck gives the
@@ -35,15 +34,9 @@ Rrefn vrefn_src vrefn 10
 Vcm vcm_src 0 0.6
 Rcm vcm_src vcm 10
 
-* phases and bias; the comparator currents go into the comparators' own PMOS diodes
+* phases and bias
 Xphases vdd 0 clk ph1 ph1b ph1e ph1eb ph2 ph2b strobe phase_gen
-Xbias vdd 0 idle ib_ota ibc0 ibc1 ibc2 ibc3 ibc4 ibc5 bias_gen
-Xdc0 ibc0 ibc0 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1
-Xdc1 ibc1 ibc1 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1
-Xdc2 ibc2 ibc2 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1
-Xdc3 ibc3 ibc3 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1
-Xdc4 ibc4 ibc4 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1
-Xdc5 ibc5 ibc5 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1
+.include bias_harness.sp
 
 * Count the conversions on nodes of their own, 2 ns and 0.3 ns after ph1 rises, with the age of the
 * last step from 0 to 1 over 100 ps. The level sources read these nodes, because an expression that

@@ -31,13 +31,7 @@ Rinn inn_src inn 50
 
 * phases and bias, comparator currents into PMOS diodes
 Xphases vdd 0 clk ph1 ph1b ph1e ph1eb ph2 ph2b strobe phase_gen
-Xbias vdd 0 idle ib_ota ibc0 ibc1 ibc2 ibc3 ibc4 ibc5 bias_gen
-Xdc0 ibc0 ibc0 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1
-Xdc1 ibc1 ibc1 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1
-Xdc2 ibc2 ibc2 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1
-Xdc3 ibc3 ibc3 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1
-Xdc4 ibc4 ibc4 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1
-Xdc5 ibc5 ibc5 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1
+.include bias_harness.sp
 
 * sampling switches and the core, unit 0 in feedback and units 1 to 3 merged for a zero in amplify
 Xboot_p vdd 0 ph1 ph1b inp bot_p0 bot_p1 bot_p2 bot_p3 bootstrap_switch

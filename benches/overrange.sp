@@ -1,7 +1,7 @@
 Core overrange recovery
 .param idle=0
 .param period = 50n
-.param warmup = 20
+.param warmup = 10
 .param period_a = {period}
 .param period_b = {period}
 .param idle_a = 0

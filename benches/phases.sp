@@ -5,7 +5,6 @@ Phase generator timing and switch power with the stage's loads
 .param record=3
 .param amplitude={0.5 * 10 ** (-1 / 20)}
 
-.include ../spice/mdac_core.spice
 .include ../spice/subadc.spice
 
 * Ramp every supply from 0 V with the nodes discharged, because the operating point of the
@@ -79,7 +78,8 @@ Xnext_cn next_n vcm cap_cmim w=11.5e-6 l=11.5e-6 m=1
 .save v(ph1) v(ph1b) v(ph1e) v(ph1eb) v(ph2) v(ph2b) v(strobe) v(inp) v(inn)
 + v(xboot_p.gate) v(xboot_n.gate) v(bot_p0) v(bot_n0)
 + i(vdd_phase) i(vdd_boot) i(vdd_decoder)
-.tran 0.1n {(warmup + record) * period + 2n} 0 0.5n uic
+* A 2 ns longest step gave the same edges and powers within 0.2% of 0.5 ns in idle at tt.
+.tran 0.1n {(warmup + record) * period + 2n} 0 2n uic
 
 .csparam supply = vdd
 .csparam clock_period = period

@@ -41,15 +41,15 @@ Rinn inn_src inn 50
 * sampling switches onto the core's capacitors
 Xboot_p vdd 0 ph1 ph1b inp bot_p0 bot_p1 bot_p2 bot_p3 bootstrap_switch
 Xboot_n vdd 0 ph1 ph1b inn bot_n0 bot_n1 bot_n2 bot_n3 bootstrap_switch
-Xcaps top_p top_n bot_p0 bot_p1 bot_p2 bot_p3 bot_n0 bot_n1 bot_n2 bot_n3 cap_array
 
-* core switches with every control word low, so the bottom plates float after ph1
-* The OTA is left out, so its output pins sit on vcm.
-Xswitches vdd 0 top_p top_n bot_p0 bot_p1 bot_p2 bot_p3 bot_n0 bot_n1 bot_n2 bot_n3 vcm vcm
-+ vrefp vrefn vcm ph1 ph1b ph1e ph1eb
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 mdac_switches
+* the drawn core with every control word low, so the bottom plates float after ph1
+Vidle idle 0 {idle * vdd}
+.include bias_harness.sp
+Xcore vdd 0 bot_p0 bot_p1 bot_p2 bot_p3 bot_n0 bot_n1 bot_n2 bot_n3 outp outn
++ vrefp vrefn vcm ib_ota ph1 ph1b ph1e ph1eb ph2 ph2b
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 mdac_core
 
-.save v(ph1) v(inp) v(inn) v(top_p) v(top_n) v(bot_p0) v(bot_n0) v(xboot_p.gate) v(xboot_n.gate)
+.save v(ph1) v(inp) v(inn) v(xcore.top_p) v(xcore.top_n) v(bot_p0) v(bot_n0) v(xboot_p.gate) v(xboot_n.gate)
 .tran 0.1n {(warmup + record + overrange + 0.5) * period}
 
 .csparam supply = vdd
@@ -62,7 +62,7 @@ Xswitches vdd 0 top_p top_n bot_p0 bot_p1 bot_p2 bot_p3 bot_n0 bot_n1 bot_n2 bot
 run
 
 * sampled differential value and gate drive of both switches
-let held = v(bot_p0) - v(top_p) - v(bot_n0) + v(top_n)
+let held = v(bot_p0) - v(xcore.top_p) - v(bot_n0) + v(xcore.top_n)
 let drive_p = v(xboot_p.gate) - v(inp)
 let drive_n = v(xboot_n.gate) - v(inn)
 let gate_p = v(xboot_p.gate)

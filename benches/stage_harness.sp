@@ -4,7 +4,7 @@
 .include next_stage.sp
 
 .param period = {idle > 0.5 ? 200n : 50n}
-.param warmup = {idle > 0.5 ? 10 : 20}
+.param warmup = 10
 
 * Power up from 0 V in 20 ns with every node discharged, then warm up. At ss_cold the operating point
 * of the whole stage does not converge, with or without hints on the latches and phases, so no run

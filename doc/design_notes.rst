@@ -2,7 +2,7 @@ Design notes
 ============
 
 Each entry is a design failure met while the stage was built, with its cause and the fix. Figures name
-the bench and corner that showed them, all on schematic netlists.
+the bench and corner that showed them, on schematic netlists unless the entry says extracted.
 
 Bias generator
 --------------
@@ -162,6 +162,13 @@ Idle search stopped at clock edges
    clock edge, each run of the 30 at different samples. A 20 fF clock line and a smooth clock each moved
    the failures to other samples. The longest step is now 2 ns in both modes, which let the six samples
    that had failed run.
+
+Parallel search stopped at the first clock edge
+   With each comparator on its own input, all six thresholds are searched at once in eight conversions
+   (forty-three before). Samples 20 and 22 at 20 MS/s then stopped with a timestep too small at the
+   first clock edge, in the phase generator's input inverter. 300 ps clock edges mended sample 22 but
+   broke sample 20, and a later start moved the failure with it. A charge tolerance of 1e-15 C, ten times
+   below the default, ran both, and all 60 samples at tt ran with it, at 55 CPU-minutes in place of 119.
 
 Braced sum in a B-source
    In ngspice 45, ``floor(time/{per} - {start/per + 2})`` evaluated as if the braced term had the
@@ -324,3 +331,47 @@ Replica bottom switches at mid-rail at ss_cold
    threshold at 0.6 V at -40 C and the plates did not follow the output within ph2. A core run at ss_cold
    with residues of +/-0.03 and +/-0.09 V put the held value 6.6 mV off. 8/0.3 um NMOS and 8/0.2 um PMOS
    bottom switches, the lengths where each conducts best at mid-rail, brought that to 0.42 mV.
+
+Core layout
+-----------
+
+Clock on the common-mode control node
+   The first drawn OTA ran its ``ctl`` track on Metal3 next to the ``ph1`` track for about 95 um, which
+   put 7.9 fF of ``ph1`` (and 1.5 fF of ``ph2``) on a node of about 60 fF. Every phase edge kicked the
+   common-mode loop, and ``residue`` on the extracted core gave 41.6 mV at 20 MS/s at tt, where the
+   schematic gave 0.35 mV. A rerun with those capacitors deleted from the extracted netlist gave 0.72 mV,
+   which located the cause. ``ctl`` now runs on the track farthest from the clocks, with ``vcm``, ``vref``
+   and the sink bias between, and keeps 0.35 fF of ``ph1``. ``residue`` on the extracted core is then
+   0.71 mV at 20 MS/s and 0.69 mV at 5 MS/s at tt.
+
+End units of the array low by 19 aF
+   In the first array each top plate's side fringe reached the next unit's bottom plate, and the extraction
+   did not count a Metal5 vss strip in the gap as a shield, so the six inner units had 19.4 aF more than
+   the two end units. Half contact coverage narrows the TopMetal1 plate to 3.9 um, which leaves room for
+   vss TopMetal1 strips between the columns. The eight units now differ by 4.0 aF (``unit_caps``).
+
+Top-plate load above the estimate
+   The schematic carried 12 fF of wire load on each top-plate net. The drawn array alone has 19.8 fF to
+   vss and 2.2 fF between ``top_p`` and ``top_n``, from its two 62 and 86 um buses, and the joined core
+   48 fF a side, with 8 fF between the two top plates through the top-plate switches. The wire-load
+   capacitors are gone from the schematics now that the benches simulate the extracted core.
+
+Resistor without its blocking layer
+   Magic writes ``rppd`` without the EXTBlock layer that the kit's DRC deck needs, and it drops the mask
+   hint of a saved cell. The zero resistor is written to GDS once with the hint set and read back as a
+   read-only cell, so the layer survives into the core's GDS.
+
+Generated devices placed by their fixed box
+   Devices came out 0.46 um off their intended place, because ``getcell`` places a generated cell by its
+   fixed bounding box and not by its paint. The OTA's placement corrects for the offset of each device.
+
+Old device cells drawn twice
+   A device cell left on disk by an earlier build was read again and the generator drew over it, so the
+   device came out doubled and offset. The shared placement procedure now deletes the old file first, and
+   the Makefile draws the core in an empty folder.
+
+Outputs shorted through mirrored stubs
+   The first join of the parts mirrored the side trunks the wrong way, so the stubs of each side ran across
+   the whole core to the other side's trunk and ``lvs`` reported ``outp`` and ``outn`` shorted. The mirror
+   now keeps the listed coordinates for the left side.
+

@@ -53,8 +53,8 @@ First review
      - The 2 mV budget had no share for capacitor ratio error of the extracted array.
      - serious
      - A 0.3 mV share, bottom-plate routes kept off the top-plate net, unit match within 20 aF.
-     - ``residue_error`` on the extracted core and the extracted unit capacitances, to come with the
-       core layout.
+     - ``residue_error`` and ``core_residue_error`` on the extracted core, and the row
+       ``unit_cap_match`` (``unit_caps``) on the eight extracted unit capacitors.
    * - 7
      - A planted unit capacitor 10% small cannot fail ``dnl_trimmed``, because swapping averages it.
      - serious

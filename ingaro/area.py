@@ -6,18 +6,10 @@ import sys
 from pathlib import Path
 
 from .measure import MeasureError
+from .measure import spice_number as number
 
 MOS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 PLATES = {"cap_cmim", "rppd", "rhigh", "rsil"}
-SCALE = {"": 1.0, "u": 1e-6, "n": 1e-9, "p": 1e-12, "m": 1e-3}
-
-
-def number(text):
-    """A SPICE number with an optional scale suffix, in metres or plain units."""
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)([unpm]?)", text.strip().lower())
-    if not match:
-        raise MeasureError(f"'{text}' is not a number")
-    return float(match.group(1)) * SCALE[match.group(2)]
 
 
 def cell_sizes(lef_path):

@@ -1,5 +1,7 @@
 """Stage measurements: reconstruction, residue error, sine fit and spectrum."""
 
+import re
+
 import numpy as np
 
 VREF = 0.5
@@ -8,6 +10,25 @@ LSB = 1.0 / 512
 
 class MeasureError(ValueError):
     """An input that no figure can be taken from."""
+
+
+SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+
+
+def spice_number(text):
+    """A SPICE number with an optional scale suffix."""
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)([munpfa]?)", text.strip().lower())
+    if not match:
+        raise MeasureError(f"'{text}' is not a number")
+    return float(match.group(1)) * SCALE[match.group(2)]
+
+
+def run_command(main):
+    """Exit status of a command's main, with a measurement error printed as one line."""
+    try:
+        return main()
+    except MeasureError as error:
+        return f"error: {error}"
 
 
 def read_wave(path):

@@ -1,6 +1,5 @@
 * Ingaro stage
 
-.include mdac_core.spice
 .include subadc.spice
 
 .subckt ingaro_stage vdd vss clk idle inp inn vrefp vrefn lrefp lrefn vcm cfg0 cfg1 cfg2 cfg3

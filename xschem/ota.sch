@@ -311,29 +311,6 @@ C {lab_pin.sym} 1480 3140 0 0 {name=l185 lab=ph2b}
 C {lab_pin.sym} 1520 3110 0 1 {name=l186 lab=ctl}
 C {lab_pin.sym} 1520 3140 0 1 {name=l187 lab=vdd}
 T {minimum L switch, W 0.5 (N) and 1 (P) for a few kOhm into 7.5 fF} 1560 3090 0 0 0.2 0.2 {}
-T {wire load estimate: 10 fF on each output route to the array, load and CMFB, 4 fF on the Miller nodes and the tail,} 0 3300 0 0 0.2 0.2 {}
-T {2 fF on the short CMFB gate and mirror nets} 0 3320 0 0 0.2 0.2 {}
-C {capa.sym} 0 3400 0 0 {name=Cw_outp m=1 value=10f}
-C {lab_pin.sym} 0 3370 0 1 {name=l188 lab=outp}
-C {lab_pin.sym} 0 3430 0 1 {name=l189 lab=vss}
-C {capa.sym} 150 3400 0 0 {name=Cw_outn m=1 value=10f}
-C {lab_pin.sym} 150 3370 0 1 {name=l190 lab=outn}
-C {lab_pin.sym} 150 3430 0 1 {name=l191 lab=vss}
-C {capa.sym} 300 3400 0 0 {name=Cw_o1p m=1 value=4f}
-C {lab_pin.sym} 300 3370 0 1 {name=l192 lab=o1p}
-C {lab_pin.sym} 300 3430 0 1 {name=l193 lab=vss}
-C {capa.sym} 450 3400 0 0 {name=Cw_o1n m=1 value=4f}
-C {lab_pin.sym} 450 3370 0 1 {name=l194 lab=o1n}
-C {lab_pin.sym} 450 3430 0 1 {name=l195 lab=vss}
-C {capa.sym} 600 3400 0 0 {name=Cw_ctl m=1 value=2f}
-C {lab_pin.sym} 600 3370 0 1 {name=l196 lab=ctl}
-C {lab_pin.sym} 600 3430 0 1 {name=l197 lab=vss}
-C {capa.sym} 750 3400 0 0 {name=Cw_tail m=1 value=4f}
-C {lab_pin.sym} 750 3370 0 1 {name=l198 lab=tail}
-C {lab_pin.sym} 750 3430 0 1 {name=l199 lab=vss}
-C {capa.sym} 900 3400 0 0 {name=Cw_vpl m=1 value=2f}
-C {lab_pin.sym} 900 3370 0 1 {name=l200 lab=vpl}
-C {lab_pin.sym} 900 3430 0 1 {name=l201 lab=vss}
 T {first-stage reset} 0 3560 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 3700 0 0 {name=MRN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3670 0 1 {name=l400 lab=o1p}

@@ -107,8 +107,11 @@ next stage is printed beside it as `next_stage_error_mv`. The function rows read
 row reads.
 
 Every stage and core bench powers up from 0 V, because the operating point does not converge at ss_cold,
-and warms up for 20 conversions at 20 MS/s and 10 at 5 MS/s. The row `warm_up` holds that the core has
-settled by then.
+and warms up for 10 conversions (0.5 us at 20 MS/s, 2 us at 5 MS/s). The row `warm_up` holds that the
+core has settled by then. The whole-stage benches run with a relative tolerance of 3e-3, a longest step of
+2 ns and the KLU solver, which moved the held values by at most 0.15 mV in a ten-conversion trial at tt
+and halved their run time. The residue benches keep the default tolerance and a 0.5 ns longest step,
+because a 2 ns step moved `error_mv` by 0.13 mV at tt.
 
 ## Notes on this cut
 
@@ -122,9 +125,41 @@ Where the design departs from the plan, or a figure is not what it seems, it is 
 - The comparator input capacitors are 80 fF, and the input path tracks at 403 MHz or more at 20 MS/s.
 - The stage logic runs in d_cosim, so its own power is not in `stage_power`. The kit buffers that drive
   the decoder are.
-- The MDAC core is not drawn yet, so every row that names the extracted core runs on the schematic with
-  its estimated wire loads.
 - Noise was not simulated in this cut.
+
+## Layout of the MDAC core
+
+The MDAC core is drawn in Magic by `layout/mdac_core.tcl`, which `make layout` runs in an empty
+`build/layout/`. It sources one procedure file for each part (`ota.tcl`, `cap_array.tcl`,
+`switches.tcl`, with the shared placement procedures in `common.tcl`), places the kit's device
+generators, draws every wire itself and joins the parts. The GDS and the .mag files are built, never
+committed.
+
+![MDAC core layout](doc/mdac_core_layout.png)
+
+From top to bottom the core holds the OTA, the top-plate switches, the capacitor array and the
+bottom-plate switches with their drivers, mirror-symmetric about one vertical axis with the p side on the
+left. Supplies, clocks, `vcm` and the outputs run on Metal4 trunks down both sides. The core measures
+168 x 201 um (33835 um2, `mdac_core.area_um2` of `signoff run signoff/mdac_core.toml`).
+
+| Part | Matching |
+|---|---|
+| Capacitor array | Eight 8.2 um cap_cmim units in one row in the order p0 n0 n1 p1 p2 n2 n3 p3, common centroid for both sides, with a full ring of 22 dummy units tied to vss and vss TopMetal1 strips between the columns |
+| Array routing | Bottom plates leave downward on Metal4 under a vss Metal5 sheet, top plates leave upward on TopMetal1 and TopMetal2; no bottom-plate route crosses a top-plate net |
+| OTA input pair | One 8-finger row, dummy A B B A A B dummy; with three fingers each, the two centroids differ by a third of a finger pitch |
+| OTA mirrors and pairs | M3/M4, M5/M6, M9/M10, M11/M12, M13/M14 mirrored about the axis with a dummy finger at each end; the tail, the zero resistors and every capacitor pair mirrored |
+| Switches | One column of switches for each bottom plate, at the pitch of the array; the n column of each unit mirrors its p column |
+
+`signoff/mdac_core.toml` checks DRC and LVS of the drawn core, extracts it (capacitance only) and runs
+the row `core_residue_error` on it. In `signoff/ingaro.toml` the core is listed with its layout, so every
+bench that instantiates `mdac_core` (`residue`, `overrange`, `mode_change`, `sfdr`, `phases` and the
+whole-stage benches) simulates the extracted core. The OTA's own benches (`ota_loop`, `ota_cm`,
+`ota_offset`) run the OTA schematic. In the core's bench the bootstrapped switches, the phase generator
+and the bias generator are a fixture on their schematics (`benches/core_residue.sp`), since only the core
+is drawn. The eight extracted unit capacitors, each the kit's cap_cmim of its drawn size plus the
+extracted wiring between its own plates, match within 4.0 aF (`unit_caps`, row `unit_cap_match`, at most
+20 aF). The planted fault `short_unit_capacitor` draws the unit of `bot_p1` 10% shorter and must fail
+`lvs`.
 
 ## Crossed corners
 
@@ -145,8 +180,20 @@ are from the schematic, runs of `signoff sim` at each corner.
 Phase margins, common-mode margins, gains and shifts are the worse of the two modes. The OTA figures come
 from `ota_loop` before the first-stage reset switch was added, which is open in amplify. Four of the six
 threshold shifts come from a version of `comparator_skew` that differed only in its clock edge and
-read-out, which gave the same figure within 0.01 mV at the other two corners. The core benches
-(`ota_cm`, `residue`) were not run at the crossed corners.
+read-out, which gave the same figure within 0.01 mV at the other two corners.
+
+`residue` was run on the extracted core at the six crossed corners (`signoff sim` of `sweeps/crossed.toml`,
+10 conversions of warm-up), with these residue errors against the 2 mV of `residue_error`. `ota_cm` was
+not run there.
+
+| Corner | 20 MS/s (mV) | 5 MS/s (mV) | warm_delta_mv, worse mode |
+|---|---|---|---|
+| sf, 1.2 V, 27 C | 0.68 | 0.65 | 0.0063 |
+| fs, 1.2 V, 27 C | 0.72 | 0.72 | 0.0097 |
+| ss, 1.32 V, -40 C | 0.48 | 0.43 | 0.0143 |
+| ff, 1.08 V, 105 C | 1.14 | 1.63 | 0.0221 |
+| tt, wcs passives | 0.60 | 0.68 | 0.0119 |
+| tt, bcs passives | 0.77 | 0.70 | 0.0017 |
 
 Two cases failed and one was mended:
 
@@ -202,6 +249,8 @@ Other targets:
 | `make signoff` | runs `signoff run signoff/ingaro.toml`, every bench at every corner |
 | `make crossed` | runs each block's shortest bench at the crossed corners, outside CI |
 | `make area` | prints the device area of every leaf cell |
+| `make layout` | draws the MDAC core in Magic into `build/layout/` |
+| `make layout-plot` | redraws `doc/mdac_core_layout.png` from the core's GDS with KLayout |
 
 ## Layout of the repository
 
@@ -209,6 +258,7 @@ Other targets:
 |---|---|
 | `xschem/` | leaf cells: bias_gen, phase_gen, bootstrap_switch, cap_array, mdac_switches, ota, comparator, ref_ladder, switch_decoder |
 | `spice/` | levels above the leaves: mdac_core, subadc, ingaro_stage |
+| `layout/` | the Magic script of the drawn MDAC core and its parts |
 | `rtl/` | stage logic: swap_sequencer, thermometer_encoder, ingaro_logic |
 | `benches/` | ngspice testbenches; `stage_harness.sp` holds the sources and the logic of the whole-stage benches, `core_harness.sp` those of the core benches, `next_stage.sp` the next-stage input |
 | `ingaro/` | measurements of the stage benches (reconstruction, residue error, recovery, sine fit, spectrum), the device area and the demo |
