@@ -58,8 +58,11 @@ Lin tie_n inn 1e12
 Lctl tie_ctl xota.ctl 1e12
 * The hints keep the first stage near its working point. Without them the operating point at ss_cold can
 * settle with the first stage collapsed and both outputs at the rail, so a common-mode offset over 200 mV
-* voids every figure.
+* voids every figure. The bias and cascode nodes are hinted at their levels at ss_cold, because without
+* the wire-load capacitors the transient fallback of the operating point found the collapsed state there.
 .nodeset v(inp)=0.6 v(inn)=0.6 v(oap)={0.6+swing/2} v(oan)={0.6-swing/2} v(xota.o1p)=0.55 v(xota.o1n)=0.55 v(xota.ctl)=0.45
+.nodeset v(xota.tail)=0.2 v(xota.dp)=0.3 v(xota.dn)=0.3 v(xota.sn)=0.83 v(xota.sp)=0.83 v(xota.vpl)=0.63
+.nodeset v(xota.vplx)=0.83 v(xota.vpc)=0.36 v(xota.vnc)=0.69 v(xota.vbn)=0.35 v(xota.vbt)=0.29
 
 * CM probe current into the CMFB gate, and the holding capacitors of the reference runs
 Ict 0 xota.ctl dc 0 ac 0

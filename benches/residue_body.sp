@@ -24,7 +24,9 @@
 
 .option rshunt=1e12
 .save v(ph2) v(vin_d) v(next_p) v(next_n) v(code2) v(code1) v(code0) v(cfg0) v(cfg1) v(cfg2) v(cfg3) v(outp) v(outn)
-.tran 0.1n {(warmup + 33) * period + 5n} {(warmup - 6) * period} 0.5n uic
+* Hold the longest step to a hundredth of the period, 0.5 ns at 20 MS/s, where 2 ns moved the
+* residue error by 0.13 mV at tt.
+.tran 0.1n {(warmup + 33) * period + 5n} {(warmup - 6) * period} {period / 100} uic
 
 .control
 set num_threads=1

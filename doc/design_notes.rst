@@ -375,3 +375,18 @@ Outputs shorted through mirrored stubs
    the whole core to the other side's trunk and ``lvs`` reported ``outp`` and ``outn`` shorted. The mirror
    now keeps the listed coordinates for the left side.
 
+Sampled SFDR lower on the extracted core
+   ``sfdr`` now samples onto the drawn core and gave 71.8 dBc at tt, where the schematic with its wire
+   loads gave 81 to 96 dBc over the corners. The same run with every extracted capacitor deleted from the
+   core gave 82.4 dBc, and with the OTA unbiased 71.3 dBc, so the loss comes from the wiring capacitance of
+   the drawn core (each bottom plate carries 33 to 35 fF, of which about 6 fF to the output lines of the
+   switch block), not from the OTA. The row holds 62 dBc; which of the bottom-plate couplings costs the
+   most was not broken down in this cut.
+
+Extracted fingers multiplied the device count
+   Magic extracts every finger as a device of its own, 383 MOS instances in the core against 109 in the
+   schematic, and a core residue run took 463 s at tt. The Makefile merges the fingers of each device
+   (same model, gate, bulk, length and pair of nets) into one instance with the summed width and junction
+   areas (``ingaro.merge_fingers``), which signoff takes as the core's extraction after matching it with
+   the schematic. The same run took 239 s, and ``error_mv`` moved from 0.699 to 0.681 mV.
+
