@@ -79,8 +79,8 @@ Xnext_cn next_n vcm cap_cmim w=11.5e-6 l=11.5e-6 m=1
 + v(xboot_p.gate) v(xboot_n.gate) v(bot_p0) v(bot_n0)
 + i(vdd_phase) i(vdd_boot) i(vdd_decoder)
 * A 2 ns longest step gave the same edges and powers within 0.2% of 0.5 ns in idle at tt. The
-* relative tolerance and the KLU solver are those of the whole-stage benches.
-.option reltol=3e-3 klu
+* whole-stage benches' tolerance of 3e-3 with KLU stopped this bench at ss_cold during power-up
+* with a timestep too small, so it keeps the default.
 .tran 0.1n {(warmup + record) * period + 2n} 0 2n uic
 
 .csparam supply = vdd

@@ -125,6 +125,12 @@ Where the design departs from the plan, or a figure is not what it seems, it is 
 - The comparator input capacitors are 80 fF, and the input path tracks at 403 MHz or more at 20 MS/s.
 - The stage logic runs in d_cosim, so its own power is not in `stage_power`. The kit buffers that drive
   the decoder are.
+- The OTA's own benches (`ota_loop`, `ota_cm`, `ota_offset`) run the OTA schematic, which has no wire
+  loads now that the core is drawn. The OTA cell extracted alone gave 67.0 and 65.8 degrees of phase
+  margin at tt (one `signoff sim` of `ota_loop` with the OTA's layout listed), where the schematic gives
+  70.2 and 69.2 degrees.
+- The sampled SFDR fell by about 10 dB when `sfdr` moved to the extracted core; deleting the core's
+  extracted capacitors restored 82.4 dBc at tt. The row's 62 dBc holds with margin.
 - Noise was not simulated in this cut.
 
 ## Layout of the MDAC core
@@ -223,6 +229,8 @@ and wells are not counted, so the drawn cells will be larger.
 | switch_decoder | 621 |
 
 The two bootstrapped switches take about 0.045 mm2 of MIM capacitors, most of the stage's device area.
+The drawn MDAC core (OTA, array with its dummy ring, switches and their wiring) takes 33835 um2, 19 times
+the device area of its three leaves.
 
 ## Getting started
 
