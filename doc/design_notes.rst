@@ -376,8 +376,8 @@ Outputs shorted through mirrored stubs
    now keeps the listed coordinates for the left side.
 
 Sampled SFDR lower on the extracted core
-   ``sfdr`` now samples onto the drawn core and gave 71.8 dBc at tt, where the schematic with its wire
-   loads gave 81 to 96 dBc over the corners. The same run with every extracted capacitor deleted from the
+   ``sfdr`` now samples onto the drawn core and gave 71.8 dBc at tt (69.1 dBc with the merged fingers,
+   67.2 dBc at ss_cold), where the schematic with its wire loads gave 81 to 96 dBc over the corners. The same run with every extracted capacitor deleted from the
    core gave 82.4 dBc, and with the OTA unbiased 71.3 dBc, so the loss comes from the wiring capacitance of
    the drawn core (each bottom plate carries 33 to 35 fF, of which about 6 fF to the output lines of the
    switch block), not from the OTA. The row holds 62 dBc; which of the bottom-plate couplings costs the
@@ -389,4 +389,27 @@ Extracted fingers multiplied the device count
    (same model, gate, bulk, length and pair of nets) into one instance with the summed width and junction
    areas (``ingaro.merge_fingers``), which signoff takes as the core's extraction after matching it with
    the schematic. The same run took 239 s, and ``error_mv`` moved from 0.699 to 0.681 mV.
+
+Simulation time
+---------------
+
+CI over its time budget
+   The plan allows 200 CPU-minutes and 45 minutes on 8 cores for the whole of ``.ci/run``. Three rounds
+   of shorter runs have not reached it:
+
+   1. The residue rows moved to a core bench with the stage code forced, the warm-up was cut to what the
+      bench shows settled, and each threshold sample became one transient: 702 to 450 CPU-minutes
+      (59 minutes), on the schematic.
+   2. With the core drawn, all six thresholds are searched in one eight-conversion transient (119 to
+      33 CPU-minutes), the whole-stage benches run at a relative tolerance of 3e-3 with 2 ns steps and
+      KLU (half the time), the warm-up is 10 conversions, and the extracted fingers are merged (half the
+      time of a core run). The first clean-clone run with the drawn core took 341 CPU-minutes and
+      45.7 minutes.
+   3. The residue benches step at a hundredth of the period in idle as well. The last clean-clone run
+      took 274 CPU-minutes and 35.4 minutes.
+
+   The wall time is now within the plan's 45 minutes. What remains of the CPU time is mostly the four
+   ``stage_ramp`` runs (53 minutes), the same residue measurement run once in each configuration (62),
+   ``sfdr`` (35, at a tolerance of 1e-4 on the extracted core), ``phases`` (31) and ``subadc_mc`` (25). A 2 ns step moved the core residue by 0.13 mV and the relaxed
+   tolerance stopped ``phases`` at ss_cold, so neither is used there.
 

@@ -215,8 +215,9 @@ figures are from the schematic.
        extracted core, and would not land on 2 cores.
      - serious
      - The residue rows run on the core with the stage code forced and the words set through the
-       decoder's output gates, the warm-up is as long as the stage needs, and the threshold search is one
-       transient a sample.
-     - CI's CPU-minutes and wall time of the last clean-clone run, in the README: 450 CPU-minutes and
-       59 minutes on 8 cores, still over the 200 CPU-minutes and 45 minutes of the plan, so the case
-       stays open in ``signoff/pending``.
+       decoder's output gates, the warm-up is as long as the stage needs, the six thresholds of a sample
+       are searched in one transient, the whole-stage benches run at a relaxed tolerance with KLU, and the
+       core benches simulate the extraction with its fingers merged.
+     - CI's CPU-minutes and wall time of the last clean-clone run, in the README: 274 CPU-minutes
+       and 35.4 minutes on 8 cores with the drawn core, still over the 200 CPU-minutes of the plan,
+       so the case stays open in ``signoff/pending``.

@@ -49,7 +49,7 @@ def table(name, record):
               f"  {record['residue'][index] * 1e3:12.2f}  {estimate[index] * 1e3:13.2f}")
 
 
-def plot(records, path):
+def plot(records, path, corner="tt"):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -67,7 +67,7 @@ def plot(records, path):
         axis.step(index[order], (record["code"][order] - 3) * 0.125, where="mid", label="D Vref / 4 (V)")
         axis.plot(index[order], record["residue"][order], "o", markersize=3, label="residue (V)")
         axis.plot(index[order], estimate[order], "-", linewidth=0.8, label="reconstructed input (V)")
-        axis.set_title(f"{name} at 20 MS/s, schematic, tt")
+        axis.set_title(f"{name} at 20 MS/s, extracted core, {corner}")
         axis.set_xlabel(label)
         axis.grid(alpha=0.3)
     axes[0].legend(fontsize=7)
@@ -88,7 +88,7 @@ def main(argv=None):
         records[name] = post.last(post.conversions(measure.read_wave(folders[bench] / "wave.txt")), post.RECORD)
         table(name, records[name])
     Path(args.plot).parent.mkdir(parents=True, exist_ok=True)
-    plot(records, args.plot)
+    plot(records, args.plot, args.corner)
 
 
 if __name__ == "__main__":

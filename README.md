@@ -26,67 +26,68 @@ the bias current when `idle` is high.
 
 ## Results
 
-Figures of the schematic (the core is not drawn yet), from the `signoff run` that `.ci/run` made on a clean
-clone, over the corners of `signoff/ingaro.limits.toml`: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C),
-ss_hot (1.08 V, 105 C) and ff_hot (1.32 V, 105 C). The worst corner is named. Each run of `signoff run`
-leaves its own table in `build/signoff/ingaro/spec/table.md`.
+Figures from the `signoff run` of both configurations that `.ci/run` made on a clean clone, over the
+corners of `signoff/ingaro.limits.toml`: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V,
+105 C) and ff_hot (1.32 V, 105 C). The worst corner is named. The netlist column says whether the bench
+simulates the extracted MDAC core (with the other blocks on their schematics) or only schematics. Each run
+of `signoff run` leaves its own table in `build/signoff/NAME/spec/table.md`.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| function_typical (stage_ramp) | at most 1 LSB | 0.28 LSB | tt | met |
-| function_sine_typical (stage_sine) | at most 1 LSB | 0.39 LSB | tt | met |
-| function (stage_ramp) | at most 1 LSB | 0.29 LSB | ff_hot (0.28 at ss_cold) | met |
-| residue_error (residue) | at most 2 mV | 0.87 mV | ff_hot (0.34 at tt) | met |
-| residue_error_idle (residue) | at most 2 mV | 0.98 mV | ff_hot | met |
-| phase_margin (ota_loop) | at least 55 deg | 65.1 deg | ff_hot | met |
-| cm_phase_margin (ota_loop) | at least 45 deg | 51.0 deg | ss_cold | met |
-| bias_startup | at most 2 us | 0.15 us | ss_hot | met |
-| threshold_n5 ... threshold_p5 (subadc_mc, 30 samples, 3 sigma) | +/-40 mV | 10.2 mV | tt, +312.5 mV | met |
-| sampled_sfdr (sfdr) | at least 62 dBc | 81.4 dBc | ff_hot | met |
-| power (stage_power) | at most 3 mW | 1.48 mW | tt | met |
-| power_idle (stage_power) | at most 0.9 mW | 0.52 mW | tt | met |
-| dnl_trimmed, model_agreement, logic rows | | | | not built |
-| inl_trimmed, sndr_nyquist (stretch) | | | | not built |
+| Row | Limit | Worst | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| function_typical (stage_ramp) | at most 1 LSB | 0.31 LSB | tt | extracted core | met |
+| function_sine_typical (stage_sine) | at most 1 LSB | 0.38 LSB | tt | extracted core | met |
+| function (stage_ramp) | at most 1 LSB | 0.40 LSB | ss_hot | extracted core | met |
+| residue_error (residue) | at most 2 mV | 1.11 mV | ff_hot | extracted core | met |
+| residue_error_idle (residue) | at most 2 mV | 1.17 mV | ff_hot | extracted core | met |
+| core_residue_error (core_residue, both modes) | at most 2 mV | 1.16 mV | ff_hot, idle | extracted core | met |
+| phase_margin (ota_loop) | at least 55 deg | 65.3 deg | ff_hot | schematic | met |
+| cm_phase_margin (ota_loop) | at least 45 deg | 51.0 deg | ss_cold | schematic | met |
+| bias_startup | at most 2 us | 0.15 us | ss_hot | schematic | met |
+| threshold_n5 ... threshold_p5 (subadc_mc, 30 samples, 3 sigma) | +/-40 mV | 10.1 mV | tt, +312.5 mV | schematic | met |
+| sampled_sfdr (sfdr) | at least 62 dBc | 67.2 dBc | ss_cold | extracted core | met |
+| power (stage_power) | at most 3 mW | 1.50 mW | tt | extracted core | met |
+| power_idle (stage_power) | at most 0.9 mW | 0.52 mW | tt | extracted core | met |
+| dnl_trimmed, model_agreement, logic rows | | | | | not built |
+| inl_trimmed, sndr_nyquist (stretch) | | | | | not built |
+
+The drawn core itself (`signoff/mdac_core.toml`) passes DRC, LVS and its extraction, and the row of the
+project's own `unit_cap_match` (`unit_caps`) gives 4.03 aF against 20 aF.
 
 Rows of the project's own:
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| warm_up (residue.warm_delta_mv) | at most 0.1 mV | 0.0021 mV | ff_hot | met, see below |
-| overrange_recovery (overrange) | at most 2 mV | 0.26 mV | tt | met |
-| mode_recovery (mode_change) | at most 2 mV | 0.28 mV | tt | met |
-| cfg_in_amplify (stage_ramp): cfg edges inside ph2 | 0 | 0 | every corner | met |
-| preamp_gain (comparator_gain) | at least 3 | 3.55 | ss_hot | met |
-| comparator_skew (comparator_skew) | at most 15 mV | 5.5 mV | ss_cold, idle | met |
-| comparator_bandwidth (comparator_gain) | at least 300 MHz | 403 MHz | ss_cold | met |
-| ota_dc_gain (ota_loop) | at least 72 dB | 73.7 dB | ff_hot, idle | met |
-| ota_bandwidth (ota_loop) | at least 70 MHz | 73.6 MHz | ss_hot | met |
-| ota_offset (ota_offset, 30 samples, 3 sigma, at the stage input) | +/-10 mV | 8.2 mV | tt | met |
-| ota_cm_error (ota_cm) | at most 25 mV | 23.1 mV | ss_cold | met |
-| ota_cm_recovery (ota_cm) | at most 100 mV | 73.3 mV | ff_hot | met |
-| boost_peak (sfdr) | at most 3.0 V | 2.85 V | ff_hot | met |
-| phase_nonoverlap (phases) | at least 0.3 ns | 0.505 ns | ff_hot | met |
-| phase_lead (phases) | at least 0.1 ns | 0.246 ns | ff_hot | met |
-| boot_turn_off (phases) | at most 0.5 V | 0.37 V | ss_hot, idle | met |
-| threshold_*_idle (subadc_mc at 5 MS/s, 30 samples) | +/-40 mV | 8.0 mV | tt, +312.5 mV | met |
+| Row | Limit | Worst | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| warm_up (residue.warm_delta_mv) | at most 0.1 mV | 0.031 mV | ff_hot | extracted core | met |
+| overrange_recovery (overrange) | at most 2 mV | 0.95 mV | tt | extracted core | met |
+| mode_recovery (mode_change) | at most 2 mV | 0.60 mV | tt | extracted core | met |
+| cfg_in_amplify (stage_ramp): cfg edges inside ph2 | 0 | 0 | every corner | extracted core | met |
+| unit_cap_match (unit_caps) | at most 20 aF | 4.03 aF | every corner | extracted core | met |
+| preamp_gain (comparator_gain) | at least 3 | 3.55 | ss_hot | schematic | met |
+| comparator_skew (comparator_skew) | at most 15 mV | 5.5 mV | ss_cold, idle | schematic | met |
+| comparator_bandwidth (comparator_gain) | at least 300 MHz | 403 MHz | ss_cold | schematic | met |
+| ota_dc_gain (ota_loop) | at least 72 dB | 73.7 dB | ff_hot, idle | schematic | met |
+| ota_bandwidth (ota_loop) | at least 70 MHz | 75.6 MHz | ss_hot | schematic | met |
+| ota_offset (ota_offset, 30 samples, 3 sigma, at the stage input) | +/-10 mV | 8.0 mV | tt | schematic | met |
+| ota_cm_error (ota_cm) | at most 25 mV | 23.2 mV | ss_cold | schematic | met |
+| ota_cm_recovery (ota_cm) | at most 100 mV | 78.1 mV | ff_hot | schematic | met |
+| boost_peak (sfdr) | at most 3.0 V | 2.81 V | ff_hot | extracted core | met |
+| phase_nonoverlap (phases) | at least 0.3 ns | 0.520 ns | ff_hot | extracted core | met |
+| phase_lead (phases) | at least 0.1 ns | 0.256 ns | ff_hot, idle | extracted core | met |
+| boot_turn_off (phases) | at most 0.5 V | 0.094 V | ss_hot, idle | extracted core | met |
+| threshold_*_idle (subadc_mc at 5 MS/s, 30 samples) | +/-40 mV | 8.1 mV | tt, +312.5 mV | schematic | met |
 
-That run ended SIGNOFF FAIL on one item: `warm_up` printed 0.0021 mV, and signoff took a figure so far
-under its 0.1 mV limit for one without its unit prefix. The figure is in mV, and the residue bench now says
-so (`as_printed`). After that change one `signoff sim` of `residue` at ff_hot was run, not the whole
-sign-off again. Every other failed item of that run is a part not built yet and stands in
-`signoff/pending`. The residue held by the next stage is within 2.7 mV of the amplifier output at every
-corner (`next_stage_error_mv`, no row).
-
-Every open row stands in `signoff/pending` with its figure, together with the parts not built yet: the
-drawn and extracted MDAC core with its own configuration, the pipeline model, the trim logic, its bench and
-OpenROAD flow, the datasheet and three of the four planted faults. The fourth, both Miller capacitors of
-the OTA at a fifth of their size, is planted by `signoff run` and fails `phase_margin`.
+The residue held by the next stage is within 2.4 mV of the amplifier output at every corner
+(`next_stage_error_mv`, no row). Every open row stands in `signoff/pending` with its figure, together
+with the parts not built yet: the pipeline model, the trim logic, its bench and OpenROAD flow, the
+datasheet and two of the four planted faults. The other two are planted by `signoff run`: both Miller
+capacitors of the OTA at a fifth of their size fail `phase_margin`, and a unit capacitor of the array
+drawn 10% shorter fails `lvs` of the core.
 
 ![Ramp and sine through the stage](doc/stage_demo.png)
 
 The plot is written by `python3 -m ingaro.demo --reuse build/signoff/ingaro/spec` from the stage_ramp and
-stage_sine runs at tt of the clean-clone sign-off run, on the schematic: the stage code as D Vref/4, the residue held by the next stage, and the input reconstructed
-from both.
+stage_sine runs at tt of the clean-clone sign-off run, with the extracted core: the stage code as
+D Vref/4, the residue held by the next stage, and the input reconstructed from both.
 
 ## Benches
 
@@ -129,8 +130,9 @@ Where the design departs from the plan, or a figure is not what it seems, it is 
   loads now that the core is drawn. The OTA cell extracted alone gave 67.0 and 65.8 degrees of phase
   margin at tt (one `signoff sim` of `ota_loop` with the OTA's layout listed), where the schematic gives
   70.2 and 69.2 degrees.
-- The sampled SFDR fell by about 10 dB when `sfdr` moved to the extracted core; deleting the core's
-  extracted capacitors restored 82.4 dBc at tt. The row's 62 dBc holds with margin.
+- The sampled SFDR is 67.2 to 78.2 dBc on the extracted core, where the schematic with its wire loads
+  gave 81.4 dBc or more. A run at tt with the core's extracted capacitors deleted gave 82.4 dBc, so the
+  wiring capacitance of the drawn core costs the difference. The row's 62 dBc holds with margin.
 - Noise was not simulated in this cut.
 
 ## Layout of the MDAC core
@@ -151,7 +153,7 @@ left. Supplies, clocks, `vcm` and the outputs run on Metal4 trunks down both sid
 | Part | Matching |
 |---|---|
 | Capacitor array | Eight 8.2 um cap_cmim units in one row in the order p0 n0 n1 p1 p2 n2 n3 p3, common centroid for both sides, with a full ring of 22 dummy units tied to vss and vss TopMetal1 strips between the columns |
-| Array routing | Bottom plates leave downward on Metal4 under a vss Metal5 sheet, top plates leave upward on TopMetal1 and TopMetal2; no bottom-plate route crosses a top-plate net |
+| Array routing | Bottom plates leave downward on Metal4 under a vss Metal5 sheet, top plates leave upward on TopMetal1 and TopMetal2; no bottom-plate route crosses a top-plate net, and in the extracted core each bottom plate keeps 4.0 aF to the other side's top plate, as in the array alone |
 | OTA input pair | One 8-finger row, dummy A B B A A B dummy; with three fingers each, the two centroids differ by a third of a finger pitch |
 | OTA mirrors and pairs | M3/M4, M5/M6, M9/M10, M11/M12, M13/M14 mirrored about the axis with a dummy finger at each end; the tail, the zero resistors and every capacitor pair mirrored |
 | Switches | One column of switches for each bottom plate, at the pitch of the array; the n column of each unit mirrors its p column |
@@ -234,8 +236,9 @@ the device area of its three leaves.
 
 ## Getting started
 
-You need the tools of this machine kind on the path: ngspice 45, xschem, Verilator, make, Python 3,
-the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that the project is judged by.
+You need the tools of this machine kind on the path: ngspice 45, xschem, Magic, Verilator, make,
+Python 3, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that the project is
+judged by.
 Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure stands in
 `signoff/pending`.
 
@@ -245,7 +248,9 @@ make test    # install the Python packages and run the measurement tests
 ```
 
 `make demo` runs the two stage benches side by side on two cores, prints the code and residue of each of
-the 64 conversions of both runs as a table and writes `build/demo/stage_demo.png`. In the CI run the two benches at tt took 33 and 35 minutes each while eight runs shared the cores; `make demo` itself was not timed in this cut.
+the 64 conversions of both runs as a table and writes `build/demo/stage_demo.png`. In the CI run the two
+benches at tt took 13.6 and 14.1 minutes each while eight runs shared the cores; `make demo`
+itself was not timed in this cut.
 
 Other targets:
 
@@ -277,21 +282,19 @@ Other targets:
 
 ## Simulation time
 
-The last clean-clone run of `.ci/run` took 58.9 minutes of wall time and 450 CPU-minutes (user and
-system time of the whole run) on the 8 cores of this machine, with an empty HOME. That is over the
-200 CPU-minutes and 45 minutes of the plan, and on a machine of 2 cores it would take over 120 minutes,
-so the time stands open in `signoff/pending`. The runs summed to 461 minutes of wall time while they
-shared the cores. The five most costly runs were `stage_ramp` at ss_cold (35.4 minutes), `stage_sine` at
-tt (34.7), and `stage_ramp` at ss_hot, tt and ff_hot (33.3, 33.0 and 32.7). By bench: `stage_ramp` 135,
-`subadc_mc` 119 (60 samples of about 2 minutes), `residue` 39, `stage_sine` 35, `phases` 33 minutes.
+The last clean-clone run of `.ci/run` took 35.4 minutes of wall time and 274 CPU-minutes (user
+and system time of the whole run) on the 8 cores of this machine, with an empty HOME. The wall time is within the
+plan's 45 minutes, but the CPU time is over its 200 CPU-minutes, and on a machine of 2 cores the run
+would take about 137 minutes, over CI's 120, so the time stands open in `signoff/pending`. The five most costly runs were `stage_ramp` at ss_cold (14.1 minutes), `stage_sine` at tt (14.1), and `stage_ramp` at tt, ff_hot and ss_hot (13.6, 12.7 and 12.4). By bench: `stage_ramp` 53, `core_residue` 38, `sfdr` 35, `phases` 31, `subadc_mc` 25 (60 samples) and `residue` 24 minutes, summed over the runs while they shared the cores.
 
-A whole-stage conversion at 20 MS/s took 23 to 25 s of one core while eight runs shared the cores, so
-the 85 conversions of a `stage_ramp` run (20 of warm-up) took 33 to 35 minutes. A core conversion took
-about 6 s (a `residue` run of 53 conversions, 5 to 6 minutes). A whole-stage bench holds at most 64 measured conversions after its warm-up, and a sub-ADC
-mismatch sample 43 conversions in one transient.
+A whole-stage conversion at 20 MS/s took about 11 s of one core while eight runs shared the cores, so a
+`stage_ramp` run of 75 conversions (10 of warm-up) took 12 to 14 minutes. A core conversion took about
+4.3 s at 20 MS/s (a `residue` run of 43 conversions, 3.1 minutes at tt). A whole-stage bench holds at most 64
+measured conversions after its warm-up, and a sub-ADC mismatch sample 8 conversions in one transient.
 
 ## Continuous integration
 
-`.ci/run` installs the Python packages, builds the netlists and the logic library from source, runs the
-tests, prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/`. It fails on
-SIGNOFF FAIL or on a failed test.
+`.ci/run` installs the Python packages, builds the netlists, the logic library, the core's layout and
+its merged extraction from source, runs the tests, prints `signoff/pending` and runs `signoff run` on
+every configuration in `signoff/` (`ingaro.toml` for the stage, `mdac_core.toml` for the drawn core). It
+fails on SIGNOFF FAIL or on a failed test.
