@@ -271,7 +271,7 @@ Other targets:
 |---|---|
 | `xschem/` | leaf cells: bias_gen, phase_gen, bootstrap_switch, cap_array, mdac_switches, ota, comparator, ref_ladder, switch_decoder |
 | `spice/` | levels above the leaves: mdac_core, subadc, ingaro_stage |
-| `layout/` | the Magic script of the drawn MDAC core and its parts |
+| `layout/` | the Magic script of the drawn MDAC core and its parts, and the configuration that extracts it for `make extracted` |
 | `rtl/` | stage logic: swap_sequencer, thermometer_encoder, ingaro_logic |
 | `benches/` | ngspice testbenches; `stage_harness.sp` holds the sources and the logic of the whole-stage benches, `core_harness.sp` those of the core benches, `next_stage.sp` the next-stage input |
 | `ingaro/` | measurements of the stage benches (reconstruction, residue error, recovery, sine fit, spectrum), the device area and the demo |
