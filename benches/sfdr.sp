@@ -42,7 +42,8 @@ Rinn inn_src inn 50
 Xboot_p vdd 0 ph1 ph1b inp bot_p0 bot_p1 bot_p2 bot_p3 bootstrap_switch
 Xboot_n vdd 0 ph1 ph1b inn bot_n0 bot_n1 bot_n2 bot_n3 bootstrap_switch
 
-* the drawn core with every control word low, so the bottom plates float after ph1
+* The drawn core with every control word low, so the bottom plates float after ph1. The OTA
+* outputs connect to no bottom plate here, so they carry no next-stage load.
 Vidle idle 0 {idle * vdd}
 .include bias_harness.sp
 Xcore vdd 0 bot_p0 bot_p1 bot_p2 bot_p3 bot_n0 bot_n1 bot_n2 bot_n3 outp outn

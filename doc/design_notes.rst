@@ -169,6 +169,8 @@ Parallel search stopped at the first clock edge
    first clock edge, in the phase generator's input inverter. 300 ps clock edges mended sample 22 but
    broke sample 20, and a later start moved the failure with it. A charge tolerance of 1e-15 C, ten times
    below the default, ran both, and all 60 samples at tt ran with it, at 55 CPU-minutes in place of 119.
+   No idle sample failed without it, so the tighter tolerance is set at 20 MS/s only, and the clean-clone
+   run took 25 minutes for all 60 samples.
 
 Braced sum in a B-source
    In ngspice 45, ``floor(time/{per} - {start/per + 2})`` evaluated as if the braced term had the
@@ -374,6 +376,18 @@ Outputs shorted through mirrored stubs
    The first join of the parts mirrored the side trunks the wrong way, so the stubs of each side ran across
    the whole core to the other side's trunk and ``lvs`` reported ``outp`` and ``outn`` shorted. The mirror
    now keeps the listed coordinates for the left side.
+
+Loop bench operating point collapsed again at ss_cold
+   With the wire-load capacitors gone from the OTA schematic, the operating point of ``ota_loop`` at
+   ss_cold idle 0 converged only through ngspice's transient fallback, and that now ended in a state with
+   the output common mode 475 mV off, which voided every loop row at that corner in a clean-clone run. The
+   bias, tail and cascode nodes are now hinted at their ss_cold levels, and the bench gave figures at all
+   four corners (65.3 degrees of phase margin worst, ff_hot).
+
+Phase bench stopped with the whole-stage tolerance
+   ``phases`` with a relative tolerance of 3e-3 and KLU ran at tt, but in the next clean-clone run it
+   stopped at ss_cold with a timestep too small 11 ns into power-up. It keeps the default tolerance with
+   2 ns steps, which ran at every corner.
 
 Sampled SFDR lower on the extracted core
    ``sfdr`` now samples onto the drawn core and gave 71.8 dBc at tt (69.1 dBc with the merged fingers,

@@ -190,9 +190,10 @@ from `ota_loop` before the first-stage reset switch was added, which is open in 
 threshold shifts come from a version of `comparator_skew` that differed only in its clock edge and
 read-out, which gave the same figure within 0.01 mV at the other two corners.
 
-`residue` was run on the extracted core at the six crossed corners (`signoff sim` of `sweeps/crossed.toml`,
-10 conversions of warm-up), with these residue errors against the 2 mV of `residue_error`. `ota_cm` was
-not run there.
+`residue` was run on the extracted core at the six crossed corners (`signoff sim` of a copy of
+`sweeps/crossed.toml`, 10 conversions of warm-up), with these residue errors against the 2 mV of
+`residue_error`. These runs came before the fingers of the extraction were merged and before the idle
+steps were lengthened to 2 ns, which moved the figures at tt by 0.02 mV. `ota_cm` was not run there.
 
 | Corner | 20 MS/s (mV) | 5 MS/s (mV) | warm_delta_mv, worse mode |
 |---|---|---|---|
