@@ -279,8 +279,9 @@ Whole stage
 Operating point at ss_cold
    At ss_cold the operating point of the whole stage does not converge: gmin and source stepping fail,
    with or without ``.nodeset`` hints on the phases, the bias and the comparator latches. Every whole-stage
-   bench therefore powers up from 0 V in 20 ns with every node discharged (``uic``) and then warms up for
-   at least 2 us and 20 conversions, which also shows the stage starting from rest.
+   bench therefore powers up from 0 V in 20 ns with every node discharged (``uic``) and then warms up,
+   which also shows the stage starting from rest. The warm-up is now 10 conversions, held by the row
+   ``warm_up``.
 
 Residue read after the next stage
    The first residue bench read the residue held on the next-stage replica after its switch opened. That

@@ -78,7 +78,8 @@ First review
    * - 11
      - A 1 us warm-up at 5 MS/s measures a stage whose bias and CMFB are still settling.
      - moderate
-     - Every whole-stage bench warms up for at least 2 us and 20 conversions.
+     - Every whole-stage bench warms up for at least 2 us and 20 conversions. Case 20 of the third
+       table later cut this to what the bench shows settled.
      - ``residue_error_idle``, with ``residue.warm_delta_mv``: two zero-input conversions of one
        configuration before the levels.
 
@@ -188,8 +189,9 @@ figures are from the schematic.
    * - 20
      - 40 of the 105 conversions of each 20 MS/s stage run were warm-up.
      - moderate
-     - The warm-up is 20 conversions at 20 MS/s and 10 at 5 MS/s from power-up, which the core settles
-       within: two zero-input conversions of one configuration at its end agree within 2.1 uV at every corner.
+     - The warm-up is 10 conversions from power-up (0.5 us at 20 MS/s, 2 us at 5 MS/s), which the
+       extracted core settles within: two zero-input conversions of one configuration at its end agree
+       within 0.031 mV at every corner in the last clean-clone run.
      - Row ``warm_up`` (``residue.warm_delta_mv``, at most 0.1 mV) at every corner and in both modes.
    * - 21
      - The output reset left 80 to 180 mV of a 0.42 V residue on the output through ph1, so each amplify

@@ -110,9 +110,10 @@ row reads.
 Every stage and core bench powers up from 0 V, because the operating point does not converge at ss_cold,
 and warms up for 10 conversions (0.5 us at 20 MS/s, 2 us at 5 MS/s). The row `warm_up` holds that the
 core has settled by then. The whole-stage benches run with a relative tolerance of 3e-3, a longest step of
-2 ns and the KLU solver, which moved the held values by at most 0.15 mV in a ten-conversion trial at tt
-and halved their run time. The residue benches keep the default tolerance and a 0.5 ns longest step,
-because a 2 ns step moved `error_mv` by 0.13 mV at tt.
+2 ns and the KLU solver, which moved the held values by at most 0.15 mV in a ten-conversion ngspice trial
+of `stage_ramp` at tt and halved its run time. The residue benches keep the default tolerance and a
+longest step of a hundredth of the period, because a 2 ns step at 20 MS/s moved `error_mv` by 0.13 mV at
+tt.
 
 ## Notes on this cut
 
