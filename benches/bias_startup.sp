@@ -27,6 +27,7 @@ Vm6 vdd d_c5 0
 Xd6 ib_cmp5 ib_cmp5 d_c5 vdd sg13_lv_pmos w=2u l=1u ng=1 m=1
 
 .control
+set num_threads=1
 let worst = 0
 let slow_ramps = 0
 

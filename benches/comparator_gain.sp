@@ -101,6 +101,7 @@ xlb5 qb5 vdd 0 gates5
 .tran 1n {start + 2*per}
 
 .control
+set num_threads=1
 save time strobe i(Vcmp) xc0.dn xc0.dp xc1.dn xc1.dp xc2.dn xc2.dp xc3.dn xc3.dp xc4.dn xc4.dp xc5.dn xc5.dp q0 q1 q2 q3 q4 q5
 run
 

@@ -130,6 +130,7 @@ xlb5 qb5 vdd 0 gates5
 .nodeset v(xc0.la)={vdd} v(xc0.lb)=0 v(xc1.la)={vdd} v(xc1.lb)=0 v(xc2.la)={vdd} v(xc2.lb)=0 v(xc3.la)={vdd} v(xc3.lb)=0 v(xc4.la)={vdd} v(xc4.lb)=0 v(xc5.la)={vdd} v(xc5.lb)=0
 
 .control
+set num_threads=1
 save ph1e ramp i(Vcmp) q0 q1 q2 q3 q4 q5 base0 base1 base2 base3 base4 base5 ip0 in0 ip1 in1 ip2 in2 ip3 in3 ip4 in4 ip5 in5
 let tmax = per / 25
 

@@ -8,16 +8,28 @@ Binn inn_src 0 V = 0.6
 
 .save i(vdd) i(vrefp) i(vrefn) i(vlrefp) i(vlrefn) i(vcm)
 * Relax the time step control and solve with KLU, which moved the held values by at most
-* 0.15 mV (0.08 LSB) in a ten-conversion trial at tt and cut the run time by half.
-.option reltol=3e-3 klu
+* 0.15 mV (0.08 LSB) in a ten-conversion trial at tt and cut the run time by half. Integrate
+* with the trapezoidal rule, which took half the time of the configuration's Gear rule. The ramp
+* error at ss_hot was 0.269 LSB with it and 0.397 with Gear, and at a tolerance of 1e-3 the two
+* rules gave 0.258 and 0.335 LSB, so the trapezoidal figure is the closer to the tighter runs.
+.option reltol=3e-3 klu method=trap
 .tran 0.1n {(warmup + 16) * period} {warmup * period} 2n uic
 
+.csparam supply_v = vdd
+.csparam from_t = {warmup * period}
+.csparam to_t = {(warmup + 16) * period}
+
 * supply and every reference source over 16 whole conversions
-.meas tran supply avg i(vdd) from={warmup * period} to={(warmup + 16) * period}
-.meas tran dac_p avg i(vrefp) from={warmup * period} to={(warmup + 16) * period}
-.meas tran dac_n avg i(vrefn) from={warmup * period} to={(warmup + 16) * period}
-.meas tran ladder_p avg i(vlrefp) from={warmup * period} to={(warmup + 16) * period}
-.meas tran ladder_n avg i(vlrefn) from={warmup * period} to={(warmup + 16) * period}
-.meas tran common avg i(vcm) from={warmup * period} to={(warmup + 16) * period}
-.meas tran power_mw param = '-1e3 * (supply * vdd + dac_p * 0.85 + dac_n * 0.35 + ladder_p * 0.85 + ladder_n * 0.35 + common * 0.6)'
+.control
+set num_threads=1
+run
+meas tran supply avg i(vdd) from=$&from_t to=$&to_t
+meas tran dac_p avg i(vrefp) from=$&from_t to=$&to_t
+meas tran dac_n avg i(vrefn) from=$&from_t to=$&to_t
+meas tran ladder_p avg i(vlrefp) from=$&from_t to=$&to_t
+meas tran ladder_n avg i(vlrefn) from=$&from_t to=$&to_t
+meas tran common avg i(vcm) from=$&from_t to=$&to_t
+let power_mw = -1e3 * (supply * supply_v + dac_p * 0.85 + dac_n * 0.35 + ladder_p * 0.85 + ladder_n * 0.35 + common * 0.6)
+echo "power_mw = $&power_mw"
+.endc
 .end

@@ -117,6 +117,7 @@ xload5 t5 vdd 0 subadc_five_gates
 .csparam slow = {idle}
 
 .control
+set num_threads=1
 * Hold the charge error of each step ten times below the default at 20 MS/s, because a few
 * mismatch samples stopped in phase_gen at the first clock edge with a timestep too small. No
 * idle sample did, and the tighter tolerance costs half as much again in idle.
