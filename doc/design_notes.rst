@@ -229,7 +229,7 @@ Sized for the power budget
    upper capacitor through the clamp feed and once for the lower capacitor. 44/0.6 um devices, two
    12.2 pF capacitors, a 9.4 pF reservoir and a 7.3 kohm feed give 0.249 mW at tt for the phase
    generator, both switches and the decoder (``phases``). Ron is now 80 to 90 ohm at tt, 138 to 160 ohm
-   at ss_hot, and ``sampled_sfdr`` is at least 81.4 dBc (ff_hot).
+   at ss_hot, and ``sampled_sfdr`` was at least 81.4 dBc (ff_hot) on the schematic.
 
 Clamp at high supply and cold
    With a 4/1 um clamp diode a scratch run at ss with 1.32 V and -40 C put the gate at 3.00 V, because
@@ -410,7 +410,7 @@ Simulation time
 
 CI over its time budget
    The plan allows 200 CPU-minutes and 45 minutes on 8 cores for the whole of ``.ci/run``. Three rounds
-   of shorter runs have not reached it:
+   of shorter runs did not reach it, and the fourth did:
 
    1. The residue rows moved to a core bench with the stage code forced, the warm-up was cut to what the
       bench shows settled, and each threshold sample became one transient: 702 to 450 CPU-minutes
@@ -420,11 +420,27 @@ CI over its time budget
       KLU (half the time), the warm-up is 10 conversions, and the extracted fingers are merged (half the
       time of a core run). The first clean-clone run with the drawn core took 341 CPU-minutes and
       45.7 minutes.
-   3. The residue benches step at a hundredth of the period in idle as well. The last clean-clone run
-      took 274 CPU-minutes and 35.4 minutes.
+   3. The residue benches step at a hundredth of the period in idle as well: 274 CPU-minutes and
+      35.4 minutes.
+   4. Single ngspice runs of one bench at one corner, timed by their CPU time, showed three causes.
+      The whole-stage benches ran ngspice on two threads, which took 1212 s of CPU for a ``stage_ramp``
+      run at tt against 1038 s on one thread with the same steps; every bench now sets one thread.
+      The configurations integrate with the Gear rule, and the trapezoidal rule took 30% less time for a
+      residue run (error within 0.04 mV at every corner in both modes), half the time for a whole-stage
+      run, 43% less for ``sfdr`` (0.04 dB at tt) and 40% less for ``phases`` (edges within 3 ps at tt and
+      ss_cold); ``ota_cm`` keeps Gear, because the trapezoidal rule moved its common-mode error by 3 mV
+      at ff_hot. And ``sfdr`` stepped at most 0.1 ns, the default of its ``.tran``, and ``ota_cm`` 0.2 ns
+      in idle as well: they now step at a hundredth and a 250th of the period. ``phases`` warms up for
+      four conversions in idle, where the figures after four agreed with eight, and keeps eight at
+      20 MS/s, where the switch power after four was 7% high. The residue warm-up stays at 10 conversions:
+      at tt the zero-input residue fell from 1.40 mV in the fifth conversion after power-up to 0.30 mV in
+      the fourteenth, and with six conversions of warm-up the two conversions of one configuration that
+      ``warm_up`` compares would have differed by 0.5 mV, over its 0.1 mV. The clean-clone run of
+      commit 53d5a72 took 189 CPU-minutes and 24.5 minutes, within the plan.
 
-   The wall time is now within the plan's 45 minutes. What remains of the CPU time is mostly the four
-   ``stage_ramp`` runs (53 minutes), the same residue measurement run once in each configuration (62),
-   ``sfdr`` (35, at a tolerance of 1e-4 on the extracted core), ``phases`` (31) and ``subadc_mc`` (25). A 2 ns step moved the core residue by 0.13 mV and the relaxed
-   tolerance stopped ``phases`` at ss_cold, so neither is used there.
+Gear at a relaxed tolerance inflated the ramp error
+   With the Gear rule at a relative tolerance of 3e-3, ``stage_ramp`` gave 0.397 LSB at ss_hot, the
+   worst ``function`` figure of the earlier runs; at 1e-3 it gave 0.335 LSB. The trapezoidal rule gave
+   0.269 and 0.258 LSB at the same two tolerances, so most of the difference came from the integration,
+   not from the stage. The row now reads the trapezoidal run.
 

@@ -174,7 +174,8 @@ figures are from the schematic.
      - moderate
      - 44/0.6 um sampling devices, two 12.2 pF boot capacitors and a 9.4 pF reservoir a side, sized for
        the 0.25 mW budget of the phase generator, switches and decoder (0.249 mW at tt). Ron rose to 80 to
-       90 ohm at tt, over the plan's 60 ohm, and ``sampled_sfdr`` fell to at least 81.4 dBc. The area of
+       90 ohm at tt, over the plan's 60 ohm, and ``sampled_sfdr`` fell to at least 81.4 dBc on the schematic
+       (67.0 dBc on the extracted core in the last clean-clone run). The area of
        the two switches fell from 0.080 to 0.045 mm2.
      - Rows ``sampled_sfdr`` and ``boost_peak`` (``sfdr``) at every corner, and the device area of every
        cell in the README (``make area``).
@@ -191,7 +192,7 @@ figures are from the schematic.
      - moderate
      - The warm-up is 10 conversions from power-up (0.5 us at 20 MS/s, 2 us at 5 MS/s), which the
        extracted core settles within: two zero-input conversions of one configuration at its end agree
-       within 0.031 mV at every corner in the last clean-clone run.
+       within 0.028 mV at every corner in the last clean-clone run.
      - Row ``warm_up`` (``residue.warm_delta_mv``, at most 0.1 mV) at every corner and in both modes.
    * - 21
      - The output reset left 80 to 180 mV of a 0.42 V residue on the output through ph1, so each amplify
@@ -218,8 +219,9 @@ figures are from the schematic.
      - serious
      - The residue rows run on the core with the stage code forced and the words set through the
        decoder's output gates, the warm-up is as long as the stage needs, the six thresholds of a sample
-       are searched in one transient, the whole-stage benches run at a relaxed tolerance with KLU, and the
-       core benches simulate the extraction with its fingers merged.
-     - CI's CPU-minutes and wall time of the last clean-clone run, in the README: 274 CPU-minutes
-       and 35.4 minutes on 8 cores with the drawn core, still over the 200 CPU-minutes of the plan,
-       so the case stays open in ``signoff/pending``.
+       are searched in one transient, the whole-stage benches run at a relaxed tolerance with KLU, the
+       core benches simulate the extraction with its fingers merged, every ngspice run uses one thread,
+       and the stage, core, ``sfdr`` and ``phases`` benches integrate with the trapezoidal rule.
+     - CI's CPU-minutes and wall time of the last clean-clone run, in the README: 189 CPU-minutes
+       and 24.5 minutes on 8 cores with the drawn core (commit 53d5a72), within the plan's 200
+       CPU-minutes and 45 minutes.

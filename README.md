@@ -26,7 +26,8 @@ the bias current when `idle` is high.
 
 ## Results
 
-Figures from the `signoff run` of both configurations that `.ci/run` made on a clean clone, over the
+Figures from the `signoff run` of both configurations that `.ci/run` made on a clean clone of commit
+53d5a72, over the
 corners of `signoff/ingaro.limits.toml`: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V,
 105 C) and ff_hot (1.32 V, 105 C). The worst corner is named. The netlist column says whether the bench
 simulates the extracted MDAC core (with the other blocks on their schematics) or only schematics. Each run
@@ -34,17 +35,17 @@ of `signoff run` leaves its own table in `build/signoff/NAME/spec/table.md`.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| function_typical (stage_ramp) | at most 1 LSB | 0.31 LSB | tt | extracted core | met |
+| function_typical (stage_ramp) | at most 1 LSB | 0.28 LSB | tt | extracted core | met |
 | function_sine_typical (stage_sine) | at most 1 LSB | 0.38 LSB | tt | extracted core | met |
-| function (stage_ramp) | at most 1 LSB | 0.40 LSB | ss_hot | extracted core | met |
-| residue_error (residue) | at most 2 mV | 1.11 mV | ff_hot | extracted core | met |
-| residue_error_idle (residue) | at most 2 mV | 1.17 mV | ff_hot | extracted core | met |
-| core_residue_error (core_residue, both modes) | at most 2 mV | 1.16 mV | ff_hot, idle | extracted core | met |
+| function (stage_ramp) | at most 1 LSB | 0.28 LSB | tt, ff_hot | extracted core | met |
+| residue_error (residue) | at most 2 mV | 1.13 mV | ff_hot | extracted core | met |
+| residue_error_idle (residue) | at most 2 mV | 1.21 mV | ff_hot | extracted core | met |
+| core_residue_error (core_residue, both modes) | at most 2 mV | 1.17 mV | ff_hot, idle | extracted core | met |
 | phase_margin (ota_loop) | at least 55 deg | 65.3 deg | ff_hot | schematic | met |
 | cm_phase_margin (ota_loop) | at least 45 deg | 51.0 deg | ss_cold | schematic | met |
 | bias_startup | at most 2 us | 0.15 us | ss_hot | schematic | met |
 | threshold_n5 ... threshold_p5 (subadc_mc, 30 samples, 3 sigma) | +/-40 mV | 10.1 mV | tt, +312.5 mV | schematic | met |
-| sampled_sfdr (sfdr) | at least 62 dBc | 67.2 dBc | ss_cold | extracted core | met |
+| sampled_sfdr (sfdr) | at least 62 dBc | 67.0 dBc | ss_cold | extracted core | met |
 | power (stage_power) | at most 3 mW | 1.50 mW | tt | extracted core | met |
 | power_idle (stage_power) | at most 0.9 mW | 0.52 mW | tt | extracted core | met |
 | dnl_trimmed, model_agreement, logic rows | | | | | not built |
@@ -57,9 +58,9 @@ Rows of the project's own:
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| warm_up (residue.warm_delta_mv) | at most 0.1 mV | 0.031 mV | ff_hot | extracted core | met |
-| overrange_recovery (overrange) | at most 2 mV | 0.95 mV | tt | extracted core | met |
-| mode_recovery (mode_change) | at most 2 mV | 0.60 mV | tt | extracted core | met |
+| warm_up (residue.warm_delta_mv) | at most 0.1 mV | 0.028 mV | ff_hot | extracted core | met |
+| overrange_recovery (overrange) | at most 2 mV | 0.90 mV | tt | extracted core | met |
+| mode_recovery (mode_change) | at most 2 mV | 0.58 mV | tt | extracted core | met |
 | cfg_in_amplify (stage_ramp): cfg edges inside ph2 | 0 | 0 | every corner | extracted core | met |
 | unit_cap_match (unit_caps) | at most 20 aF | 4.03 aF | every corner | extracted core | met |
 | preamp_gain (comparator_gain) | at least 3 | 3.55 | ss_hot | schematic | met |
@@ -71,9 +72,9 @@ Rows of the project's own:
 | ota_cm_error (ota_cm) | at most 25 mV | 23.2 mV | ss_cold | schematic | met |
 | ota_cm_recovery (ota_cm) | at most 100 mV | 78.1 mV | ff_hot | schematic | met |
 | boost_peak (sfdr) | at most 3.0 V | 2.81 V | ff_hot | extracted core | met |
-| phase_nonoverlap (phases) | at least 0.3 ns | 0.520 ns | ff_hot | extracted core | met |
-| phase_lead (phases) | at least 0.1 ns | 0.256 ns | ff_hot, idle | extracted core | met |
-| boot_turn_off (phases) | at most 0.5 V | 0.094 V | ss_hot, idle | extracted core | met |
+| phase_nonoverlap (phases) | at least 0.3 ns | 0.522 ns | ff_hot | extracted core | met |
+| phase_lead (phases) | at least 0.1 ns | 0.256 ns | ff_hot | extracted core | met |
+| boot_turn_off (phases) | at most 0.5 V | 0.058 V | ss_hot, idle | extracted core | met |
 | threshold_*_idle (subadc_mc at 5 MS/s, 30 samples) | +/-40 mV | 8.1 mV | tt, +312.5 mV | schematic | met |
 
 The residue held by the next stage is within 2.4 mV of the amplifier output at every corner
@@ -86,7 +87,7 @@ drawn 10% shorter fails `lvs` of the core.
 ![Ramp and sine through the stage](doc/stage_demo.png)
 
 The plot is written by `python3 -m ingaro.demo --reuse build/signoff/ingaro/spec` from the stage_ramp and
-stage_sine runs at tt of the clean-clone sign-off run, with the extracted core: the stage code as
+stage_sine runs at tt of the clean-clone sign-off run of commit 53d5a72, with the extracted core: the stage code as
 D Vref/4, the residue held by the next stage, and the input reconstructed from both.
 
 ## Benches
@@ -113,7 +114,11 @@ core has settled by then. The whole-stage benches run with a relative tolerance 
 2 ns and the KLU solver, which moved the held values by at most 0.15 mV in a ten-conversion ngspice trial
 of `stage_ramp` at tt and halved its run time. The residue benches keep the default tolerance and a
 longest step of a hundredth of the period, because a 2 ns step at 20 MS/s moved `error_mv` by 0.13 mV at
-tt.
+tt. The whole-stage, residue, overrange, mode-change, `sfdr` and `phases` benches integrate with the
+trapezoidal rule, the others with the Gear rule of the configurations, and every ngspice run uses one
+thread. The trapezoidal rule moved the residue error by at most 0.04 mV at each corner in both modes; at
+ss_hot it gave a ramp error of 0.269 LSB where Gear gave 0.397, and with the tolerance tightened to 1e-3
+the two rules gave 0.258 and 0.335 LSB, so the Gear figure carried more error of the integration.
 
 ## Notes on this cut
 
@@ -131,7 +136,7 @@ Where the design departs from the plan, or a figure is not what it seems, it is 
   loads now that the core is drawn. The OTA cell extracted alone gave 67.0 and 65.8 degrees of phase
   margin at tt (one `signoff sim` of `ota_loop` with the OTA's layout listed), where the schematic gives
   70.2 and 69.2 degrees.
-- The sampled SFDR is 67.2 to 78.2 dBc on the extracted core, where the schematic with its wire loads
+- The sampled SFDR is 67.0 to 78.1 dBc on the extracted core, where the schematic with its wire loads
   gave 81.4 dBc or more. A run at tt with the core's extracted capacitors deleted gave 82.4 dBc, so the
   wiring capacitance of the drawn core costs the difference. The row's 62 dBc holds with margin.
 - Noise was not simulated in this cut.
@@ -165,7 +170,10 @@ bench that instantiates `mdac_core` (`residue`, `overrange`, `mode_change`, `sfd
 whole-stage benches) simulates the extracted core. The OTA's own benches (`ota_loop`, `ota_cm`,
 `ota_offset`) run the OTA schematic. In the core's bench the bootstrapped switches, the phase generator
 and the bias generator are a fixture on their schematics (`benches/core_residue.sp`), since only the core
-is drawn. The eight extracted unit capacitors, each the kit's cap_cmim of its drawn size plus the
+is drawn. The two configurations run the same residue deck, but their figures differ by up to 0.04 mV
+(1.17 and 1.21 mV at ff_hot in idle), because the delay cells of the phase generator are simulated from
+the kit's cell netlist in the stage configuration and from signoff's Magic extraction of the cell, with
+its wiring, in the core configuration (read from the two runs' `cells.spice`). The eight extracted unit capacitors, each the kit's cap_cmim of its drawn size plus the
 extracted wiring between its own plates, match within 4.0 aF (`unit_caps`, row `unit_cap_match`, at most
 20 aF). The planted fault `short_unit_capacitor` draws the unit of `bot_p1` 10% shorter and must fail
 `lvs`.
@@ -194,7 +202,8 @@ read-out, which gave the same figure within 0.01 mV at the other two corners.
 `residue` was run on the extracted core at the six crossed corners (`signoff sim` of a copy of
 `sweeps/crossed.toml`, 10 conversions of warm-up), with these residue errors against the 2 mV of
 `residue_error`. These runs came before the fingers of the extraction were merged and before the idle
-steps were lengthened to 2 ns, which moved the figures at tt by 0.02 mV. `ota_cm` was not run there.
+steps were lengthened to 2 ns, which moved the figures at tt by 0.02 mV, and before the residue benches took
+the trapezoidal rule (at most 0.04 mV at the locked corners). `ota_cm` was not run there.
 
 | Corner | 20 MS/s (mV) | 5 MS/s (mV) | warm_delta_mv, worse mode |
 |---|---|---|---|
@@ -251,7 +260,7 @@ make test    # install the Python packages and run the measurement tests
 
 `make demo` runs the two stage benches side by side on two cores, prints the code and residue of each of
 the 64 conversions of both runs as a table and writes `build/demo/stage_demo.png`. In the CI run the two
-benches at tt took 13.6 and 14.1 minutes each while eight runs shared the cores; `make demo`
+benches at tt took 9.9 and 10.3 minutes each while eight runs shared the cores; `make demo`
 itself was not timed in this cut.
 
 Other targets:
@@ -284,15 +293,21 @@ Other targets:
 
 ## Simulation time
 
-The last clean-clone run of `.ci/run` took 35.4 minutes of wall time and 274 CPU-minutes (user
-and system time of the whole run) on the 8 cores of this machine, with an empty HOME. The wall time is within the
-plan's 45 minutes, but the CPU time is over its 200 CPU-minutes, and on a machine of 2 cores the run
-would take about 137 minutes, over CI's 120, so the time stands open in `signoff/pending`. The five most costly runs were `stage_ramp` at ss_cold (14.1 minutes), `stage_sine` at tt (14.1), and `stage_ramp` at tt, ff_hot and ss_hot (13.6, 12.7 and 12.4). By bench: `stage_ramp` 53, `core_residue` 38, `sfdr` 35, `phases` 31, `subadc_mc` 25 (60 samples) and `residue` 24 minutes, summed over the runs while they shared the cores.
+The last clean-clone run of `.ci/run` (commit 53d5a72) took 24.5 minutes of wall time and 189
+CPU-minutes (11322 s of user and system time of the whole run) on the 8 cores of this machine, with an
+empty HOME: within the plan's 45 minutes and 200 CPU-minutes. On a machine of 2 cores it would take about
+95 minutes, an estimate from the CPU time that was not run. The five most costly runs were `stage_ramp` at
+ss_cold and ff_hot (10.5 and 10.4 minutes), `stage_sine` at tt (10.3) and `stage_ramp` at tt and ss_hot
+(9.9 and 9.8). By bench: `stage_ramp` 40.5, `subadc_mc` 24.3 (60 samples), `sfdr` 20.8, `residue` 19.8,
+`core_residue` 16.9, `phases` 14.6 and `ota_cm` 12.5 minutes, summed over the runs while they shared the
+cores; the run times of all benches add up to 189 minutes.
 
-A whole-stage conversion at 20 MS/s took about 11 s of one core while eight runs shared the cores, so a
-`stage_ramp` run of 75 conversions (10 of warm-up) took 12 to 14 minutes. A core conversion took about
-4.3 s at 20 MS/s (a `residue` run of 43 conversions, 3.1 minutes at tt). A whole-stage bench holds at most 64
+A whole-stage conversion at 20 MS/s took about 8 s of one core while eight runs shared the cores, so a
+`stage_ramp` run of 75 conversions (10 of warm-up) took about 10 minutes. A core conversion took about
+3.3 s at 20 MS/s (a `residue` run of 43 conversions, 2.4 minutes at tt). A whole-stage bench holds at most 64
 measured conversions after its warm-up, and a sub-ADC mismatch sample 8 conversions in one transient.
+Every ngspice run uses one thread; the rounds that brought the run under its budget are in the design
+notes under Simulation time.
 
 ## Continuous integration
 
