@@ -260,8 +260,9 @@ make test    # install the Python packages and run the measurement tests
 
 `make demo` runs the two stage benches side by side on two cores, prints the code and residue of each of
 the 64 conversions of both runs as a table and writes `build/demo/stage_demo.png`. In the CI run the two
-benches at tt took 9.9 and 10.3 minutes each while eight runs shared the cores; `make demo`
-itself was not timed in this cut.
+benches at tt took 9.9 and 10.3 minutes each while eight runs shared the cores. On a fresh clone of
+commit 4892ab8 with an empty HOME, `make demo` took 7.9 minutes of wall time and 15.5 CPU-minutes,
+build included, on this machine with no other run.
 
 Other targets:
 
