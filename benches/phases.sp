@@ -2,7 +2,7 @@ Phase generator timing and switch power with the stage's loads
 .param idle=0
 .param period={idle > 0.5 ? 200n : 50n}
 * Eight conversions of warm-up at 20 MS/s, where the switch power after four was 7% high at tt, and
-* four at 5 MS/s, where the edges and powers after four agreed with eight within 2%, and the gate
+* four at 5 MS/s, where, with the Gear rule, the edges and powers after four agreed with eight within 2%, and the gate
 * drive at ph2 within 0.05 V, at tt and ss_cold.
 .param warmup={idle > 0.5 ? 4 : 8}
 .param record=3
@@ -83,8 +83,8 @@ Xnext_cn next_n vcm cap_cmim w=11.5e-6 l=11.5e-6 m=1
 + i(vdd_phase) i(vdd_boot) i(vdd_decoder)
 * A 2 ns longest step gave the same edges and powers within 0.2% of 0.5 ns in idle at tt. The
 * whole-stage benches' tolerance of 3e-3 with KLU stopped this bench at ss_cold during power-up
-* with a timestep too small, so it keeps the default. The trapezoidal rule took 40% less time than
-* the configuration's Gear rule at tt and gave the same edges within 3 ps at tt and ss_cold.
+* with a timestep too small, so it keeps the default. The trapezoidal rule took 43% less time than
+* the configuration's Gear rule at tt and 6% less at ss_cold, and gave the same edges within 3 ps.
 .option method=trap
 .tran 0.1n {(warmup + record) * period + 2n} 0 2n uic
 

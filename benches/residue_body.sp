@@ -22,7 +22,7 @@
 .func vlevel(m) {active(m) * (0.5 * dval(m) + 0.49 * sign(m)) / 4}
 .include core_harness.sp
 
-* Integrate with the trapezoidal rule, which took 30% less time than the configuration's Gear rule
+* Integrate with the trapezoidal rule, which took 26 to 31% less time than the configuration's Gear rule
 * and moved the residue error by at most 0.04 mV at each corner in both modes.
 .option rshunt=1e12 method=trap
 .save v(ph2) v(vin_d) v(next_p) v(next_n) v(code2) v(code1) v(code0) v(cfg0) v(cfg1) v(cfg2) v(cfg3) v(outp) v(outn)

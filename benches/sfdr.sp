@@ -53,8 +53,8 @@ Xcore vdd 0 bot_p0 bot_p1 bot_p2 bot_p3 bot_n0 bot_n1 bot_n2 bot_n3 outp outn
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 mdac_core
 
 .save v(ph1) v(inp) v(inn) v(xcore.top_p) v(xcore.top_n) v(bot_p0) v(bot_n0) v(xboot_p.gate) v(xboot_n.gate)
-* Hold the longest step to a hundredth of the period, 0.5 ns, where the default of 0.1 ns gave
-* an SFDR 0.23 dB lower at tt and cost a sixth more time.
+* Hold the longest step to a hundredth of the period, 0.5 ns, where the default of 0.1 ns gave,
+* with the Gear rule, an SFDR 0.23 dB lower at tt and cost a sixth more time.
 .tran 0.1n {(warmup + record + overrange + 0.5) * period} 0 {period / 100}
 
 .csparam supply = vdd

@@ -7,12 +7,7 @@ Binp inp_src 0 V = 0.6
 Binn inn_src 0 V = 0.6
 
 .save i(vdd) i(vrefp) i(vrefn) i(vlrefp) i(vlrefn) i(vcm)
-* Relax the time step control and solve with KLU, which moved the held values by at most
-* 0.15 mV (0.08 LSB) in a ten-conversion trial at tt and cut the run time by half. Integrate
-* with the trapezoidal rule, which took half the time of the configuration's Gear rule. The ramp
-* error at ss_hot was 0.269 LSB with it and 0.397 with Gear, and at a tolerance of 1e-3 the two
-* rules gave 0.258 and 0.335 LSB, so the trapezoidal figure is the closer to the tighter runs.
-.option reltol=3e-3 klu method=trap
+* tolerance, solver and integration rule of the whole-stage harness
 .tran 0.1n {(warmup + 16) * period} {warmup * period} 2n uic
 
 .csparam supply_v = vdd

@@ -425,17 +425,19 @@ CI over its time budget
    4. Single ngspice runs of one bench at one corner, timed by their CPU time, showed three causes.
       The whole-stage benches ran ngspice on two threads, which took 1212 s of CPU for a ``stage_ramp``
       run at tt against 1038 s on one thread with the same steps; every bench now sets one thread.
-      The configurations integrate with the Gear rule, and the trapezoidal rule took 30% less time for a
-      residue run (error within 0.04 mV at every corner in both modes), half the time for a whole-stage
-      run, 43% less for ``sfdr`` (0.04 dB at tt) and 40% less for ``phases`` (edges within 3 ps at tt and
-      ss_cold); ``ota_cm`` keeps Gear, because the trapezoidal rule moved its common-mode error by 3 mV
+      The configurations integrate with the Gear rule, and the trapezoidal rule took 26 to 31% less time
+      for a residue run (error within 0.04 mV at every corner in both modes), 47% less for a whole-stage
+      run at tt and 28% less at ss_hot, 43% less for ``sfdr`` at tt (0.04 dB) and 43% less for
+      ``phases`` at tt but 6% at ss_cold (edges within 3 ps at both); ``ota_cm`` keeps Gear, because the trapezoidal rule moved its common-mode error by 3 mV
       at ff_hot. And ``sfdr`` stepped at most 0.1 ns, the default of its ``.tran``, and ``ota_cm`` 0.2 ns
       in idle as well: they now step at a hundredth and a 250th of the period. ``phases`` warms up for
       four conversions in idle, where the figures after four agreed with eight, and keeps eight at
       20 MS/s, where the switch power after four was 7% high. The residue warm-up stays at 10 conversions:
       at tt the zero-input residue fell from 1.40 mV in the fifth conversion after power-up to 0.30 mV in
       the fourteenth, and with six conversions of warm-up the two conversions of one configuration that
-      ``warm_up`` compares would have differed by 0.5 mV, over its 0.1 mV. The clean-clone run of
+      ``warm_up`` compares would have differed by 0.5 mV, over its 0.1 mV. ``stage_power`` now measures
+      in its control section, where the ``.meas`` that summed the other measures failed to parse and left
+      ``power_mw`` empty in a trial at tt. The clean-clone run of
       commit 53d5a72 took 189 CPU-minutes and 24.5 minutes, within the plan.
 
 Gear at a relaxed tolerance inflated the ramp error
