@@ -438,7 +438,9 @@ CI over its time budget
       ``warm_up`` compares would have differed by 0.5 mV, over its 0.1 mV. ``stage_power`` now measures
       in its control section, where the ``.meas`` that summed the other measures failed to parse and left
       ``power_mw`` empty in a trial at tt. The clean-clone run of
-      commit 53d5a72 took 189 CPU-minutes and 24.5 minutes, within the plan.
+      commit 53d5a72 took 189 CPU-minutes and 24.5 minutes, within the plan, and that of 78f73b2, which
+      sets the whole-stage options once in the harness and gave the same figures, 179 CPU-minutes and
+      23.4 minutes.
 
 Gear at a relaxed tolerance inflated the ramp error
    With the Gear rule at a relative tolerance of 3e-3, ``stage_ramp`` gave 0.397 LSB at ss_hot, the

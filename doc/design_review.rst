@@ -222,6 +222,6 @@ figures are from the schematic.
        are searched in one transient, the whole-stage benches run at a relaxed tolerance with KLU, the
        core benches simulate the extraction with its fingers merged, every ngspice run uses one thread,
        and the stage, core, ``sfdr`` and ``phases`` benches integrate with the trapezoidal rule.
-     - CI's CPU-minutes and wall time of the last clean-clone run, in the README: 189 CPU-minutes
-       and 24.5 minutes on 8 cores with the drawn core (commit 53d5a72), within the plan's 200
+     - CI's CPU-minutes and wall time of the last clean-clone run, in the README: 179 CPU-minutes
+       and 23.4 minutes on 8 cores with the drawn core (commit 78f73b2), within the plan's 200
        CPU-minutes and 45 minutes.

@@ -27,7 +27,7 @@ the bias current when `idle` is high.
 ## Results
 
 Figures from the `signoff run` of both configurations that `.ci/run` made on a clean clone of commit
-53d5a72, over the
+78f73b2, over the
 corners of `signoff/ingaro.limits.toml`: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V,
 105 C) and ff_hot (1.32 V, 105 C). The worst corner is named. The netlist column says whether the bench
 simulates the extracted MDAC core (with the other blocks on their schematics) or only schematics. Each run
@@ -87,7 +87,7 @@ drawn 10% shorter fails `lvs` of the core.
 ![Ramp and sine through the stage](doc/stage_demo.png)
 
 The plot is written by `python3 -m ingaro.demo --reuse build/signoff/ingaro/spec` from the stage_ramp and
-stage_sine runs at tt of the clean-clone sign-off run of commit 53d5a72, with the extracted core: the stage code as
+stage_sine runs at tt of the clean-clone sign-off run of commit 78f73b2, with the extracted core: the stage code as
 D Vref/4, the residue held by the next stage, and the input reconstructed from both.
 
 ## Benches
@@ -260,7 +260,7 @@ make test    # install the Python packages and run the measurement tests
 
 `make demo` runs the two stage benches side by side on two cores, prints the code and residue of each of
 the 64 conversions of both runs as a table and writes `build/demo/stage_demo.png`. In the CI run the two
-benches at tt took 9.9 and 10.3 minutes each while eight runs shared the cores. On a fresh clone of
+benches at tt took 9.0 and 9.2 minutes each while eight runs shared the cores. On a fresh clone of
 commit 4892ab8 with an empty HOME, `make demo` took 7.9 minutes of wall time and 15.5 CPU-minutes,
 build included, on this machine with no other run.
 
@@ -294,18 +294,18 @@ Other targets:
 
 ## Simulation time
 
-The last clean-clone run of `.ci/run` (commit 53d5a72) took 24.5 minutes of wall time and 189
-CPU-minutes (11322 s of user and system time of the whole run) on the 8 cores of this machine, with an
+The last clean-clone run of `.ci/run` (commit 78f73b2) took 23.4 minutes of wall time and 179
+CPU-minutes (10716 s of user and system time of the whole run) on the 8 cores of this machine, with an
 empty HOME: within the plan's 45 minutes and 200 CPU-minutes. On a machine of 2 cores it would take about
-95 minutes, an estimate from the CPU time that was not run. The five most costly runs were `stage_ramp` at
-ss_cold and ff_hot (10.5 and 10.4 minutes), `stage_sine` at tt (10.3) and `stage_ramp` at tt and ss_hot
-(9.9 and 9.8). By bench: `stage_ramp` 40.5, `subadc_mc` 24.3 (60 samples), `sfdr` 20.8, `residue` 19.8,
-`core_residue` 16.9, `phases` 14.6 and `ota_cm` 12.5 minutes, summed over the runs while they shared the
-cores; the run times of all benches add up to 189 minutes.
+90 minutes, an estimate from the CPU time that was not run. The five most costly runs were `stage_ramp` at
+ss_cold and ff_hot (9.7 and 9.3 minutes), `stage_sine` at tt (9.2) and `stage_ramp` at tt and ss_hot
+(9.0 and 8.8). By bench: `stage_ramp` 36.7, `core_residue` 22.6, `subadc_mc` 22.0 (60 samples),
+`residue` 18.2, `sfdr` 16.9, `phases` 15.8 and `ota_cm` 11.9 minutes, summed over the runs while they
+shared the cores; the run times of all benches add up to 178 minutes.
 
-A whole-stage conversion at 20 MS/s took about 8 s of one core while eight runs shared the cores, so a
-`stage_ramp` run of 75 conversions (10 of warm-up) took about 10 minutes. A core conversion took about
-3.3 s at 20 MS/s (a `residue` run of 43 conversions, 2.4 minutes at tt). A whole-stage bench holds at most 64
+A whole-stage conversion at 20 MS/s took about 7 s of one core while eight runs shared the cores, so a
+`stage_ramp` run of 75 conversions (10 of warm-up) took about 9 minutes. A core conversion took about
+3.1 s at 20 MS/s (a `residue` run of 43 conversions, 2.2 minutes at tt). A whole-stage bench holds at most 64
 measured conversions after its warm-up, and a sub-ADC mismatch sample 8 conversions in one transient.
 Every ngspice run uses one thread; the rounds that brought the run under its budget are in the design
 notes under Simulation time.
