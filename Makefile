@@ -14,8 +14,10 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 RTL := $(wildcard rtl/*.sv)
 
 .PHONY: all setup netlists cosim layout extracted layout-plot demo test bench signoff crossed area clean
+.PHONY: logic logic-sim logic-reset flow logic-plot
+.PHONY: model model-tone
 
-all: netlists cosim layout extracted
+all: netlists cosim logic model layout extracted
 
 netlists: $(NETLISTS) build/xschem/mdac_core_full.spice
 
@@ -58,6 +60,51 @@ build/cosim/ingaro_cosim.so: benches/cosim/ingaro_cosim.v $(RTL)
 	cp benches/cosim/ingaro_cosim.v $(RTL) build/cosim/
 	cd build/cosim && ngspice vlnggen ingaro_cosim.v $(notdir $(RTL))
 
+# self-checking bench of the logic around the model (Verilator) and its reset test (Icarus)
+MODEL_SV := model/stage_model.sv model/backend_model.sv
+logic: build/logic/obj/logic_bench build/logic/logic_reset.vvp
+
+build/logic/obj/logic_bench: benches/logic/logic_bench.sv $(RTL) $(MODEL_SV)
+	@mkdir -p build/logic
+	verilator --binary --timing --timescale 1ns/1ps -Wno-fatal -Wno-INITIALDLY -O2 --top-module logic_bench \
+	  -Mdir build/logic/obj -o logic_bench $(MODEL_SV) $(RTL) benches/logic/logic_bench.sv > build/logic/verilator.log
+
+build/logic/logic_reset.vvp: benches/logic/logic_reset.sv $(RTL)
+	@mkdir -p build/logic
+	iverilog -g2012 -o $@ $(RTL) benches/logic/logic_reset.sv
+
+logic-sim: logic
+	$(PYTHON) -m ingaro.logic sim
+
+logic-reset: logic
+	$(PYTHON) -m ingaro.logic reset
+
+# the logic through the stock OpenROAD flow into build/flow/
+flow:
+	flow/run.sh
+
+# picture of the routed logic for the documents
+logic-plot:
+	$(PYTHON_EXE) -m ingaro.layout_plot build/flow/results/ihp-sg13g2/ingaro_logic/base/6_final.gds doc/logic_layout.png --width 600 --height 600
+
+# pipeline model around the stage logic, compiled once for the model benches
+MODEL_FILES := model/model_top.sv model/stage_model.sv model/backend_model.sv
+model: build/model/obj/model_top build/model/match/match_top
+
+build/model/obj/model_top: $(MODEL_FILES) $(RTL)
+	@mkdir -p build/model
+	verilator --binary --timing --timescale 1ns/1ps -O2 -Wno-fatal -Wno-lint -Wno-style --top-module model_top \
+	  -Mdir build/model/obj -o model_top $(MODEL_FILES) $(RTL) > build/model/verilator.log 2>&1
+
+build/model/match/match_top: model/match_top.sv model/stage_model.sv
+	@mkdir -p build/model
+	verilator --binary --timing --timescale 1ns/1ps -O2 -Wno-fatal -Wno-lint -Wno-style --top-module match_top \
+	  -Mdir build/model/match -o match_top $^ > build/model/verilator_match.log 2>&1
+
+# trim runs with a tone at fs/4 against the calibration sine, on the model alone, outside CI
+model-tone: model
+	$(PYTHON) -m ingaro.model --tone
+
 # run one bench at one corner while designing: make bench BENCH=ota_loop CORNER=tt
 bench: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
@@ -68,7 +115,7 @@ setup:
 demo: setup all
 	$(PYTHON) -m ingaro.demo
 
-test: setup
+test: setup model
 	$(PYTHON) -m pytest -q tests
 
 signoff: all

@@ -58,9 +58,17 @@ Xdecoder vdd_decoder 0 t0 t1 t2 t3 t4 t5 cfg0 cfg1 cfg2 cfg3 ph2
 * stage logic in Verilator, clocked on ph1 rising, so cfg advances as in the stage
 Vreset reset_src 0 pwl(0 0 {3 * period} 0 {3 * period + 100p} {vdd})
 Vswap swap_src 0 {vdd}
-Abridge_in [ph1 reset_src swap_src t5 t4 t3 t2 t1 t0] [d_clk d_rst_n d_swap d_t5 d_t4 d_t3 d_t2 d_t1 d_t0] bridge_in
+* trim off and a constant back-end code of 64
+Vtrim trim_src 0 0
+Vback_high back_high 0 {vdd}
+Vback_low back_low 0 0
+Abridge_in [ph1 reset_src swap_src trim_src t5 t4 t3 t2 t1 t0
++ back_high back_low back_low back_low back_low back_low back_low]
++ [d_clk d_rst_n d_swap d_trim d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_b6 d_b5 d_b4 d_b3 d_b2 d_b1 d_b0] bridge_in
 .model bridge_in adc_bridge(in_low = 0.5 in_high = 0.7 rise_delay = 50p fall_delay = 50p)
-Alogic [d_clk d_rst_n d_swap d_t5 d_t4 d_t3 d_t2 d_t1 d_t0] [d_cfg3 d_cfg2 d_cfg1 d_cfg0 d_code2 d_code1 d_code0] stage_logic
+Alogic [d_clk d_rst_n d_swap d_trim d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_b6 d_b5 d_b4 d_b3 d_b2 d_b1 d_b0]
++ [d_cfg3 d_cfg2 d_cfg1 d_cfg0 d_code2 d_code1 d_code0
++ d_out10 d_out9 d_out8 d_out7 d_out6 d_out5 d_out4 d_out3 d_out2 d_out1 d_out0] stage_logic
 .model stage_logic d_cosim(simulation = "$ROOT/build/cosim/ingaro_cosim.so")
 Abridge_out [d_cfg3 d_cfg2 d_cfg1 d_cfg0 d_code2 d_code1 d_code0] [cfg_a3 cfg_a2 cfg_a1 cfg_a0 code2 code1 code0] bridge_out
 .model bridge_out dac_bridge(out_low = 0 out_high = {vdd} out_undef = 0 t_rise = 50p t_fall = 50p)

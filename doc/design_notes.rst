@@ -405,6 +405,59 @@ Extracted fingers multiplied the device count
    areas (``ingaro.merge_fingers``), which signoff takes as the core's extraction after matching it with
    the schematic. The same run took 239 s, and ``error_mv`` moved from 0.699 to 0.681 mV.
 
+Pipeline model
+--------------
+
+Settling run wandered on its DC ties
+   The model's OTA deck holds the floating top plates with the 1e12 H DC ties of ``ota_loop``. In the
+   transient that sets the settling factor the plates then wandered by 0.5 to 3 mV, and a tighter
+   tolerance (reltol 1e-5) stopped with "timestep too small". The transient takes 1e5 H ties, which are
+   still open over its 50 ns, with reltol 1e-5, and the step is smooth to 0.01 mV.
+
+Command bench without the compiled device models
+   The run folder of a command bench holds no ``.spiceinit``, so every transistor deck of the model
+   stopped with "incomplete or empty netlist". ``ingaro.model`` writes its own, with the compiled models
+   found beside the libraries that the corner's header names.
+
+Core warm-up shorter than ten conversions
+   With six conversions of warm-up the core harness left the configuration words low for the whole run,
+   and the model's one-hot check stopped the bench. The cause was not traced. The model's core runs keep
+   the ten conversions of the residue benches.
+
+Model bench over its share of the CI time
+   The first ``model`` bench ran the extracted core at zero input in both modes at every corner, 4.7
+   CPU-minutes a corner, of which the two core runs took 70%. With its planted fault at four corners and
+   ``model_match`` the new benches came to about 48 CPU-minutes, over their 15% of the run. The offsets at
+   5 MS/s, which only answer whether a change of ``idle`` needs a new trim run, are now taken once, by
+   ``model_match`` at tt. The four-corner run before the change gave at most 0.031 mV of change in a
+   configuration's offset less the mean between the modes (ff_hot), against 1.95 mV for a quarter LSB at
+   the residue.
+
+Simulator limits of the model
+   Verilator failed on a ``longint`` cast inside an expression, which is now taken through a variable.
+   Icarus takes no array arguments to functions and no ``case`` on strings, so the model runs in
+   Verilator only, and Icarus runs the reset test of the logic alone.
+
+Trim logic
+----------
+
+Per-corner slack report of the flow
+   The flow's final report stopped with STA-0562, because ``report_worst_slack`` of this OpenSTA has no
+   ``-corner`` option. ``flow/corner_slack.tcl`` reads each corner's worst slack through
+   ``sta::worst_slack_scene``.
+
+Detailed routing took most of the flow
+   The first run of the flow spent 996 CPU-seconds in detailed routing, which met about 1000 Metal2
+   spacing and short violations in its first pass and cleared them in five. A trial at 50% utilization
+   was no better. Synthesis for area (``ABC_AREA = 1``) cut the cell area from 33426 to 26435 um2 and the
+   routing to 564 CPU-seconds.
+
+Bench never reached the upper clamp
+   The sine at fs/12 repeats every 12 conversions, a multiple of 4, so its peak always fell in the same
+   configuration, and a logic with no upper clamp on ``out`` passed the bench. The sine now pauses one
+   conversion between its four parts and runs with offsets other than the trimmed ones, so both ends of
+   the word range are reached, and that logic fails.
+
 Simulation time
 ---------------
 

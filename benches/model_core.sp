@@ -1,0 +1,36 @@
+* Model runs of the extracted core
+* Included by the model's own decks after the corner header and the cell netlist, with their own
+* .param lines for idle, ramp and warmup. Four zero-input conversions follow the warm-up, one a
+* configuration, for the offsets Vos_k. With ramp = 1, the 64-step ramp at (k + 0.5)/64 of full scale
+* follows them, its stage code forced from the nominal thresholds.
+.param period = {idle > 0.5 ? 200n : 50n}
+.param period_a = {period}
+.param period_b = {period}
+.param idle_a = {idle}
+.param idle_b = {idle}
+.param rest = 1
+.param first = 100000
+.param second = 0
+.param measured = {ramp > 0.5 ? 68 : 4}
+
+.func active(m) {(m >= 4) * (m < 68) * ramp}
+.func step(m) {-0.5 + (m - 4 + 0.5) / 64}
+.func ideal(x) {(x > 0.0625) + (x > 0.1875) + (x > 0.3125) - (x < -0.0625) - (x < -0.1875) - (x < -0.3125)}
+.func dval(m) {active(m) * ideal(step(m))}
+.func vlevel(m) {active(m) * step(m)}
+.include core_harness.sp
+
+* trapezoidal rule and a longest step of a hundredth of the period, as in the residue benches
+.option rshunt=1e12 method=trap
+.save v(ph2) v(vin_d) v(next_p) v(next_n) v(code2) v(code1) v(code0) v(cfg0) v(cfg1) v(cfg2) v(cfg3) v(outp) v(outn)
+* stop 20 ns after the last measured conversion, which its read-out needs
+.tran 0.1n {(warmup + measured) * period + 20n} {(warmup - 2) * period} {period / 100} uic
+
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+linearize v(ph2) v(vin_d) v(next_p) v(next_n) v(code2) v(code1) v(code0) v(cfg0) v(cfg1) v(cfg2) v(cfg3) v(outp) v(outn)
+wrdata wave.txt v(ph2) v(vin_d) v(next_p) v(next_n) v(code2) v(code1) v(code0) v(cfg0) v(cfg1) v(cfg2) v(cfg3) v(outp) v(outn)
+.endc
