@@ -1,35 +1,5 @@
 # OTA layout
 
-# snap a value to the 5 nm grid
-proc ota_r {v} {
-    return [format %.3f [expr {round($v * 200.0) / 200.0}]]
-}
-
-# paint a rectangle on the grid
-proc ota_rect {layer x0 y0 x1 y1} {
-    paint_rect $layer [ota_r $x0] [ota_r $y0] [ota_r $x1] [ota_r $y1]
-}
-
-# draw wires by their centre line
-proc ota_h {layer x0 x1 y {w 0.3}} {
-    if {$x0 > $x1} {set t $x0; set x0 $x1; set x1 $t}
-    ota_rect $layer [expr {$x0 - $w / 2.0}] [expr {$y - $w / 2.0}] [expr {$x1 + $w / 2.0}] [expr {$y + $w / 2.0}]
-}
-proc ota_v {layer x y0 y1 {w 0.3}} {
-    if {$y0 > $y1} {set t $y0; set y0 $y1; set y1 $t}
-    ota_rect $layer [expr {$x - $w / 2.0}] [expr {$y0 - $w / 2.0}] [expr {$x + $w / 2.0}] [expr {$y1 + $w / 2.0}]
-}
-
-# stack vias from metal lo to metal hi
-proc ota_stack {x y lo hi} {
-    for {set m $lo} {$m <= $hi} {incr m} {
-        ota_rect metal$m [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    }
-    for {set m $lo} {$m < $hi} {incr m} {
-        ota_rect via$m [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    }
-}
-
 # read the contacts of a generated cell
 proc ota_geometry {cell} {
     set f [open $cell.mag]
@@ -112,7 +82,7 @@ proc ota_mos {name kind cell params x y} {
 proc ota_sx {name i} {
     global ota_dev
     lassign [lindex $ota_dev($name,strips) $i] x0 y0 x1 y1
-    return [ota_r [expr {($x0 + $x1) / 2.0}]]
+    return [snap [expr {($x0 + $x1) / 2.0}]]
 }
 
 proc ota_gx {name i} {
@@ -147,12 +117,12 @@ proc ota_bar {name net strips level {height 1.0}} {
     foreach i $strips {
         set x [ota_sx $name $i]
         lappend xs $x
-        ota_rect via1 [expr {$x - 0.1}] [expr {$y0 + 0.05}] [expr {$x + 0.1}] [expr {$y1 - 0.05}]
+        paint_rect via1 [expr {$x - 0.1}] [expr {$y0 + 0.05}] [expr {$x + 0.1}] [expr {$y1 - 0.05}]
     }
     set xs [lsort -real $xs]
     set x0 [expr {[lindex $xs 0] - 0.15}]
     set x1 [expr {[lindex $xs end] + 0.15}]
-    ota_rect metal2 $x0 $y0 $x1 $y1
+    paint_rect metal2 $x0 $y0 $x1 $y1
     set ota_dev($name,$net) [list $x0 $x1 [expr {($y0 + $y1) / 2.0}]]
     return [expr {($y0 + $y1) / 2.0}]
 }
@@ -163,10 +133,10 @@ proc ota_gate {name net fingers {side top}} {
     set xs {}
     foreach i $fingers {
         lassign [lindex $ota_dev($name,$side) $i] x0 y0 x1 y1
-        set cx [ota_r [expr {($x0 + $x1) / 2.0}]]
-        set cy [ota_r [expr {($y0 + $y1) / 2.0}]]
-        ota_rect metal1 [expr {$cx - 0.225}] [expr {$cy - 0.105}] [expr {$cx + 0.225}] [expr {$cy + 0.105}]
-        ota_rect via1 [expr {$cx - 0.1}] [expr {$cy - 0.1}] [expr {$cx + 0.1}] [expr {$cy + 0.1}]
+        set cx [snap [expr {($x0 + $x1) / 2.0}]]
+        set cy [snap [expr {($y0 + $y1) / 2.0}]]
+        paint_rect metal1 [expr {$cx - 0.225}] [expr {$cy - 0.105}] [expr {$cx + 0.225}] [expr {$cy + 0.105}]
+        paint_rect via1 [expr {$cx - 0.1}] [expr {$cy - 0.1}] [expr {$cx + 0.1}] [expr {$cy + 0.1}]
         lappend xs $cx
     }
     set xs [lsort -real $xs]
@@ -176,7 +146,7 @@ proc ota_gate {name net fingers {side top}} {
         set x0 [expr {($x0 + $x1) / 2.0 - 0.35}]
         set x1 [expr {$x0 + 0.7}]
     }
-    ota_rect metal2 $x0 [expr {$cy - 0.105}] $x1 [expr {$cy + 0.105}]
+    paint_rect metal2 $x0 [expr {$cy - 0.105}] $x1 [expr {$cy + 0.105}]
     set ota_dev($name,G) [list $x0 $x1 $cy]
     set ota_dev($name,G$side) [list $x0 $x1 $cy]
     return $cy
@@ -187,9 +157,9 @@ proc ota_pads {name side fingers} {
     global ota_dev
     foreach i $fingers {
         lassign [lindex $ota_dev($name,$side) $i] x0 y0 x1 y1
-        set cx [ota_r [expr {($x0 + $x1) / 2.0}]]
-        set cy [ota_r [expr {($y0 + $y1) / 2.0}]]
-        ota_rect metal1 [expr {$cx - 0.225}] [expr {$cy - 0.105}] [expr {$cx + 0.225}] [expr {$cy + 0.105}]
+        set cx [snap [expr {($x0 + $x1) / 2.0}]]
+        set cy [snap [expr {($y0 + $y1) / 2.0}]]
+        paint_rect metal1 [expr {$cx - 0.225}] [expr {$cy - 0.105}] [expr {$cx + 0.225}] [expr {$cy + 0.105}]
     }
 }
 
@@ -198,7 +168,7 @@ proc ota_dummy {name fingers} {
     global ota_dev
     foreach i $fingers {
         lassign [lindex $ota_dev($name,bottom) $i] x0 y0 x1 y1
-        ota_rect metal1 $x0 [expr {$ota_dev($name,ringy) + 0.02}] $x1 $y1
+        paint_rect metal1 $x0 [expr {$ota_dev($name,ringy) + 0.02}] $x1 $y1
     }
 }
 
@@ -207,18 +177,18 @@ proc ota_dummy {name fingers} {
 proc ota_dummy_strip {name finger strip} {
     global ota_dev
     lassign [lindex $ota_dev($name,bottom) $finger] x0 y0 x1 y1
-    set cx [ota_r [expr {($x0 + $x1) / 2.0}]]
-    set cy [ota_r [expr {($y0 + $y1) / 2.0}]]
+    set cx [snap [expr {($x0 + $x1) / 2.0}]]
+    set cy [snap [expr {($y0 + $y1) / 2.0}]]
     lassign [lindex $ota_dev($name,strips) $strip] sx0 sy0 sx1 sy1
-    ota_rect metal1 [expr {min($sx0, $cx - 0.225)}] [expr {$cy - 0.105}] [expr {max($sx1, $cx + 0.225)}] [expr {$cy + 0.105}]
-    ota_rect metal1 $sx0 [expr {$cy - 0.105}] $sx1 [expr {$sy0 + 0.1}]
+    paint_rect metal1 [expr {min($sx0, $cx - 0.225)}] [expr {$cy - 0.105}] [expr {max($sx1, $cx + 0.225)}] [expr {$cy + 0.105}]
+    paint_rect metal1 $sx0 [expr {$cy - 0.105}] $sx1 [expr {$sy0 + 0.1}]
 }
 
 # stack from a metal2 bar to metal4
 proc ota_pt {name key x} {
     global ota_dev
     lassign $ota_dev($name,$key) x0 x1 y
-    ota_stack $x $y 2 4
+    via_stack $x $y 2 4
     return [list $x $y]
 }
 
@@ -228,7 +198,7 @@ proc ota_pinpt {name key} {
     lassign $ota_dev($name,$key) x0 x1 y
     lassign $ota_dev($name,box) bx0 by0 bx1 by1
     if {$x1 > $bx1} {set x [expr {$bx1 + 0.35}]} else {set x [expr {$bx0 - 0.35}]}
-    ota_stack $x $y 2 4
+    via_stack $x $y 2 4
     return [list $x $y]
 }
 
@@ -240,23 +210,23 @@ proc ota_gout {name x} {
         set gx $ota_dev($name,m1gate)
         lassign [lindex $ota_dev($name,top) 0] px0 py0 px1 py1
         set yt [expr {[ota_top $name] + 0.35}]
-        ota_rect metal1 [expr {$gx - 0.15}] [expr {($py0 + $py1) / 2.0}] [expr {$gx + 0.15}] $yt
+        paint_rect metal1 [expr {$gx - 0.15}] [expr {($py0 + $py1) / 2.0}] [expr {$gx + 0.15}] $yt
         if {abs($x - $gx) < 0.01} {
-            ota_stack $gx $yt 1 4
+            via_stack $gx $yt 1 4
         } else {
-            ota_stack $gx $yt 1 2
-            ota_h metal2 $gx $x $yt
-            ota_stack $x $yt 2 4
+            via_stack $gx $yt 1 2
+            wire_h metal2 $gx $x $yt
+            via_stack $x $yt 2 4
         }
         return [list $x $yt]
     }
     lassign $ota_dev($name,G) x0 x1 y
     if {$x < $x0 || $x > $x1} {
-        ota_h metal2 [expr {min($x, $x0)}] [expr {max($x, $x1)}] $y 0.21
+        wire_h metal2 [expr {min($x, $x0)}] [expr {max($x, $x1)}] $y 0.21
     }
     set yt [expr {max([ota_top $name] + 0.35, $y + 0.6)}]
-    ota_v metal2 $x $y $yt
-    ota_stack $x $yt 2 4
+    wire_v metal2 $x $y $yt
+    via_stack $x $yt 2 4
     return [list $x $yt]
 }
 
@@ -265,19 +235,19 @@ proc ota_track {y pts} {
     set xs {}
     foreach p $pts {
         lassign $p x py
-        if {abs($py - $y) > 0.01} {ota_v metal4 $x $py $y}
-        ota_stack $x $y 3 4
+        if {abs($py - $y) > 0.01} {wire_v metal4 $x $py $y}
+        via_stack $x $y 3 4
         lappend xs $x
     }
     set xs [lsort -real $xs]
-    if {[llength $xs] > 1} {ota_h metal3 [lindex $xs 0] [lindex $xs end] $y}
+    if {[llength $xs] > 1} {wire_h metal3 [lindex $xs 0] [lindex $xs end] $y}
 }
 
 # drop a point straight to a rail
 proc ota_drop {pt rail} {
     lassign $pt x y
-    ota_v metal4 $x $y $rail
-    ota_stack $x $rail 3 4
+    wire_v metal4 $x $y $rail
+    via_stack $x $rail 3 4
 }
 
 # tie a source bar to a rail
@@ -295,8 +265,8 @@ proc ota_ring {name} {
     set xs [list [expr {($bx0 + $bx1) / 2.0}]]
     if {$bx1 - $bx0 > 6.0} {lappend xs [expr {$bx0 + 1.5}] [expr {$bx1 - 1.5}]}
     foreach x $xs {
-        ota_rect metal1 [expr {$x - 0.2}] [expr {$by0 - 0.35}] [expr {$x + 0.2}] [expr {$ry + 0.16}]
-        ota_stack $x [expr {$by0 - 0.15}] 1 3
+        paint_rect metal1 [expr {$x - 0.2}] [expr {$by0 - 0.35}] [expr {$x + 0.2}] [expr {$ry + 0.16}]
+        via_stack $x [expr {$by0 - 0.15}] 1 3
     }
 }
 
@@ -308,10 +278,10 @@ proc ota_pins {name left right {y ""}} {
     lassign $ota_dev($name,box) bx0 by0 bx1 by1
     set xl [ota_sx $name 0]
     set xr [ota_sx $name 1]
-    ota_rect via1 [expr {$xl - 0.1}] [expr {$y - 0.1}] [expr {$xl + 0.1}] [expr {$y + 0.1}]
-    ota_rect via1 [expr {$xr - 0.1}] [expr {$y - 0.1}] [expr {$xr + 0.1}] [expr {$y + 0.1}]
-    ota_rect metal2 [expr {$bx0 - 0.6}] [expr {$y - 0.15}] [expr {$xl + 0.105}] [expr {$y + 0.15}]
-    ota_rect metal2 [expr {$xr - 0.105}] [expr {$y - 0.15}] [expr {$bx1 + 0.6}] [expr {$y + 0.15}]
+    paint_rect via1 [expr {$xl - 0.1}] [expr {$y - 0.1}] [expr {$xl + 0.1}] [expr {$y + 0.1}]
+    paint_rect via1 [expr {$xr - 0.1}] [expr {$y - 0.1}] [expr {$xr + 0.1}] [expr {$y + 0.1}]
+    paint_rect metal2 [expr {$bx0 - 0.6}] [expr {$y - 0.15}] [expr {$xl + 0.105}] [expr {$y + 0.15}]
+    paint_rect metal2 [expr {$xr - 0.105}] [expr {$y - 0.15}] [expr {$bx1 + 0.6}] [expr {$y + 0.15}]
     set ota_dev($name,$left) [list [expr {$bx0 - 0.6}] $xl $y]
     set ota_dev($name,$right) [list $xr [expr {$bx1 + 0.6}] $y]
     return $y
@@ -414,7 +384,7 @@ proc draw_ota {} {
         set net [lindex $railnets $i]
         set y0 [expr {$rail($i) - 1.0}]
         set y1 [expr {$rail($i) + 1.0}]
-        ota_rect metal3 -$xe $y0 $xe $y1
+        paint_rect metal3 -$xe $y0 $xe $y1
         port_rect $net metal3 -$xe $y0 [expr {-$xe + 1.0}] $y1
         port_rect $net metal3 [expr {$xe - 1.0}] $y0 $xe $y1
     }
@@ -452,12 +422,12 @@ proc draw_ota {} {
     set y [ota_pins mb4 tail vnc]
     foreach i {0 1} side {-1 1} {
         set x [ota_sx mb4 $i]
-        ota_rect metal1 [expr {$x - 0.15 + 0.2 * $side}] [expr {$y - 0.105}] [expr {$x + 0.15 + 0.2 * $side}] [expr {$y + 0.105}]
+        paint_rect metal1 [expr {$x - 0.15 + 0.2 * $side}] [expr {$y - 0.105}] [expr {$x + 0.15 + 0.2 * $side}] [expr {$y + 0.105}]
     }
     ota_gate mb4 vnc 0
     ota_pads mb4 bottom 0
     lassign $ota_dev(mb4,G) gx0 gx1 gy
-    ota_rect metal2 $gx0 [expr {$y - 0.15}] [expr {[lindex $ota_dev(mb4,box) 2] + 0.6}] [expr {$gy + 0.105}]
+    paint_rect metal2 $gx0 [expr {$y - 0.15}] [expr {[lindex $ota_dev(mb4,box) 2] + 0.6}] [expr {$gy + 0.105}]
 
     # place the common-mode sink and tail bias
     ota_fet m15 sg13_lv_nmos ota_m15 4 2 3 0 38.6 $yn2 vss vpl ctl
@@ -508,10 +478,10 @@ proc draw_ota {} {
 
     # join the supply rails at both ends
     foreach side {-1 1} {
-        ota_v metal4 [expr {59.4 * $side}] $rail(0) $rail(4) 0.6
-        foreach i {0 1 4} {ota_stack [expr {59.4 * $side}] $rail($i) 3 4}
-        ota_v metal4 [expr {55.9 * $side}] $rail(2) $rail(3) 0.6
-        foreach i {2 3} {ota_stack [expr {55.9 * $side}] $rail($i) 3 4}
+        wire_v metal4 [expr {59.4 * $side}] $rail(0) $rail(4) 0.6
+        foreach i {0 1 4} {via_stack [expr {59.4 * $side}] $rail($i) 3 4}
+        wire_v metal4 [expr {55.9 * $side}] $rail(2) $rail(3) 0.6
+        foreach i {2 3} {via_stack [expr {55.9 * $side}] $rail($i) 3 4}
     }
 
     # place and connect the capacitors
@@ -524,23 +494,23 @@ proc ota_mid {name key} {
     global ota_dev
     if {$key eq "G" && [info exists ota_dev($name,m1gate)]} {return $ota_dev($name,m1gate)}
     lassign $ota_dev($name,$key) x0 x1 y
-    return [ota_r [expr {($x0 + $x1) / 2.0}]]
+    return [snap [expr {($x0 + $x1) / 2.0}]]
 }
 
 # hop on metal3 to a metal2 bar
 proc ota_hop {pt x} {
     lassign $pt x0 y
-    ota_stack $x0 $y 3 4
-    ota_h metal3 $x0 $x $y
-    ota_stack $x $y 2 3
+    via_stack $x0 $y 3 4
+    wire_h metal3 $x0 $x $y
+    via_stack $x $y 2 3
 }
 
 # draw a metal4 port to the outline
 proc ota_port {name x y0 y1} {
-    ota_rect metal4 [expr {$x - 0.15}] $y0 [expr {$x + 0.15}] $y1
+    paint_rect metal4 [expr {$x - 0.15}] $y0 [expr {$x + 0.15}] $y1
     set edge [expr {$y0 < 1.0 ? $y0 : $y1}]
     if {$edge == $y0} {set e0 $y0; set e1 [expr {$y0 + 1.0}]} else {set e0 [expr {$y1 - 1.0}]; set e1 $y1}
-    ota_rect metal4 [expr {$x - 0.5}] $e0 [expr {$x + 0.5}] $e1
+    paint_rect metal4 [expr {$x - 0.5}] $e0 [expr {$x + 0.5}] $e1
     port_rect $name metal4 [expr {$x - 0.5}] $e0 [expr {$x + 0.5}] $e1
 }
 
@@ -559,29 +529,29 @@ proc ota_route {ytop tracklist raillist} {
     # join first-stage sources on metal2
     lassign $ota_dev(pair,dp) px0 px1 py
     lassign $ota_dev(m3,dp) mx0 mx1 my
-    ota_h metal2 $mx1 $px0 $py 0.7
+    wire_h metal2 $mx1 $px0 $py 0.7
     lassign $ota_dev(pair,dn) px0 px1 py
     lassign $ota_dev(m4,dn) mx0 mx1 my
     set xj [expr {$px1 - 0.25}]
-    ota_v metal2 $xj $py $my 0.5
-    ota_h metal2 $xj $mx0 $my 0.7
+    wire_v metal2 $xj $py $my 0.5
+    wire_h metal2 $xj $mx0 $my 0.7
 
     # route the tail
     set ty [lindex $ota_dev(pair,tail) 2]
-    ota_stack 0 $ty 2 3
-    ota_h metal3 -3.4 3.4 $ty
+    via_stack 0 $ty 2 3
+    wire_h metal3 -3.4 3.4 $ty
     foreach side {-1 1} name {mtl mtr} {
         set x [expr {3.4 * $side}]
         set yb [lindex $ota_dev($name,tail) 2]
-        ota_stack $x $ty 3 4
-        ota_v metal4 $x $ty $yb
+        via_stack $x $ty 3 4
+        wire_v metal4 $x $ty $yb
         lassign $ota_dev($name,tail) bx0 bx1
         set inner [expr {$side > 0 ? $bx0 + 0.3 : $bx1 - 0.3}]
         ota_hop [list $x $yb] $inner
     }
     set pt [ota_pinpt mb4 tail]
     set yb [lindex $ota_dev(mtr,tail) 2]
-    ota_v metal4 [lindex $pt 0] [lindex $pt 1] $yb
+    wire_v metal4 [lindex $pt 0] [lindex $pt 1] $yb
     ota_hop [list [lindex $pt 0] $yb] [expr {[lindex $ota_dev(mtr,tail) 1] - 0.3}]
 
     # route the cascode bias
@@ -591,7 +561,7 @@ proc ota_route {ytop tracklist raillist} {
     ota_track $tn20 [list [list 12.8 $tn20] [ota_gout mb4 [ota_mid mb4 G]] [ota_pinpt mb4 vnc] [ota_pinpt mb3 vnc]]
 
     # route the sink bias
-    ota_v metal4 -10.47 $tn11 $tn33
+    wire_v metal4 -10.47 $tn11 $tn33
     ota_track $tn11 [list [ota_gout m14 -30.0] [ota_gout m13 30.0] [ota_gout mb2 [ota_mid mb2 G]] [ota_pinpt mb2 vbn] [list -10.47 $tn11]]
     ota_pinpt mb1 vbn
     ota_track $tn33 [list [list -10.47 $tn33] [ota_gout mb5 [ota_mid mb5 G]]]
@@ -604,7 +574,7 @@ proc ota_route {ytop tracklist raillist} {
         set x [expr {1.575 * $side}]
         set a [ota_pinpt mrn $net]
         set b [ota_pinpt mrp $net]
-        ota_v metal4 $x [lindex $a 1] [lindex $b 1]
+        wire_v metal4 $x [lindex $a 1] [lindex $b 1]
         set pts [list [list $x $tn22]]
         lassign $ota_dev($c,$net) bx0 bx1
         lappend pts [ota_pt $c $net [expr {$side > 0 ? $bx0 + 0.3 : $bx1 - 0.3}]]
@@ -618,7 +588,7 @@ proc ota_route {ytop tracklist raillist} {
     foreach a {m9 m10} b {m5 m6} net {sn sp} {
         lassign $ota_dev($a,$net) ax0 ax1 ay
         lassign $ota_dev($b,$net) bx0 bx1 by
-        if {$ax0 < 0} {ota_h metal2 $ax0 $bx1 $ay 0.8} else {ota_h metal2 $ax1 $bx0 $ay 0.8}
+        if {$ax0 < 0} {wire_h metal2 $ax0 $bx1 $ay 0.8} else {wire_h metal2 $ax1 $bx0 $ay 0.8}
     }
 
     # tie sources to the rails
@@ -646,20 +616,20 @@ proc ota_route {ytop tracklist raillist} {
     # route the cascode gate bias
     set pts [list [ota_gout m5 -21.0] [ota_gout m6 21.0]]
     set r [ota_pinpt mb6 vpc]
-    ota_v metal4 [lindex $r 0] $tp10 $tp20
+    wire_v metal4 [lindex $r 0] $tp10 $tp20
     lappend pts [list [lindex $r 0] $tp10]
     ota_track $tp10 $pts
     ota_track $tp20 [list [list [lindex $r 0] $tp20] [ota_gout mb6 [ota_mid mb6 G]] [ota_gout m16c 12.0] [ota_pinpt mb5 vpc]]
 
     # route the load gate bias
-    ota_v metal4 5.25 $tp11 $tp21
+    wire_v metal4 5.25 $tp11 $tp21
     ota_track $tp11 [list [ota_gout m9 -7.0] [ota_gout m10 7.0] [ota_pt m15 vpl 45.0] [list 5.25 $tp11]]
     ota_track $tp21 [list [list 5.25 $tp21] [ota_gout m16 -1.8] [ota_pt m16c vpl 8.0]]
 
     # route the pull-up cascode node
     set a [ota_pt m16 vplx 2.6]
     set yl [lindex $ota_dev(m16c,vplx) 2]
-    ota_v metal4 2.6 [lindex $a 1] $yl
+    wire_v metal4 2.6 [lindex $a 1] $yl
     ota_hop [list 2.6 $yl] [expr {[lindex $ota_dev(m16c,vplx) 0] + 0.3}]
 
     # route the bias input
@@ -677,7 +647,7 @@ proc ota_route {ytop tracklist raillist} {
         ota_port $net $x 0 $tp12
         set c [ota_pinpt ${t}p $net]
         set d [ota_pinpt ${t}n $net]
-        ota_v metal4 [lindex $c 0] $tp12 [lindex $d 1]
+        wire_v metal4 [lindex $c 0] $tp12 [lindex $d 1]
         ota_track $tp12 [list [list $x $tp12] [list [lindex $c 0] $tp12]]
     }
 
@@ -692,13 +662,13 @@ proc ota_route {ytop tracklist raillist} {
         lassign [ota_swnets $i n] f p c
         set a [ota_pinpt ms${i}p $p]
         set b [ota_pinpt ms${i}n $p]
-        ota_v metal4 [lindex $a 0] [lindex $a 1] [lindex $b 1]
+        wire_v metal4 [lindex $a 0] [lindex $a 1] [lindex $b 1]
         lappend plate($p) [lindex $a 0]
         if {$f ne "outp" && $f ne "outn"} {
             set a [ota_pinpt ms${i}p $f]
             ota_pinpt ms${i}n $f
             lappend far($f) [lindex $a 0]
-            ota_v metal4 [lindex $a 0] [lindex $a 1] $fary($f)
+            wire_v metal4 [lindex $a 0] [lindex $a 1] $fary($f)
         }
         lappend clk($c) [ota_gout ms${i}n [ota_mid ms${i}n G]]
         lappend clk(${c}b) [ota_gout ms${i}p [ota_mid ms${i}p G]]
@@ -721,7 +691,7 @@ proc ota_route {ytop tracklist raillist} {
     ota_track $tn31 [concat $far(vcm) [list [list 4.5 $tn31]]]
     ota_track $tn32 [concat $far(vref) [list [ota_pinpt mb7 vref] [ota_pinpt mb8 vref] [ota_gout mb8 [ota_mid mb8 G]]]]
     set g [ota_gout m15 47.3]
-    ota_v metal4 -47.3 [expr {[lindex $ota_dev(m12,box) 1] + 2.01}] $tn30
+    wire_v metal4 -47.3 [expr {[lindex $ota_dev(m12,box) 1] + 2.01}] $tn30
     ota_track $tn30 [concat $far(ctl) [list $g [list -47.3 $tn30]]]
 
     # route the clocks
@@ -775,9 +745,9 @@ proc ota_res {name x y} {
 proc ota_rzpt {name end} {
     global ota_dev
     lassign $ota_dev($name,$end) x y
-    set x [ota_r $x]
-    set y [ota_r $y]
-    ota_stack $x $y 2 4
+    set x [snap $x]
+    set y [snap $y]
+    via_stack $x $y 2 4
     return [list $x $y]
 }
 
@@ -795,17 +765,17 @@ proc ota_swnets {index type} {
 
 # drop a top via to a metal5 island
 proc ota_topvia {x y} {
-    ota_rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
-    ota_rect metal5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
-    ota_rect via4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    ota_rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    paint_rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+    paint_rect metal5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+    paint_rect via4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    paint_rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
 
 # connect metal4 to metal5
 proc ota_via4 {x y} {
-    ota_rect via4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    ota_rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    ota_rect metal5 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    paint_rect via4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    paint_rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    paint_rect metal5 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
 
 # place the MIM capacitors above the devices
@@ -819,13 +789,13 @@ proc ota_caps {yn2 yp1 yn3} {
         place_device cap_cmim ota_cc {w 7.5 l 7.5} $x0 $y0
         lassign [ota_rzpt $z bottom] zx zy
         set xe [expr {$side > 0 ? $x0 + $w : $x0}]
-        ota_rect metal5 [expr {min($xe, $zx)}] [expr {$zy - 0.4}] [expr {max($xe, $zx) + 0.0}] [expr {$zy + 0.4}]
-        ota_rect metal5 [expr {$zx - 0.4}] [expr {$zy - 0.4}] [expr {$zx + 0.4}] [expr {$zy + 0.4}]
+        paint_rect metal5 [expr {min($xe, $zx)}] [expr {$zy - 0.4}] [expr {max($xe, $zx) + 0.0}] [expr {$zy + 0.4}]
+        paint_rect metal5 [expr {$zx - 0.4}] [expr {$zy - 0.4}] [expr {$zx + 0.4}] [expr {$zy + 0.4}]
         ota_via4 $zx $zy
         set ym [expr {$y0 + $w / 2.0}]
         set xo [expr {46.0 * $side}]
         set xi [expr {$x0 + $w / 2.0}]
-        ota_rect metal6 [expr {min($xi, $xo) - 0.82}] [expr {$ym - 0.82}] [expr {max($xi, $xo) + 0.82}] [expr {$ym + 0.82}]
+        paint_rect metal6 [expr {min($xi, $xo) - 0.82}] [expr {$ym - 0.82}] [expr {max($xi, $xo) + 0.82}] [expr {$ym + 0.82}]
         ota_topvia $xo $ym
 
         # connect the output sense capacitor
@@ -836,12 +806,12 @@ proc ota_caps {yn2 yp1 yn3} {
         set ym [expr {$y0 + $w / 2.0}]
         set xc [expr {47.3 * $side}]
         set xe [expr {$side > 0 ? $x0 : $x0 + $w}]
-        ota_rect metal5 [expr {min($xe, $xc) - 0.4}] [expr {$ym - 0.4}] [expr {max($xe, $xc) + 0.4}] [expr {$ym + 0.4}]
+        paint_rect metal5 [expr {min($xe, $xc) - 0.4}] [expr {$ym - 0.4}] [expr {max($xe, $xc) + 0.4}] [expr {$ym + 0.4}]
         ota_via4 $xc $ym
         set yt [expr {$y0 + $w + 1.5}]
         set xi [expr {$x0 + $w / 2.0}]
-        ota_rect metal6 [expr {$xi - 0.82}] [expr {$y0 + 0.8}] [expr {$xi + 0.82}] [expr {$yt + 0.82}]
-        ota_rect metal6 [expr {min($xi, $xo) - 0.82}] [expr {$yt - 0.82}] [expr {max($xi, $xo) + 0.82}] [expr {$yt + 0.82}]
+        paint_rect metal6 [expr {$xi - 0.82}] [expr {$y0 + 0.8}] [expr {$xi + 0.82}] [expr {$yt + 0.82}]
+        paint_rect metal6 [expr {min($xi, $xo) - 0.82}] [expr {$yt - 0.82}] [expr {max($xi, $xo) + 0.82}] [expr {$yt + 0.82}]
         ota_topvia $xo $yt
 
         # connect the switched capacitor
@@ -850,12 +820,12 @@ proc ota_caps {yn2 yp1 yn3} {
         set y0 [expr {$yn3 + 0.3}]
         place_device cap_cmim ota_cr {w 2.24 l 2.24} $x0 $y0
         set xb [expr {37.8 * $side}]
-        ota_rect metal5 [expr {$xb - 0.3}] [expr {$y0 - 0.8}] [expr {$xb + 0.3}] [expr {$y0 + 0.1}]
+        paint_rect metal5 [expr {$xb - 0.3}] [expr {$y0 - 0.8}] [expr {$xb + 0.3}] [expr {$y0 + 0.1}]
         ota_via4 $xb [expr {$y0 - 0.5}]
         set xa [expr {41.8 * $side}]
         set ya [expr {$y0 + 0.8}]
         set xi [expr {$x0 + $w / 2.0}]
-        ota_rect metal6 [expr {min($xi, $xa) - 0.82}] [expr {$ya - 0.82}] [expr {max($xi, $xa) + 0.82}] [expr {$ya + 0.82}]
+        paint_rect metal6 [expr {min($xi, $xa) - 0.82}] [expr {$ya - 0.82}] [expr {max($xi, $xa) + 0.82}] [expr {$ya + 0.82}]
         ota_topvia $xa $ya
     }
 }
@@ -878,7 +848,7 @@ proc ota_rz_cell {} {
     load ota_rz -silent
     set units [units]
     units microns
-    property MASKHINTS_EXTBLOCK "[ota_r [expr {$p0 - 0.18}]] [ota_r [expr {$p1 - 0.18}]] [ota_r [expr {$p2 + 0.18}]] [ota_r [expr {$p3 + 0.18}]]"
+    property MASKHINTS_EXTBLOCK "[snap [expr {$p0 - 0.18}]] [snap [expr {$p1 - 0.18}]] [snap [expr {$p2 + 0.18}]] [snap [expr {$p3 + 0.18}]]"
     units {*}$units
     gds write ota_rz.gds
     load ota_scratch -silent

@@ -1,70 +1,27 @@
 # MDAC switch cells
 
-# snap to the 5 nm grid
-proc sw_snap {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
-
-# paint a snapped rectangle
-proc sw_rect {layer x0 y0 x1 y1} {
-    paint_rect $layer [sw_snap $x0] [sw_snap $y0] [sw_snap $x1] [sw_snap $y1]
-}
-
-# paint and label a pin
-proc sw_pin {name layer x0 y0 x1 y1} {
-    sw_rect $layer $x0 $y0 $x1 $y1
-    port_rect $name $layer [sw_snap $x0] [sw_snap $y0] [sw_snap $x1] [sw_snap $y1]
-}
-
-# place one via cut with square pads on both metals
-proc sw_via {cut x y {pad 0.3}} {
-    set below [dict get {via1 metal1 via2 metal2 via3 metal3} $cut]
-    set above [dict get {via1 metal2 via2 metal3 via3 metal4} $cut]
-    set half [expr {$pad / 2.0}]
-    sw_rect $below [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    sw_rect $above [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    sw_rect $cut [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-# stack vias from metal1 to metal3, pads at minimum area
-proc sw_stack {x y} {
-    sw_via via1 $x $y 0.38
-    sw_via via2 $x $y 0.38
-}
-
-# draw a vertical wire
-proc sw_vertical {layer x y0 y1 {width 0.2}} {
-    set half [expr {$width / 2.0}]
-    sw_rect $layer [expr {$x - $half}] [expr {min($y0, $y1)}] [expr {$x + $half}] [expr {max($y0, $y1)}]
-}
-
-# draw a horizontal metal3 track
-proc sw_track {x0 x1 y width} {
-    sw_rect metal3 $x0 [expr {$y - $width / 2.0}] $x1 [expr {$y + $width / 2.0}]
-}
-
 # draw a metal3 bus with a 1 um pin at each end
 proc sw_bus {name x0 x1 y width} {
     set y0 [expr {$y - $width / 2.0}]
     set y1 [expr {$y + $width / 2.0}]
-    sw_track $x0 $x1 $y $width
-    sw_pin $name metal3 $x0 $y0 [expr {$x0 + 1.0}] $y1
-    sw_pin $name metal3 [expr {$x1 - 1.0}] $y0 $x1 $y1
+    wire_h metal3 $x0 $x1 $y $width flush
+    pin_rect $name metal3 $x0 $y0 [expr {$x0 + 1.0}] $y1
+    pin_rect $name metal3 [expr {$x1 - 1.0}] $y0 $x1 $y1
 }
 
 # draw a substrate tie row
 proc sw_ptap {x0 x1 y0 y1} {
-    sw_rect psc [expr {$x0 + 0.1}] $y0 [expr {$x1 - 0.1}] $y1
-    sw_rect psd [expr {$x0 + 0.03}] [expr {$y0 - 0.07}] [expr {$x1 - 0.03}] [expr {$y1 + 0.07}]
-    sw_rect metal1 $x0 [expr {$y0 - 0.1}] $x1 [expr {$y1 + 0.1}]
+    paint_rect psc [expr {$x0 + 0.1}] $y0 [expr {$x1 - 0.1}] $y1
+    paint_rect psd [expr {$x0 + 0.03}] [expr {$y0 - 0.07}] [expr {$x1 - 0.03}] [expr {$y1 + 0.07}]
+    paint_rect metal1 $x0 [expr {$y0 - 0.1}] $x1 [expr {$y1 + 0.1}]
 }
 
 # draw a well tie row
 # The tie stops 0.3 um short of the well ends, because NW.e asks 0.24 um of well around it.
 proc sw_ntap {x0 x1 y0 y1} {
-    sw_rect nsc [expr {$x0 + 0.37}] $y0 [expr {$x1 - 0.37}] $y1
-    sw_rect nsd [expr {$x0 + 0.3}] [expr {$y0 - 0.07}] [expr {$x1 - 0.3}] [expr {$y1 + 0.07}]
-    sw_rect metal1 $x0 [expr {$y0 - 0.1}] $x1 [expr {$y1 + 0.1}]
+    paint_rect nsc [expr {$x0 + 0.37}] $y0 [expr {$x1 - 0.37}] $y1
+    paint_rect nsd [expr {$x0 + 0.3}] [expr {$y0 - 0.07}] [expr {$x1 - 0.3}] [expr {$y1 + 0.07}]
+    paint_rect metal1 $x0 [expr {$y0 - 0.1}] $x1 [expr {$y1 + 0.1}]
 }
 
 # open a cell and clear it
@@ -92,11 +49,11 @@ proc sw_nmos {size x y} {
     set device [sw_size $size]
     set params [dict create w [dict get $device w] l [dict get $device l] \
         nf [dict get $device nf] topc 0 botc 1 viagate 0]
-    place_device sg13_lv_nmos sw_nmos_$size $params [sw_snap $x] [sw_snap $y]
+    place_device sg13_lv_nmos sw_nmos_$size $params [snap $x] [snap $y]
     lassign [dict get $device gate] g0 g1
-    sw_rect metal1 [expr {$x + $g0}] [expr {$y - 0.35}] [expr {$x + $g1}] [expr {$y + 0.23}]
+    paint_rect metal1 [expr {$x + $g0}] [expr {$y - 0.35}] [expr {$x + $g1}] [expr {$y + 0.23}]
     set xgate [expr {$x + ($g0 + $g1) / 2.0}]
-    sw_via via1 $xgate [expr {$y - 0.2}]
+    via_stack $xgate [expr {$y - 0.2}] 1 2 0.3
     return $xgate
 }
 
@@ -107,11 +64,11 @@ proc sw_pmos {size x y} {
     set params [dict create w [dict get $device w] l [dict get $device l] \
         nf [dict get $device nf] topc 1 botc 0 viagate 0]
     set height [expr {[dict get $device w] + 0.68}]
-    place_device sg13_lv_pmos sw_pmos_$size $params [sw_snap [expr {$x - 0.31}]] [sw_snap $y]
+    place_device sg13_lv_pmos sw_pmos_$size $params [snap [expr {$x - 0.31}]] [snap $y]
     lassign [dict get $device gate] g0 g1
-    sw_rect metal1 [expr {$x + $g0}] [expr {$y + $height - 0.23}] [expr {$x + $g1}] [expr {$y + $height + 0.35}]
+    paint_rect metal1 [expr {$x + $g0}] [expr {$y + $height - 0.23}] [expr {$x + $g1}] [expr {$y + $height + 0.35}]
     set xgate [expr {$x + ($g0 + $g1) / 2.0}]
-    sw_via via1 $xgate [expr {$y + $height + 0.2}]
+    via_stack $xgate [expr {$y + $height + 0.2}] 1 2 0.3
     return $xgate
 }
 
@@ -132,11 +89,11 @@ proc sw_pair {size centre offset mirror y_nmos y_pmos roles nmos_gate pmos_gate 
 
     # drop the gates to their tracks
     set y [dict get $tracks $nmos_gate]
-    sw_vertical metal2 $xn [expr {$y_nmos - 0.2}] $y
-    sw_via via2 $xn $y
+    wire_v metal2 $xn [expr {$y_nmos - 0.2}] $y 0.2 flush
+    via_stack $xn $y 2 3 0.3
     set y [dict get $tracks $pmos_gate]
-    sw_vertical metal2 $xp [expr {$y_pmos + [dict get $device w] + 0.88}] $y
-    sw_via via2 $xp $y
+    wire_v metal2 $xp [expr {$y_pmos + [dict get $device w] + 0.88}] $y 0.2 flush
+    via_stack $xp $y 2 3 0.3
 
     # run the strips to the band tracks
     set nmos_top [expr {$y_nmos + [dict get $device w] + 0.24}]
@@ -144,15 +101,15 @@ proc sw_pair {size centre offset mirror y_nmos y_pmos roles nmos_gate pmos_gate 
     foreach strip [dict get $device strips] role $roles {
         set xs [expr {$x + $strip}]
         if {[llength $role] == 1} {
-            sw_vertical metal2 $xs $nmos_top $pmos_bottom
-            sw_via via2 $xs [dict get $tracks $role] 0.2
+            wire_v metal2 $xs $nmos_top $pmos_bottom 0.2 flush
+            via_stack $xs [dict get $tracks $role] 2 3 0.2
         } else {
             set yn [dict get $tracks [string range [lindex $role 0] 2 end]]
             set yp [dict get $tracks [string range [lindex $role 1] 2 end]]
-            sw_vertical metal2 $xs $nmos_top [expr {$yn + 0.15}]
-            sw_via via2 $xs $yn 0.2
-            sw_vertical metal2 $xs $pmos_bottom [expr {$yp - 0.15}]
-            sw_via via2 $xs $yp 0.2
+            wire_v metal2 $xs $nmos_top [expr {$yn + 0.15}] 0.2 flush
+            via_stack $xs $yn 2 3 0.2
+            wire_v metal2 $xs $pmos_bottom [expr {$yp - 0.15}] 0.2 flush
+            via_stack $xs $yp 2 3 0.2
         }
     }
 }
@@ -171,15 +128,15 @@ proc draw_sw_top {} {
     sw_bus vss -$edge $edge 1.0 2.0
     sw_ptap -$edge $edge 0.8 1.2
     foreach x {-8.5 -5.5 -2.5 2.5 5.5 8.5} {
-        sw_stack $x 1.0
+        via_stack $x 1.0 1 3 0.38
     }
     sw_bus vdd -$edge $edge [expr {$top - 1.0}] 2.0
-    sw_rect nwell -$edge $y_pmos $edge [expr {$y_pmos + 7.2}]
+    paint_rect nwell -$edge $y_pmos $edge [expr {$y_pmos + 7.2}]
     sw_ntap -$edge $edge [expr {$y_pmos + 6.4}] [expr {$y_pmos + 6.8}]
     foreach x [list [expr {0.6 - $edge}] [expr {$edge - 0.6}]] {
-        sw_vertical metal2 $x [expr {$y_pmos + 6.6}] [expr {$top - 1.0}] 0.3
-        sw_via via1 $x [expr {$y_pmos + 6.6}]
-        sw_via via2 $x [expr {$top - 1.0}]
+        wire_v metal2 $x [expr {$y_pmos + 6.6}] [expr {$top - 1.0}] 0.3 flush
+        via_stack $x [expr {$y_pmos + 6.6}] 1 2 0.3
+        via_stack $x [expr {$top - 1.0}] 2 3 0.3
     }
 
     # draw the clock and common-mode buses
@@ -196,21 +153,21 @@ proc draw_sw_top {} {
     sw_pair zero 0 -0.49 0 $y_nmos $y_pmos {outn outp} ph1 ph1b $tracks
 
     # join the top-plate strips
-    sw_track -7.5 1.76 [dict get $tracks top_p] 0.5
-    sw_track -1.76 7.5 [dict get $tracks top_n] 0.5
+    wire_h metal3 -7.5 1.76 [dict get $tracks top_p] 0.5 flush
+    wire_h metal3 -1.76 7.5 [dict get $tracks top_n] 0.5 flush
 
     # split the output track at the reset switch
-    sw_track -$edge -0.24 13.3 1.0
-    sw_track 0.24 $edge 13.3 1.0
-    sw_pin outn metal3 -$edge 12.8 [expr {1.0 - $edge}] 13.8
-    sw_pin outp metal3 [expr {$edge - 1.0}] 12.8 $edge 13.8
+    wire_h metal3 -$edge -0.24 13.3 1.0 flush
+    wire_h metal3 0.24 $edge 13.3 1.0 flush
+    pin_rect outn metal3 -$edge 12.8 [expr {1.0 - $edge}] 13.8
+    pin_rect outp metal3 [expr {$edge - 1.0}] 12.8 $edge 13.8
 
     # feed the top plates through on metal4
     foreach {net x} {top_p -4.0 top_n 4.0} {
-        sw_rect metal4 [expr {$x - 0.5}] 0 [expr {$x + 0.5}] $top
-        sw_via via3 $x [dict get $tracks $net] 0.4
-        sw_pin $net metal4 [expr {$x - 0.5}] 0 [expr {$x + 0.5}] 1.0
-        sw_pin $net metal4 [expr {$x - 0.5}] [expr {$top - 1.0}] [expr {$x + 0.5}] $top
+        paint_rect metal4 [expr {$x - 0.5}] 0 [expr {$x + 0.5}] $top
+        via_stack $x [dict get $tracks $net] 3 4 0.4
+        pin_rect $net metal4 [expr {$x - 0.5}] 0 [expr {$x + 0.5}] 1.0
+        pin_rect $net metal4 [expr {$x - 0.5}] [expr {$top - 1.0}] [expr {$x + 0.5}] $top
     }
 }
 
@@ -253,28 +210,28 @@ proc draw_sw_bottom {} {
 
     # draw the rails, buses and ties
     sw_bus vss -$edge $edge 1.0 2.0
-    sw_track -$edge $edge 4.8 2.0
+    wire_h metal3 -$edge $edge 4.8 2.0 flush
     sw_bus vdd -$edge $edge [expr {$top - 1.0}] 2.0
     foreach net {vrefn outp outn vcm vrefp} {
         sw_bus $net -$edge $edge [dict get $rows $net] 1.0
     }
     sw_ptap -$edge $edge 10.1 10.4
-    sw_rect nwell -$edge $y_pmos $edge [expr {$y_pmos + 7.2}]
+    paint_rect nwell -$edge $y_pmos $edge [expr {$y_pmos + 7.2}]
     sw_ntap -$edge $edge [expr {$y_pmos + 6.4}] [expr {$y_pmos + 6.8}]
 
     # tie the rows and the inner vdd rail at both ends
     foreach s {-1 1} {
         set x [expr {$s * ($edge - 0.6)}]
-        sw_vertical metal2 $x 1.0 10.25 0.3
-        sw_via via2 $x 1.0
-        sw_via via1 $x 10.25
+        wire_v metal2 $x 1.0 10.25 0.3 flush
+        via_stack $x 1.0 2 3 0.3
+        via_stack $x 10.25 1 2 0.3
         set x [expr {$s * ($edge - 1.4)}]
-        sw_vertical metal4 $x 4.8 [expr {$top - 1.0}] 0.3
-        sw_via via3 $x 4.8 0.4
-        sw_via via3 $x [expr {$top - 1.0}] 0.4
-        sw_vertical metal2 $x [expr {$y_pmos + 6.6}] [expr {$top - 1.0}] 0.3
-        sw_via via1 $x [expr {$y_pmos + 6.6}]
-        sw_via via2 $x [expr {$top - 1.0}]
+        wire_v metal4 $x 4.8 [expr {$top - 1.0}] 0.3 flush
+        via_stack $x 4.8 3 4 0.4
+        via_stack $x [expr {$top - 1.0}] 3 4 0.4
+        wire_v metal2 $x [expr {$y_pmos + 6.6}] [expr {$top - 1.0}] 0.3 flush
+        via_stack $x [expr {$y_pmos + 6.6}] 1 2 0.3
+        via_stack $x [expr {$top - 1.0}] 2 3 0.3
     }
 
     # draw each unit from its centre, the side of its left column and its index
@@ -295,10 +252,10 @@ proc draw_sw_bottom {} {
 
         # draw the gate and plate tracks of the unit
         foreach net {fb up dn mz fbb upb dnb mzb} {
-            sw_track [expr {$xu - 8.7}] [expr {$xu + 8.7}] [dict get $rows $net] 0.4
+            wire_h metal3 [expr {$xu - 8.7}] [expr {$xu + 8.7}] [dict get $rows $net] 0.4 flush
         }
-        sw_track [expr {$xu - 8.8}] [expr {$xu + 1.0}] [dict get $tracks bot_$left$k] 0.5
-        sw_track [expr {$xu - 1.0}] [expr {$xu + 8.8}] [dict get $tracks bot_$right$k] 0.5
+        wire_h metal3 [expr {$xu - 8.8}] [expr {$xu + 1.0}] [dict get $tracks bot_$left$k] 0.5 flush
+        wire_h metal3 [expr {$xu - 1.0}] [expr {$xu + 8.8}] [dict get $tracks bot_$right$k] 0.5 flush
 
         # place the two columns and the merge switch between them
         sw_column [expr {$xu - 6}] 0 $left $k bot_$left$k $y_nmos $y_pmos $tracks
@@ -308,9 +265,9 @@ proc draw_sw_bottom {} {
         # bring the bottom plates up to the top edge
         foreach {xc net} [list [expr {$xu - 6}] bot_$left$k [expr {$xu + 6}] bot_$right$k] {
             set y [dict get $tracks $net]
-            sw_rect metal4 [expr {$xc - 0.5}] [expr {$y - 0.25}] [expr {$xc + 0.5}] $top
-            sw_via via3 $xc $y 0.4
-            sw_pin $net metal4 [expr {$xc - 0.5}] [expr {$top - 1.0}] [expr {$xc + 0.5}] $top
+            paint_rect metal4 [expr {$xc - 0.5}] [expr {$y - 0.25}] [expr {$xc + 0.5}] $top
+            via_stack $xc $y 3 4 0.4
+            pin_rect $net metal4 [expr {$xc - 0.5}] [expr {$top - 1.0}] [expr {$xc + 0.5}] $top
         }
 
         # place the drivers under the unit centre, mirrored in the right half
@@ -325,37 +282,37 @@ proc draw_sw_bottom {} {
                 box values ${xm}um ${y_driver}um ${xm}um ${y_driver}um
                 getcell $cell h child ${width}um 0
             }
-            set xa [sw_snap [expr {$xu + $s * ($x + $input - $xu)}]]
-            set xy [sw_snap [expr {$xu + $s * ($x + $output - $xu)}]]
+            set xa [snap [expr {$xu + $s * ($x + $input - $xu)}]]
+            set xy [snap [expr {$xu + $s * ($x + $output - $xu)}]]
             set x [expr {$x + $width}]
 
             # route the control pin to its NMOS gate track and the driver input
             set ya [expr {$y_driver + 1.685}]
             set y [dict get $rows $net]
-            sw_pin $net$k metal4 [expr {$xa - 0.5}] 0 [expr {$xa + 0.5}] 1.0
-            sw_vertical metal4 $xa 0 $y 0.3
-            sw_via via3 $xa $y
-            sw_via via1 $xa $ya
-            sw_vertical metal2 $xa $ya $y
-            sw_via via2 $xa $y
+            pin_rect $net$k metal4 [expr {$xa - 0.5}] 0 [expr {$xa + 0.5}] 1.0
+            wire_v metal4 $xa 0 $y 0.3 flush
+            via_stack $xa $y 3 4 0.3
+            via_stack $xa $ya 1 2 0.3
+            wire_v metal2 $xa $ya $y 0.2 flush
+            via_stack $xa $y 2 3 0.3
 
             # route the driver output up to its PMOS gate track
             set yo [expr {$y_driver + 2.6}]
-            sw_via via1 $xy $yo
-            sw_vertical metal2 $xy $yo $y_jog
-            sw_via via2 $xy $y_jog
-            sw_via via3 $xy $y_jog
-            sw_rect metal3 [expr {$xy - 0.15}] [expr {$y_jog - 0.24}] [expr {$xy + 0.15}] [expr {$y_jog + 0.24}]
+            via_stack $xy $yo 1 2 0.3
+            wire_v metal2 $xy $yo $y_jog 0.2 flush
+            via_stack $xy $y_jog 2 3 0.3
+            via_stack $xy $y_jog 3 4 0.3
+            paint_rect metal3 [expr {$xy - 0.15}] [expr {$y_jog - 0.24}] [expr {$xy + 0.15}] [expr {$y_jog + 0.24}]
             set y [dict get $rows ${net}b]
-            sw_vertical metal4 $xy $y_jog $y 0.3
-            sw_via via3 $xy $y
+            wire_v metal4 $xy $y_jog $y 0.3 flush
+            via_stack $xy $y 3 4 0.3
         }
 
         # extend the driver rails and tie them to the metal3 rails
         foreach y [list $y_driver [expr {$y_driver + 3.78}]] {
-            sw_rect metal1 [expr {$xu - 4.6}] [expr {$y - 0.22}] [expr {$xu + 4.6}] [expr {$y + 0.22}]
-            sw_stack [expr {$xu - 4.2}] $y
-            sw_stack [expr {$xu + 4.2}] $y
+            paint_rect metal1 [expr {$xu - 4.6}] [expr {$y - 0.22}] [expr {$xu + 4.6}] [expr {$y + 0.22}]
+            via_stack [expr {$xu - 4.2}] $y 1 3 0.38
+            via_stack [expr {$xu + 4.2}] $y 1 3 0.38
         }
     }
 }
