@@ -49,20 +49,27 @@ Xcln nsn 0 cap_cmim w=11.55e-6 l=11.55e-6 m=1
 * The top plates and the CMFB gate only float in ph2, so the operating point takes the charge state of a
 * settled converter through DC-only ties (1e12 H, open in the AC sweep): the top plates at vcm plus the
 * differential feedback of unity, and the CMFB gate at the output CM less vcm plus the refresh level.
+* The CMFB tie is not clamped to the rails, because a clamp opens the CM loop in the gmin steps of the
+* operating point, which then fail at ss_cold.
 Bip tie_p 0 v=v(vcm)+0.5*(v(oap)-v(oan)-v(swing))
 Bin tie_n 0 v=v(vcm)-0.5*(v(oap)-v(oan)-v(swing))
-Bctl tie_ctl 0 v=max(0, min(v(vdd), 0.5*(v(oap)+v(oan))-v(vcm)+v(xota.vref)))
+Bctl tie_ctl 0 v=0.5*(v(oap)+v(oan))-v(vcm)+v(xota.vref)
 Vswing swing 0 {swing}
 Lip tie_p inp 1e12
 Lin tie_n inn 1e12
 Lctl tie_ctl xota.ctl 1e12
 * The hints keep the first stage near its working point. Without them the operating point at ss_cold can
 * settle with the first stage collapsed and both outputs at the rail, so a common-mode offset over 200 mV
-* voids every figure. The bias and cascode nodes are hinted at their levels at ss_cold, because without
-* the wire-load capacitors the transient fallback of the operating point found the collapsed state there.
+* voids every figure. The bias and cascode nodes are hinted at their levels at ss_cold. The transient
+* fallback of the operating point can't stand in, because the ties above stay open in a transient, so it
+* lands on the collapsed state.
 .nodeset v(inp)=0.6 v(inn)=0.6 v(oap)={0.6+swing/2} v(oan)={0.6-swing/2} v(xota.o1p)=0.55 v(xota.o1n)=0.55 v(xota.ctl)=0.45
 .nodeset v(xota.tail)=0.2 v(xota.dp)=0.3 v(xota.dn)=0.3 v(xota.sn)=0.83 v(xota.sp)=0.83 v(xota.vpl)=0.63
 .nodeset v(xota.vplx)=0.83 v(xota.vpc)=0.36 v(xota.vnc)=0.69 v(xota.vbn)=0.35 v(xota.vbt)=0.29
+
+* Shunt every node with 1 Tohm, which lets the gmin steps of the operating point converge at every
+* corner. It moves no figure: the smallest node impedance it meets at 1 Hz is that of the top plates.
+.option rshunt=1e12
 
 * CM probe current into the CMFB gate, and the holding capacitors of the reference runs
 Ict 0 xota.ctl dc 0 ac 0

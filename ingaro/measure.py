@@ -142,3 +142,31 @@ def one_hot(bits):
     if np.any(bits.sum(axis=1) != 1):
         raise MeasureError("a configuration word is not one-hot")
     return np.argmax(bits, axis=1)
+
+
+# Smallest previous residue that a reset fraction is taken against. Below it the ratio shows the
+# amplifier's offset and noise rather than what the reset left.
+RESET_FLOOR = 0.1
+
+
+def reset_fraction(start, previous, floor=RESET_FLOOR):
+    """Largest |output at the start of amplify| over |residue of the conversion before|."""
+    start, previous = (np.asarray(part, dtype=float) for part in (start, previous))
+    if start.shape != previous.shape or start.ndim != 1:
+        raise MeasureError(f"{start.size} start values against {previous.size} previous residues")
+    if not (np.all(np.isfinite(start)) and np.all(np.isfinite(previous))):
+        raise MeasureError("a start value or previous residue is not finite")
+    judged = np.abs(previous) >= floor
+    if not judged.any():
+        raise MeasureError(f"no previous residue of {floor} V or more to divide by")
+    return float(np.max(np.abs(start[judged]) / np.abs(previous[judged])))
+
+
+def output_cm_mv(outp, outn, vcm=0.6):
+    """Largest |(outp + outn) / 2 - vcm|, in mV."""
+    outp, outn = (np.asarray(part, dtype=float) for part in (outp, outn))
+    if outp.shape != outn.shape or outp.size == 0:
+        raise MeasureError(f"{outp.size} positive against {outn.size} negative outputs")
+    if not (np.all(np.isfinite(outp)) and np.all(np.isfinite(outn))):
+        raise MeasureError("an output value is not finite")
+    return float(np.max(np.abs(0.5 * (outp + outn) - vcm)) * 1e3)

@@ -37,8 +37,21 @@ def conversions(wave):
 
     # the amplifier output just before the next stage opens, where the deck saved it
     if "v(outp)" in wave:
-        output = measure.column(wave, "v(outp)") - measure.column(wave, "v(outn)")
-        record["output"] = measure.sample(time, output, ends - 0.2e-9)
+        outp = measure.column(wave, "v(outp)")
+        outn = measure.column(wave, "v(outn)")
+        record["output"] = measure.sample(time, outp - outn, ends - 0.2e-9)
+        record["outp"] = measure.sample(time, outp, ends - 0.2e-9)
+        record["outn"] = measure.sample(time, outn, ends - 0.2e-9)
+
+        # the output that amplify starts from, 0.2 ns before its own ph2 rises
+        rises = measure.crossings(time, ph2, threshold, 1)
+        before = np.searchsorted(rises, ends) - 1
+        start = np.full(ends.size, np.nan)
+        known = before >= 0
+        starts = rises[before[known]] - 0.2e-9
+        inside = starts >= time[0]
+        start[np.nonzero(known)[0][inside]] = measure.sample(time, outp - outn, starts[inside])
+        record["start"] = start
     return record
 
 
@@ -104,6 +117,13 @@ def residue(folder):
     # judge the amplifier at the end of amplify; the replica's held value adds the next stage's own switch
     print(f"error_mv = {measure.residue_error_mv(*parts, record['output'][window]):.4f}")
     print(f"next_stage_error_mv = {measure.residue_error_mv(*parts, record['residue'][window]):.4f}")
+
+    # what the reset leaves of the residue before, and the common mode at the end of amplify
+    judged = np.arange(record["end"].size)[window]
+    if judged[0] < 1:
+        raise measure.MeasureError("the first measured conversion has no conversion before it")
+    print(f"reset_fraction = {measure.reset_fraction(record['start'][judged], record['output'][judged - 1]):.4f}")
+    print(f"output_cm_mv = {measure.output_cm_mv(record['outp'][window], record['outn'][window]):.4f}")
 
 
 def amplifier_error_mv(record, references, judged):

@@ -199,128 +199,132 @@ C {lab_pin.sym} 980 2100 0 0 {name=l113 lab=vpc}
 C {lab_pin.sym} 1020 2070 0 1 {name=l114 lab=vplx}
 C {lab_pin.sym} 1020 2100 0 1 {name=l115 lab=vdd}
 T {W/L 60/0.5: replica of the cascode M5 on vpc, so M16 sees the drain voltage of M9 and the 1:1 mirror holds where the loads have 0.2 V} 1060 2050 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 2360 0 0 {name=CS1 model=cap_cmim w=1.82e-6 l=1.82e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 2360 0 0 {name=CX model=cap_cmim w=17.5e-6 l=17.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 500 2330 0 1 {name=l124 lab=ctl}
+C {lab_pin.sym} 500 2390 0 1 {name=l125 lab=vss}
+T {460 fF from ctl to vss: with the gate of M15 it keeps the sense divider, and so the CM loop gain and its crossover of 24 to 33 MHz, of the 5 fF design; ctl is the top plate, so the vss plate screens it from the routing below} 560 2310 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 2360 0 0 {name=CS1 model=cap_cmim w=3.64e-6 l=3.64e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 2330 0 1 {name=l116 lab=outp}
 C {lab_pin.sym} 1000 2390 0 1 {name=l117 lab=ctl}
-T {5 fF sense: small against the gate of M15, so the CM loop crosses over at 24 to 33 MHz at 20 MS/s, a third of the differential loop} 1060 2310 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1500 2360 0 0 {name=CS2 model=cap_cmim w=1.82e-6 l=1.82e-6 m=1 spiceprefix=X}
+T {20 fF sense: four times the wiring and switch capacitance of its plates and of ctl, whose charge would otherwise move the output common mode} 1060 2310 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 2360 0 0 {name=CS2 model=cap_cmim w=3.64e-6 l=3.64e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 2330 0 1 {name=l118 lab=outn}
 C {lab_pin.sym} 1500 2390 0 1 {name=l119 lab=ctl}
-T {5 fF sense} 1560 2310 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 2360 0 0 {name=CR1 model=cap_cmim w=2.24e-6 l=2.24e-6 m=1 spiceprefix=X}
+T {20 fF sense} 1560 2310 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 2360 0 0 {name=CR1 model=cap_cmim w=4.46e-6 l=4.46e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 2330 0 1 {name=l120 lab=rpa}
 C {lab_pin.sym} 2000 2390 0 1 {name=l121 lab=rpb}
-T {7.5 fF refresh: 1.5 times the sense capacitor, so each ph2 moves the sense charge 60% of the way to vcm - vref} 2060 2310 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2500 2360 0 0 {name=CR2 model=cap_cmim w=2.24e-6 l=2.24e-6 m=1 spiceprefix=X}
+T {30 fF refresh: 1.5 times the sense capacitor, so each ph2 moves the sense charge 60% of the way to vcm - vref} 2060 2310 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2500 2360 0 0 {name=CR2 model=cap_cmim w=4.46e-6 l=4.46e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2500 2330 0 1 {name=l122 lab=rna}
 C {lab_pin.sym} 2500 2390 0 1 {name=l123 lab=rnb}
-T {7.5 fF refresh} 2560 2310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2620 0 0 {name=MS1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {30 fF refresh} 2560 2310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2620 0 0 {name=MS1N l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2590 0 1 {name=l124 lab=rpa}
 C {lab_pin.sym} -20 2620 0 0 {name=l125 lab=ph1}
 C {lab_pin.sym} 20 2650 0 1 {name=l126 lab=vcm}
 C {lab_pin.sym} 20 2620 0 1 {name=l127 lab=vss}
-T {minimum L switch, W 0.5 (N) and 1 (P) for a few kOhm into 7.5 fF} 60 2570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 2620 0 0 {name=MS1P l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1/0.3 (N) and 2/0.2 um (P), the lengths that conduct best at mid-rail: about 17 kOhm at ss_cold, so the 30 fF pole stays over 300 MHz} 60 2570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 2620 0 0 {name=MS1P l=0.2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 2650 0 1 {name=l128 lab=rpa}
 C {lab_pin.sym} 480 2620 0 0 {name=l129 lab=ph1b}
 C {lab_pin.sym} 520 2590 0 1 {name=l130 lab=vcm}
 C {lab_pin.sym} 520 2620 0 1 {name=l131 lab=vdd}
-T {minimum L switch, W 0.5 (N) and 1 (P) for a few kOhm into 7.5 fF} 560 2570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2620 0 0 {name=MS2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1/0.3 (N) and 2/0.2 um (P), the lengths that conduct best at mid-rail: about 17 kOhm at ss_cold, so the 30 fF pole stays over 300 MHz} 560 2570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2620 0 0 {name=MS2N l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 2590 0 1 {name=l132 lab=rpb}
 C {lab_pin.sym} 980 2620 0 0 {name=l133 lab=ph1}
 C {lab_pin.sym} 1020 2650 0 1 {name=l134 lab=vref}
 C {lab_pin.sym} 1020 2620 0 1 {name=l135 lab=vss}
-T {minimum L switch, W 0.5 (N) and 1 (P) for a few kOhm into 7.5 fF} 1060 2570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 2620 0 0 {name=MS2P l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1/0.3 (N) and 2/0.2 um (P), the lengths that conduct best at mid-rail: about 17 kOhm at ss_cold, so the 30 fF pole stays over 300 MHz} 1060 2570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 2620 0 0 {name=MS2P l=0.2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 2650 0 1 {name=l136 lab=rpb}
 C {lab_pin.sym} 1480 2620 0 0 {name=l137 lab=ph1b}
 C {lab_pin.sym} 1520 2590 0 1 {name=l138 lab=vref}
 C {lab_pin.sym} 1520 2620 0 1 {name=l139 lab=vdd}
-T {minimum L switch, W 0.5 (N) and 1 (P) for a few kOhm into 7.5 fF} 1560 2570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2620 0 0 {name=MS3N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1/0.3 (N) and 2/0.2 um (P), the lengths that conduct best at mid-rail: about 17 kOhm at ss_cold, so the 30 fF pole stays over 300 MHz} 1560 2570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2620 0 0 {name=MS3N l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 2590 0 1 {name=l140 lab=rpa}
 C {lab_pin.sym} 1980 2620 0 0 {name=l141 lab=ph2}
 C {lab_pin.sym} 2020 2650 0 1 {name=l142 lab=outp}
 C {lab_pin.sym} 2020 2620 0 1 {name=l143 lab=vss}
-T {minimum L switch, W 0.5 (N) and 1 (P) for a few kOhm into 7.5 fF} 2060 2570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 2620 0 0 {name=MS3P l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1/0.3 (N) and 2/0.2 um (P), the lengths that conduct best at mid-rail: about 17 kOhm at ss_cold, so the 30 fF pole stays over 300 MHz} 2060 2570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 2620 0 0 {name=MS3P l=0.2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2520 2650 0 1 {name=l144 lab=rpa}
 C {lab_pin.sym} 2480 2620 0 0 {name=l145 lab=ph2b}
 C {lab_pin.sym} 2520 2590 0 1 {name=l146 lab=outp}
 C {lab_pin.sym} 2520 2620 0 1 {name=l147 lab=vdd}
-T {minimum L switch, W 0.5 (N) and 1 (P) for a few kOhm into 7.5 fF} 2560 2570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2880 0 0 {name=MS4N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1/0.3 (N) and 2/0.2 um (P), the lengths that conduct best at mid-rail: about 17 kOhm at ss_cold, so the 30 fF pole stays over 300 MHz} 2560 2570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2880 0 0 {name=MS4N l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2850 0 1 {name=l148 lab=rpb}
 C {lab_pin.sym} -20 2880 0 0 {name=l149 lab=ph2}
 C {lab_pin.sym} 20 2910 0 1 {name=l150 lab=ctl}
 C {lab_pin.sym} 20 2880 0 1 {name=l151 lab=vss}
-T {minimum L switch, W 0.5 (N) and 1 (P) for a few kOhm into 7.5 fF} 60 2830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 2880 0 0 {name=MS4P l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1/0.3 (N) and 2/0.2 um (P), the lengths that conduct best at mid-rail: about 17 kOhm at ss_cold, so the 30 fF pole stays over 300 MHz} 60 2830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 2880 0 0 {name=MS4P l=0.2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 2910 0 1 {name=l152 lab=rpb}
 C {lab_pin.sym} 480 2880 0 0 {name=l153 lab=ph2b}
 C {lab_pin.sym} 520 2850 0 1 {name=l154 lab=ctl}
 C {lab_pin.sym} 520 2880 0 1 {name=l155 lab=vdd}
-T {minimum L switch, W 0.5 (N) and 1 (P) for a few kOhm into 7.5 fF} 560 2830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2880 0 0 {name=MS5N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1/0.3 (N) and 2/0.2 um (P), the lengths that conduct best at mid-rail: about 17 kOhm at ss_cold, so the 30 fF pole stays over 300 MHz} 560 2830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2880 0 0 {name=MS5N l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 2850 0 1 {name=l156 lab=rna}
 C {lab_pin.sym} 980 2880 0 0 {name=l157 lab=ph1}
 C {lab_pin.sym} 1020 2910 0 1 {name=l158 lab=vcm}
 C {lab_pin.sym} 1020 2880 0 1 {name=l159 lab=vss}
-T {minimum L switch, W 0.5 (N) and 1 (P) for a few kOhm into 7.5 fF} 1060 2830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 2880 0 0 {name=MS5P l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1/0.3 (N) and 2/0.2 um (P), the lengths that conduct best at mid-rail: about 17 kOhm at ss_cold, so the 30 fF pole stays over 300 MHz} 1060 2830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 2880 0 0 {name=MS5P l=0.2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 2910 0 1 {name=l160 lab=rna}
 C {lab_pin.sym} 1480 2880 0 0 {name=l161 lab=ph1b}
 C {lab_pin.sym} 1520 2850 0 1 {name=l162 lab=vcm}
 C {lab_pin.sym} 1520 2880 0 1 {name=l163 lab=vdd}
-T {minimum L switch, W 0.5 (N) and 1 (P) for a few kOhm into 7.5 fF} 1560 2830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2880 0 0 {name=MS6N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1/0.3 (N) and 2/0.2 um (P), the lengths that conduct best at mid-rail: about 17 kOhm at ss_cold, so the 30 fF pole stays over 300 MHz} 1560 2830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2880 0 0 {name=MS6N l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 2850 0 1 {name=l164 lab=rnb}
 C {lab_pin.sym} 1980 2880 0 0 {name=l165 lab=ph1}
 C {lab_pin.sym} 2020 2910 0 1 {name=l166 lab=vref}
 C {lab_pin.sym} 2020 2880 0 1 {name=l167 lab=vss}
-T {minimum L switch, W 0.5 (N) and 1 (P) for a few kOhm into 7.5 fF} 2060 2830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 2880 0 0 {name=MS6P l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1/0.3 (N) and 2/0.2 um (P), the lengths that conduct best at mid-rail: about 17 kOhm at ss_cold, so the 30 fF pole stays over 300 MHz} 2060 2830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 2880 0 0 {name=MS6P l=0.2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2520 2910 0 1 {name=l168 lab=rnb}
 C {lab_pin.sym} 2480 2880 0 0 {name=l169 lab=ph1b}
 C {lab_pin.sym} 2520 2850 0 1 {name=l170 lab=vref}
 C {lab_pin.sym} 2520 2880 0 1 {name=l171 lab=vdd}
-T {minimum L switch, W 0.5 (N) and 1 (P) for a few kOhm into 7.5 fF} 2560 2830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3140 0 0 {name=MS7N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1/0.3 (N) and 2/0.2 um (P), the lengths that conduct best at mid-rail: about 17 kOhm at ss_cold, so the 30 fF pole stays over 300 MHz} 2560 2830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3140 0 0 {name=MS7N l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3110 0 1 {name=l172 lab=rna}
 C {lab_pin.sym} -20 3140 0 0 {name=l173 lab=ph2}
 C {lab_pin.sym} 20 3170 0 1 {name=l174 lab=outn}
 C {lab_pin.sym} 20 3140 0 1 {name=l175 lab=vss}
-T {minimum L switch, W 0.5 (N) and 1 (P) for a few kOhm into 7.5 fF} 60 3090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 3140 0 0 {name=MS7P l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1/0.3 (N) and 2/0.2 um (P), the lengths that conduct best at mid-rail: about 17 kOhm at ss_cold, so the 30 fF pole stays over 300 MHz} 60 3090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 3140 0 0 {name=MS7P l=0.2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 3170 0 1 {name=l176 lab=rna}
 C {lab_pin.sym} 480 3140 0 0 {name=l177 lab=ph2b}
 C {lab_pin.sym} 520 3110 0 1 {name=l178 lab=outn}
 C {lab_pin.sym} 520 3140 0 1 {name=l179 lab=vdd}
-T {minimum L switch, W 0.5 (N) and 1 (P) for a few kOhm into 7.5 fF} 560 3090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 3140 0 0 {name=MS8N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1/0.3 (N) and 2/0.2 um (P), the lengths that conduct best at mid-rail: about 17 kOhm at ss_cold, so the 30 fF pole stays over 300 MHz} 560 3090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 3140 0 0 {name=MS8N l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 3110 0 1 {name=l180 lab=rnb}
 C {lab_pin.sym} 980 3140 0 0 {name=l181 lab=ph2}
 C {lab_pin.sym} 1020 3170 0 1 {name=l182 lab=ctl}
 C {lab_pin.sym} 1020 3140 0 1 {name=l183 lab=vss}
-T {minimum L switch, W 0.5 (N) and 1 (P) for a few kOhm into 7.5 fF} 1060 3090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 3140 0 0 {name=MS8P l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1/0.3 (N) and 2/0.2 um (P), the lengths that conduct best at mid-rail: about 17 kOhm at ss_cold, so the 30 fF pole stays over 300 MHz} 1060 3090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 3140 0 0 {name=MS8P l=0.2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 3170 0 1 {name=l184 lab=rnb}
 C {lab_pin.sym} 1480 3140 0 0 {name=l185 lab=ph2b}
 C {lab_pin.sym} 1520 3110 0 1 {name=l186 lab=ctl}
 C {lab_pin.sym} 1520 3140 0 1 {name=l187 lab=vdd}
-T {minimum L switch, W 0.5 (N) and 1 (P) for a few kOhm into 7.5 fF} 1560 3090 0 0 0.2 0.2 {}
+T {1/0.3 (N) and 2/0.2 um (P), the lengths that conduct best at mid-rail: about 17 kOhm at ss_cold, so the 30 fF pole stays over 300 MHz} 1560 3090 0 0 0.2 0.2 {}
 T {first-stage reset} 0 3560 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3700 0 0 {name=MRN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3700 0 0 {name=MRN l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3670 0 1 {name=l400 lab=o1p}
 C {lab_pin.sym} -20 3700 0 0 {name=l401 lab=ph1}
 C {lab_pin.sym} 20 3730 0 1 {name=l402 lab=o1n}
 C {lab_pin.sym} 20 3700 0 1 {name=l403 lab=vss}
-T {Shorts the first-stage outputs in ph1, so the Miller capacitors drop the last residue and every amplify starts from a balanced output. 1/0.13 um puts under 2 fF on each side in ph2.} 60 3620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 3700 0 0 {name=MRP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Shorts the first-stage outputs in ph1, so the Miller capacitors drop the last residue and every amplify starts from a balanced output. At 0.58 V and -40 C a 0.13 um NMOS is nearly off, and L = 0.3 um conducts 17 uS per um of width, so 4/0.3 um with the PMOS gives about 8 kOhm at ss_cold.} 60 3620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 3700 0 0 {name=MRP l=0.2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 3730 0 1 {name=l404 lab=o1p}
 C {lab_pin.sym} 480 3700 0 0 {name=l405 lab=ph1b}
 C {lab_pin.sym} 520 3670 0 1 {name=l406 lab=o1n}
 C {lab_pin.sym} 520 3700 0 1 {name=l407 lab=vdd}
-T {2/0.13 um, twice the NMOS for equal drive at the first-stage output level} 560 3620 0 0 0.2 0.2 {}
+T {4/0.2 um, the length where the PMOS conducts best at mid-rail (14 uS per um at ss_cold)} 560 3620 0 0 0.2 0.2 {}
