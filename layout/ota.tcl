@@ -48,16 +48,25 @@ proc ota_geometry {cell} {
     return [dict create strips $strips top $top bottom $bottom ringy $ry0 w $x1max h $y1max fx $fx fy $fy]
 }
 
-# place a device and record its contacts
-proc ota_mos {name kind cell params x y} {
-    global ota_dev
+# generate a device cell once, away from the layout
+proc ota_cell {kind cell params} {
     set base {guard 1 viasrc 0 viadrn 0 viagate 0}
-    # generate the cell once away from the layout
     if {[lsearch [cellname list allcells] $cell] < 0} {
         place_device $kind $cell [dict merge $base $params] 500 500
         delete
     }
-    set g [ota_geometry $cell]
+    return [ota_geometry $cell]
+}
+
+# width of a single finger device
+proc ota_one_width {kind cell w l} {
+    return [dict get [ota_cell $kind $cell [list w $w l $l nf 1 gtc 0 full_metal 0]] w]
+}
+
+# place a device and record its contacts
+proc ota_mos {name kind cell params x y} {
+    global ota_dev
+    set g [ota_cell $kind $cell $params]
     place_device $kind $cell {} [expr {$x + [dict get $g fx]}] [expr {$y + [dict get $g fy]}]
     set strips {}
     foreach s [dict get $g strips] {
@@ -193,11 +202,13 @@ proc ota_pt {name key x} {
 }
 
 # stack on the outer end of a side pin
-proc ota_pinpt {name key} {
+proc ota_pinpt {name key {x ""}} {
     global ota_dev
     lassign $ota_dev($name,$key) x0 x1 y
     lassign $ota_dev($name,box) bx0 by0 bx1 by1
-    if {$x1 > $bx1} {set x [expr {$bx1 + 0.35}]} else {set x [expr {$bx0 - 0.35}]}
+    if {$x eq ""} {
+        if {$x1 > $bx1} {set x [expr {$bx1 + 0.35}]} else {set x [expr {$bx0 - 0.35}]}
+    }
     via_stack $x $y 2 4
     return [list $x $y]
 }
@@ -415,7 +426,8 @@ proc draw_ota {} {
 
     # split the tail around the reset switch
     ota_fet_pair mtl mtr sg13_lv_nmos ota_mt 5 2 12 0 4.0 $yn2 {vss tail vbt} {vss tail vbt}
-    ota_one mrn sg13_lv_nmos ota_mrn 1 0.13 -1.225 $yn2 o1n o1p ph1
+    set w [ota_one_width sg13_lv_nmos ota_mrn 4 0.3]
+    ota_one mrn sg13_lv_nmos ota_mrn 4 0.3 [expr {-$w / 2.0}] $yn2 o1n o1p ph1
 
     # strap the 0.3 um diode by hand, as its contacts are too short for the bar straps
     ota_mos mb4 sg13_lv_nmos ota_mb4 {w 0.3 l 1 nf 1 viasrc 100 viadrn 100 guard 0} 35.7 $yn2
@@ -435,7 +447,8 @@ proc draw_ota {} {
     ota_one mb2 sg13_lv_nmos ota_mb2 4 2 -52.5 $yn2 vss vbn vbn
 
     # place first-stage loads and drivers
-    ota_one mrp sg13_lv_pmos ota_mrp 2 0.13 -1.225 $yp1 o1n o1p ph1b
+    set w [ota_one_width sg13_lv_pmos ota_mrp 4 0.2]
+    ota_one mrp sg13_lv_pmos ota_mrp 4 0.2 [expr {-$w / 2.0}] $yp1 o1n o1p ph1b
     ota_fet_pair m9 m10 sg13_lv_pmos ota_m910 4.5 0.5 8 1 2.5 $yp1 {sn vdd vpl} {sp vdd vpl}
     ota_fet_pair m5 m6 sg13_lv_pmos ota_m56 5 0.5 12 1 14.5 $yp1 {sn o1n vpc} {sp o1p vpc}
     ota_fet_pair m12 m11 sg13_lv_pmos ota_m1112 5 0.3 32 1 30.1 $yp1 {vdd outn o1n} {vdd outp o1p}
@@ -453,14 +466,15 @@ proc draw_ota {} {
     ota_one mb6 sg13_hv_pmos ota_mb6 3 0.4 24.8 $yp2 vdd vpc vpc
 
     # place the sense switches, mirrored
-    set x 31.0
+    set wp [ota_one_width sg13_lv_pmos ota_msp 2 0.2]
+    set wn [ota_one_width sg13_lv_nmos ota_msn 1 0.3]
+    set x 30.4
     foreach right {1 2 3 4} left {5 6 7 8} {
-        set xl [expr {-$x - 2.45}]
-        ota_one ms${right}p sg13_lv_pmos ota_msp 1 0.13 $x $yp2 {*}[ota_swnets $right p]
-        ota_one ms${left}p sg13_lv_pmos ota_msp 1 0.13 $xl $yp2 {*}[ota_swnets $left p] 1
-        ota_one ms${right}n sg13_lv_nmos ota_msn 0.5 0.13 $x $yn3 {*}[ota_swnets $right n]
-        ota_one ms${left}n sg13_lv_nmos ota_msn 0.5 0.13 $xl $yn3 {*}[ota_swnets $left n] 1
-        set x [expr {$x + 4.0}]
+        ota_one ms${right}p sg13_lv_pmos ota_msp 2 0.2 $x $yp2 {*}[ota_swnets $right p]
+        ota_one ms${left}p sg13_lv_pmos ota_msp 2 0.2 [expr {-$x - $wp}] $yp2 {*}[ota_swnets $left p] 1
+        ota_one ms${right}n sg13_lv_nmos ota_msn 1 0.3 $x $yn3 {*}[ota_swnets $right n]
+        ota_one ms${left}n sg13_lv_nmos ota_msn 1 0.3 [expr {-$x - $wn}] $yn3 {*}[ota_swnets $left n] 1
+        set x [expr {$x + 4.2}]
     }
     ota_one mb5 sg13_lv_nmos ota_mb5 1.2 2 -5.5 $yn3 vss vpc vbn
     ota_one mb8 sg13_lv_nmos ota_mb8 2.02 2 1.18 $yn3 vss vref vref
@@ -485,7 +499,7 @@ proc draw_ota {} {
     }
 
     # place and connect the capacitors
-    ota_caps $base(n2) $base(p1) $base(n3)
+    ota_caps $base(n2) $base(p1) $base(p2) $base(n3)
     save ota
 }
 
@@ -571,9 +585,9 @@ proc ota_route {ytop tracklist raillist} {
 
     # route the first-stage outputs
     foreach side {-1 1} c {m3 m4} l {m5 m6} d {m12 m11} r {mrn mrp} net {o1n o1p} rz {rz2 rz1} {
-        set x [expr {1.575 * $side}]
         set a [ota_pinpt mrn $net]
-        set b [ota_pinpt mrp $net]
+        set x [lindex $a 0]
+        set b [ota_pinpt mrp $net $x]
         wire_v metal4 $x [lindex $a 1] [lindex $b 1]
         set pts [list [list $x $tn22]]
         lassign $ota_dev($c,$net) bx0 bx1
@@ -646,7 +660,7 @@ proc ota_route {ytop tracklist raillist} {
         set b [ota_pt $o $net $x]
         ota_port $net $x 0 $tp12
         set c [ota_pinpt ${t}p $net]
-        set d [ota_pinpt ${t}n $net]
+        set d [ota_pinpt ${t}n $net [lindex $c 0]]
         wire_v metal4 [lindex $c 0] $tp12 [lindex $d 1]
         ota_track $tp12 [list [list $x $tp12] [list [lindex $c 0] $tp12]]
     }
@@ -661,12 +675,13 @@ proc ota_route {ytop tracklist raillist} {
     for {set i 1} {$i <= 8} {incr i} {
         lassign [ota_swnets $i n] f p c
         set a [ota_pinpt ms${i}p $p]
-        set b [ota_pinpt ms${i}n $p]
+        set b [ota_pinpt ms${i}n $p [lindex $a 0]]
         wire_v metal4 [lindex $a 0] [lindex $a 1] [lindex $b 1]
         lappend plate($p) [lindex $a 0]
+        set ota_dev(plate,$i) [lindex $a 0]
         if {$f ne "outp" && $f ne "outn"} {
             set a [ota_pinpt ms${i}p $f]
-            ota_pinpt ms${i}n $f
+            ota_pinpt ms${i}n $f [lindex $a 0]
             lappend far($f) [lindex $a 0]
             wire_v metal4 [lindex $a 0] [lindex $a 1] $fary($f)
         }
@@ -779,7 +794,7 @@ proc ota_via4 {x y} {
 }
 
 # place the MIM capacitors above the devices
-proc ota_caps {yn2 yp1 yn3} {
+proc ota_caps {yn2 yp1 yp2 yn3} {
     global ota_dev
     foreach side {-1 1} z {rz2 rz1} cc {cc2 cc1} cs {cs2 cs1} cr {cr2 cr1} {
         # connect the compensation capacitor
@@ -799,35 +814,50 @@ proc ota_caps {yn2 yp1 yn3} {
         ota_topvia $xo $ym
 
         # connect the output sense capacitor
-        set w 3.02
+        set w 4.84
         set x0 [expr {$side > 0 ? 48.0 : -48.0 - $w}]
         set y0 [expr {$yp1 + 0.5}]
-        place_device cap_cmim ota_cs {w 1.82 l 1.82} $x0 $y0
+        place_device cap_cmim ota_cs {w 3.64 l 3.64} $x0 $y0
         set ym [expr {$y0 + $w / 2.0}]
         set xc [expr {47.3 * $side}]
         set xe [expr {$side > 0 ? $x0 : $x0 + $w}]
         paint_rect metal5 [expr {min($xe, $xc) - 0.4}] [expr {$ym - 0.4}] [expr {max($xe, $xc) + 0.4}] [expr {$ym + 0.4}]
         ota_via4 $xc $ym
-        set yt [expr {$y0 + $w + 1.5}]
+        set yt [expr {$y0 + $w + 1.7}]
         set xi [expr {$x0 + $w / 2.0}]
         paint_rect metal6 [expr {$xi - 0.82}] [expr {$y0 + 0.8}] [expr {$xi + 0.82}] [expr {$yt + 0.82}]
         paint_rect metal6 [expr {min($xi, $xo) - 0.82}] [expr {$yt - 0.82}] [expr {max($xi, $xo) + 0.82}] [expr {$yt + 0.82}]
         ota_topvia $xo $yt
 
         # connect the switched capacitor
-        set w 3.44
-        set x0 [expr {$side > 0 ? 36.3 : -36.3 - $w}]
+        set w 5.66
+        set x0 [expr {$side > 0 ? 34.6 : -34.6 - $w}]
         set y0 [expr {$yn3 + 0.3}]
-        place_device cap_cmim ota_cr {w 2.24 l 2.24} $x0 $y0
-        set xb [expr {37.8 * $side}]
+        place_device cap_cmim ota_cr {w 4.46 l 4.46} $x0 $y0
+        set xb $ota_dev(plate,[expr {$side > 0 ? 2 : 6}])
         paint_rect metal5 [expr {$xb - 0.3}] [expr {$y0 - 0.8}] [expr {$xb + 0.3}] [expr {$y0 + 0.1}]
         ota_via4 $xb [expr {$y0 - 0.5}]
-        set xa [expr {41.8 * $side}]
-        set ya [expr {$y0 + 0.8}]
+        set index [expr {$side > 0 ? 3 : 7}]
+        set xa $ota_dev(plate,$index)
+        set ya [lindex $ota_dev(ms${index}n,r[expr {$side > 0 ? "p" : "n"}]a) 2]
         set xi [expr {$x0 + $w / 2.0}]
         paint_rect metal6 [expr {min($xi, $xa) - 0.82}] [expr {$ya - 0.82}] [expr {max($xi, $xa) + 0.82}] [expr {$ya + 0.82}]
         ota_topvia $xa $ya
     }
+
+    # place the ctl load with its vss plate below, which screens ctl from the routing
+    place_device cap_cmim ota_cx {w 17.5 l 17.5} -9.35 [expr {$yn2 - 0.6}]
+
+    # tie the vss plate to the tail source drop at x = 8
+    set yv [expr {$yn2 - 0.9}]
+    paint_rect metal5 7.6 [expr {$yv - 0.3}] 8.4 [expr {$yn2 - 0.5}]
+    ota_via4 8.0 $yv
+
+    # take ctl from the top plate over to the ctl drop of M15
+    set yc [expr {$yp2 + 3.5}]
+    paint_rect metal6 4.18 [expr {$yn2 + 15.0}] 5.82 [expr {$yc + 0.82}]
+    paint_rect metal6 4.18 [expr {$yc - 0.82}] 48.12 [expr {$yc + 0.82}]
+    ota_topvia 47.3 $yc
 }
 
 # build the resistor cell with its implant block
