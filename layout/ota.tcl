@@ -426,8 +426,8 @@ proc draw_ota {} {
 
     # split the tail around the reset switch
     ota_fet_pair mtl mtr sg13_lv_nmos ota_mt 5 2 12 0 4.0 $yn2 {vss tail vbt} {vss tail vbt}
-    set w [ota_one_width sg13_lv_nmos ota_mrn 4 0.3]
-    ota_one mrn sg13_lv_nmos ota_mrn 4 0.3 [expr {-$w / 2.0}] $yn2 o1n o1p ph1
+    set w [ota_one_width sg13_lv_nmos ota_mrn 5 0.3]
+    ota_one mrn sg13_lv_nmos ota_mrn 5 0.3 [expr {-$w / 2.0}] $yn2 o1n o1p ph1
 
     # strap the 0.3 um diode by hand, as its contacts are too short for the bar straps
     ota_mos mb4 sg13_lv_nmos ota_mb4 {w 0.3 l 1 nf 1 viasrc 100 viadrn 100 guard 0} 35.7 $yn2
@@ -447,8 +447,8 @@ proc draw_ota {} {
     ota_one mb2 sg13_lv_nmos ota_mb2 4 2 -52.5 $yn2 vss vbn vbn
 
     # place first-stage loads and drivers
-    set w [ota_one_width sg13_lv_pmos ota_mrp 4 0.2]
-    ota_one mrp sg13_lv_pmos ota_mrp 4 0.2 [expr {-$w / 2.0}] $yp1 o1n o1p ph1b
+    set w [ota_one_width sg13_lv_pmos ota_mrp 5 0.2]
+    ota_one mrp sg13_lv_pmos ota_mrp 5 0.2 [expr {-$w / 2.0}] $yp1 o1n o1p ph1b
     ota_fet_pair m9 m10 sg13_lv_pmos ota_m910 4.5 0.5 8 1 2.5 $yp1 {sn vdd vpl} {sp vdd vpl}
     ota_fet_pair m5 m6 sg13_lv_pmos ota_m56 5 0.5 12 1 14.5 $yp1 {sn o1n vpc} {sp o1p vpc}
     ota_fet_pair m12 m11 sg13_lv_pmos ota_m1112 5 0.3 32 1 30.1 $yp1 {vdd outn o1n} {vdd outp o1p}

@@ -316,15 +316,15 @@ C {lab_pin.sym} 1520 3110 0 1 {name=l186 lab=ctl}
 C {lab_pin.sym} 1520 3140 0 1 {name=l187 lab=vdd}
 T {1/0.3 (N) and 2/0.2 um (P), the lengths that conduct best at mid-rail: about 17 kOhm at ss_cold, so the 30 fF pole stays over 300 MHz} 1560 3090 0 0 0.2 0.2 {}
 T {first-stage reset} 0 3560 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3700 0 0 {name=MRN l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3700 0 0 {name=MRN l=0.3u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3670 0 1 {name=l400 lab=o1p}
 C {lab_pin.sym} -20 3700 0 0 {name=l401 lab=ph1}
 C {lab_pin.sym} 20 3730 0 1 {name=l402 lab=o1n}
 C {lab_pin.sym} 20 3700 0 1 {name=l403 lab=vss}
-T {Shorts the first-stage outputs in ph1, so the Miller capacitors drop the last residue and every amplify starts from a balanced output. At 0.58 V and -40 C a 0.13 um NMOS is nearly off, and L = 0.3 um conducts 17 uS per um of width, so 4/0.3 um with the PMOS gives about 8 kOhm at ss_cold.} 60 3620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 3700 0 0 {name=MRP l=0.2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Shorts the first-stage outputs in ph1, so the Miller capacitors drop the last residue and every amplify starts from a balanced output. At 0.58 V and -40 C a 0.13 um NMOS is nearly off, and L = 0.3 um conducts 17 uS per um of width, so 5/0.3 um with the PMOS gives about 6.5 kOhm at ss_cold, the widest that fits the row.} 60 3620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 3700 0 0 {name=MRP l=0.2u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 3730 0 1 {name=l404 lab=o1p}
 C {lab_pin.sym} 480 3700 0 0 {name=l405 lab=ph1b}
 C {lab_pin.sym} 520 3670 0 1 {name=l406 lab=o1n}
 C {lab_pin.sym} 520 3700 0 1 {name=l407 lab=vdd}
-T {4/0.2 um, the length where the PMOS conducts best at mid-rail (14 uS per um at ss_cold)} 560 3620 0 0 0.2 0.2 {}
+T {5/0.2 um, the length where the PMOS conducts best at mid-rail (14 uS per um at ss_cold)} 560 3620 0 0 0.2 0.2 {}
