@@ -470,10 +470,17 @@ proc draw_ota {} {
     set wn [ota_one_width sg13_lv_nmos ota_msn 1 0.3]
     set x 30.4
     foreach right {1 2 3 4} left {5 6 7 8} {
-        ota_one ms${right}p sg13_lv_pmos ota_msp 2 0.2 $x $yp2 {*}[ota_swnets $right p]
-        ota_one ms${left}p sg13_lv_pmos ota_msp 2 0.2 [expr {-$x - $wp}] $yp2 {*}[ota_swnets $left p] 1
-        ota_one ms${right}n sg13_lv_nmos ota_msn 1 0.3 $x $yn3 {*}[ota_swnets $right n]
-        ota_one ms${left}n sg13_lv_nmos ota_msn 1 0.3 [expr {-$x - $wn}] $yn3 {*}[ota_swnets $left n] 1
+        # the vref and ctl side takes the narrow pair
+        if {$right % 2} {
+            set sizes {ota_msp 2 ota_msn 1}
+        } else {
+            set sizes {ota_msp_narrow 0.5 ota_msn_narrow 0.5}
+        }
+        lassign $sizes pcell pw ncell nw
+        ota_one ms${right}p sg13_lv_pmos $pcell $pw 0.2 $x $yp2 {*}[ota_swnets $right p]
+        ota_one ms${left}p sg13_lv_pmos $pcell $pw 0.2 [expr {-$x - $wp}] $yp2 {*}[ota_swnets $left p] 1
+        ota_one ms${right}n sg13_lv_nmos $ncell $nw 0.3 $x $yn3 {*}[ota_swnets $right n]
+        ota_one ms${left}n sg13_lv_nmos $ncell $nw 0.3 [expr {-$x - $wn}] $yn3 {*}[ota_swnets $left n] 1
         set x [expr {$x + 4.2}]
     }
     ota_one mb5 sg13_lv_nmos ota_mb5 1.2 2 -5.5 $yn3 vss vpc vbn
