@@ -484,7 +484,7 @@ proc draw_ota {} {
         set x [expr {$x + 4.2}]
     }
     ota_one mb5 sg13_lv_nmos ota_mb5 1.2 2 -5.5 $yn3 vss vpc vbn
-    ota_one mb8 sg13_lv_nmos ota_mb8 2.02 2 1.18 $yn3 vss vref vref
+    ota_one mb8 sg13_lv_nmos ota_mb8 1.88 2 1.18 $yn3 vss vref vref
 
     # place the zero resistors at the ends
     ota_rz_cell
@@ -860,11 +860,16 @@ proc ota_caps {yn2 yp1 yp2 yn3} {
     paint_rect metal5 7.6 [expr {$yv - 0.3}] 8.4 [expr {$yn2 - 0.5}]
     ota_via4 8.0 $yv
 
-    # take ctl from the top plate over to the ctl drop of M15
+    # take ctl from the top plate out to the ctl drops on both sides
+    # Both sides keep ctl's coupling to the two halves equal, because a common-mode step on ctl
+    # would otherwise reach the residue.
     set yc [expr {$yp2 + 3.5}]
-    paint_rect metal6 4.18 [expr {$yn2 + 15.0}] 5.82 [expr {$yc + 0.82}]
-    paint_rect metal6 4.18 [expr {$yc - 0.82}] 48.12 [expr {$yc + 0.82}]
-    ota_topvia 47.3 $yc
+    foreach side {-1 1} {
+        set x [expr {5.0 * $side}]
+        paint_rect metal6 [expr {$x - 0.82}] [expr {$yn2 + 15.0}] [expr {$x + 0.82}] [expr {$yc + 0.82}]
+        paint_rect metal6 [expr {min($x, 47.3 * $side) - 0.82}] [expr {$yc - 0.82}] [expr {max($x, 47.3 * $side) + 0.82}] [expr {$yc + 0.82}]
+        ota_topvia [expr {47.3 * $side}] $yc
+    }
 }
 
 # build the resistor cell with its implant block
