@@ -67,9 +67,10 @@ Lctl tie_ctl xota.ctl 1e12
 .nodeset v(xota.tail)=0.2 v(xota.dp)=0.3 v(xota.dn)=0.3 v(xota.sn)=0.83 v(xota.sp)=0.83 v(xota.vpl)=0.63
 .nodeset v(xota.vplx)=0.83 v(xota.vpc)=0.36 v(xota.vnc)=0.69 v(xota.vbn)=0.35 v(xota.vbt)=0.29
 
-* Shunt every node with 1 Tohm, which lets the gmin steps of the operating point converge at every
-* corner. It moves no figure: the smallest node impedance it meets at 1 Hz is that of the top plates.
-.option rshunt=1e12
+* Shunt every node with 100 Gohm and start the operating point with the gmin or source steps, skipping
+* the plain Newton start, which wanders into the collapsed state at ss_cold. The shunt moves no figure:
+* the smallest node impedance it meets at 1 Hz is that of the top plates.
+.option rshunt=1e11 noopiter
 
 * CM probe current into the CMFB gate, and the holding capacitors of the reference runs
 Ict 0 xota.ctl dc 0 ac 0
