@@ -83,7 +83,7 @@ C {lab_pin.sym} 2020 230 0 1 {name=l40 lab=vref}
 C {lab_pin.sym} 1980 260 0 0 {name=l41 lab=vref}
 C {lab_pin.sym} 2020 290 0 1 {name=l42 lab=vss}
 C {lab_pin.sym} 2020 260 0 1 {name=l43 lab=vss}
-T {W/L 1.88/2: replica of M15 at 1/6.4 of its width sets the refresh level. The ratio allows for the 4 uA that MB4 takes from the tail, and it is 7% narrower than the current balance asks, which raises vref by 5 mV: the static CM offset then sits 5 mV lower, to center it against the charge that the switches leave on ctl at ff_hot} 2060 210 0 0 0.2 0.2 {}
+T {W/L 1.88/2: replica of M15 at 1/6.4 of its width sets the refresh level. The ratio allows for the 4 uA that MB4 takes from the tail, and it is 7% narrower than the current balance asks, which moves the static CM offset 6 to 10 mV lower, to center it against the charge that the switches leave on ctl at ff_hot} 2060 210 0 0 0.2 0.2 {}
 T {first stage} 0 580 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=M1 l=0.5u w=12.0u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 670 0 1 {name=l44 lab=dp}
@@ -202,7 +202,7 @@ T {W/L 60/0.5: replica of the cascode M5 on vpc, so M16 sees the drain voltage o
 C {sg13g2_pr/cap_cmim.sym} 500 2360 0 0 {name=CX model=cap_cmim w=17.5e-6 l=17.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 500 2330 0 1 {name=l124 lab=ctl}
 C {lab_pin.sym} 500 2390 0 1 {name=l125 lab=vss}
-T {460 fF from ctl to vss: with the gate of M15 it keeps the sense divider, and so the CM loop gain and its crossover of 24 to 33 MHz, of the 5 fF design; ctl is the top plate, so the vss plate screens it from the routing below} 560 2310 0 0 0.2 0.2 {}
+T {460 fF from ctl to vss: with the gate of M15 it keeps the sense divider, and so the CM loop gain and its crossover of 25 to 35 MHz at 20 MS/s, of the 5 fF design; ctl is the top plate, so the vss plate screens it from the routing below} 560 2310 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 2360 0 0 {name=CS1 model=cap_cmim w=3.64e-6 l=3.64e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 2330 0 1 {name=l116 lab=outp}
 C {lab_pin.sym} 1000 2390 0 1 {name=l117 lab=ctl}
