@@ -484,7 +484,7 @@ proc draw_ota {} {
         set x [expr {$x + 4.2}]
     }
     ota_one mb5 sg13_lv_nmos ota_mb5 1.2 2 -5.5 $yn3 vss vpc vbn
-    ota_one mb8 sg13_lv_nmos ota_mb8 1.88 2 1.18 $yn3 vss vref vref
+    ota_one mb8 sg13_lv_nmos ota_mb8 1.95 2 1.18 $yn3 vss vref vref
 
     # place the zero resistors at the ends
     ota_rz_cell

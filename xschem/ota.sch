@@ -78,12 +78,12 @@ C {lab_pin.sym} 1480 260 0 0 {name=l37 lab=ib}
 C {lab_pin.sym} 1520 230 0 1 {name=l38 lab=vdd}
 C {lab_pin.sym} 1520 260 0 1 {name=l39 lab=vdd}
 T {W/L 2/1: 5 uA into the CMFB replica} 1560 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 260 0 0 {name=MB8 l=2u w=1.88u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 260 0 0 {name=MB8 l=2u w=1.95u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 230 0 1 {name=l40 lab=vref}
 C {lab_pin.sym} 1980 260 0 0 {name=l41 lab=vref}
 C {lab_pin.sym} 2020 290 0 1 {name=l42 lab=vss}
 C {lab_pin.sym} 2020 260 0 1 {name=l43 lab=vss}
-T {W/L 1.88/2: replica of M15 at 1/6.4 of its width sets the refresh level. The ratio allows for the 4 uA that MB4 takes from the tail, and it is 7% narrower than the current balance asks, which moves the static CM offset 6 to 10 mV lower, to center it against the charge that the switches leave on ctl at ff_hot} 2060 210 0 0 0.2 0.2 {}
+T {W/L 1.95/2: replica of M15 at 1/6.15 of its width sets the refresh level. The ratio allows for the 4 uA that MB4 takes from the tail, and it is 3.5% narrower than the current balance asks, which moves the static CM offset a few mV lower, to center it against the charge that the switches leave on ctl at ff_hot} 2060 210 0 0 0.2 0.2 {}
 T {first stage} 0 580 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=M1 l=0.5u w=12.0u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 670 0 1 {name=l44 lab=dp}
