@@ -157,12 +157,12 @@ if abs(swing_v-0.6) lt 0.01
   ac dec 20 1 10
   let swing_gain_db = db((v(oap)-v(oan))/(v(inp)-v(inn)))
   let dc_gain_swing_db = swing_gain_db[0]
+  echo "dc_gain_swing_db = $&dc_gain_swing_db"
   alter vbp acmag=0
   alter vbn acmag=0
 else
-  let dc_gain_swing_db = 0
+  echo "no dc_gain_swing_db: the outputs did not reach 0.3 and 0.9 V"
 end
-echo "dc_gain_swing_db = $&dc_gain_swing_db"
 
 * crossover and phase of each loop
 setplot ac2
