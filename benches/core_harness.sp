@@ -19,7 +19,9 @@
 
 * supply, from rest when the deck asks for it, clock through 50 ohm with 100 ps edges. Both clocks are
 * low 2 ns before each change of period, where the source passes from one to the other.
-Vdd vdd 0 pwl(0 {vdd * (1 - rest)} 20n {vdd})
+* Ramp every supply over 30 ns: over 20 ns the trapezoidal rule stopped with a time step too small at
+* vrefp 9.9 ns into power-up at tt in idle.
+Vdd vdd 0 pwl(0 {vdd * (1 - rest)} 30n {vdd})
 Bidle idle 0 V = vdd * (idle_a + (idle_b - idle_a) * (time >= t1) * (time < t2))
 Vclk_a clk_a 0 pulse({vdd} 0 {period_a / 2} 100p 100p {period_a / 2 - 100p} {period_a})
 Vclk_b clk_b 0 pulse({vdd} 0 {period_b / 2} 100p 100p {period_b / 2 - 100p} {period_b})
@@ -74,7 +76,7 @@ Xcore vdd 0 bot_p0 bot_p1 bot_p2 bot_p3 bot_n0 bot_n1 bot_n2 bot_n3 outp outn
 .func word_up(unit) {vdd * stepped(uplevel(v(word_index) - 1, unit), uplevel(v(word_index), unit))}
 .func word_dn(unit) {vdd * stepped(dnlevel(v(word_index) - 1, unit), dnlevel(v(word_index), unit))}
 .func word_mz(unit) {vdd * stepped(mzlevel(v(word_index) - 1, unit), mzlevel(v(word_index), unit))}
-Vlogic vdd_bench 0 pwl(0 {vdd * (1 - rest)} 20n {vdd})
+Vlogic vdd_bench 0 pwl(0 {vdd * (1 - rest)} 30n {vdd})
 
 * enable after ph2 rises, as in the decoder
 xdelay ph2d ph2 vdd_bench 0 sg13g2_dlygate4sd3_1
@@ -128,7 +130,7 @@ Bcode1 code1 0 V = coded(1)
 Bcode2 code2 0 V = coded(2)
 
 * next-stage input on a supply and common mode of its own
-Vnext vdd_next 0 pwl(0 {vdd * (1 - rest)} 20n {vdd})
+Vnext vdd_next 0 pwl(0 {vdd * (1 - rest)} 30n {vdd})
 Vnext_cm next_cm_src 0 0.35
 Rnext_cm next_cm_src next_cm 10
 Xnext vdd_next 0 clk ph2 outp outn next_cm next_p next_n next_stage

@@ -1,7 +1,9 @@
 * Core residue body, shared by the stage and core configurations
 .param idle=0
 .param period = {idle > 0.5 ? 200n : 50n}
-.param warmup = 10
+* Warm up for 12 conversions. With 10 and the repaired CMFB, the two zero-input conversions that
+* warm_up compares differed by 0.090 mV at ss_cold at 20 MS/s, too close to its 0.1 mV.
+.param warmup = 12
 .param period_a = {period}
 .param period_b = {period}
 .param idle_a = {idle}

@@ -125,6 +125,54 @@ Output held the last residue through ph1
    gate now shorts the first-stage outputs in ph1. In ``overrange`` at tt the output is within 4 mV of
    zero 5 ns into ph1 after a 0.49 V residue, and the error after the overrange fell from 0.60 to 0.36 mV.
 
+First-stage reset off at ss_cold
+   The first-stage outputs were shorted in ph1 by a 1/0.13 and 2/0.13 um transmission gate, which is
+   nearly off at mid-rail at 1.08 V and -40 C (2.3 uS/um for the NMOS at L = 0.13 um against 40 uS/um at
+   0.3 um). ``residue`` on the extracted core at ss_cold at 20 MS/s left 75.5% of the last residue on the
+   output at the end of ph1, where the longer ph1 in idle left 0.3%. 5/0.3 um NMOS and 5/0.2 um PMOS
+   devices, the lengths where each conducts best at mid-rail and the widest that fits the row, leave
+   2.3%, and 4 um left 4.0% (row ``reset_fraction``).
+
+Common-mode sense smaller than its wiring
+   On the extracted core the output common mode at the end of amplify sat 53 to 74 mV above ``vcm`` at
+   ff_hot, because the 5 fF sense and 7.5 fF refresh capacitors of the CMFB were small against the
+   wiring of their switch nodes. They are now 20 and 30 fF, with about 460 fF from ``ctl`` to vss, so the
+   sense ratio against the 155 fF gate of the control device, and the common-mode crossover of 25 to
+   35 MHz, stay as they were. ``ctl`` is the top plate of that capacitor, whose vss plate screens it
+   from the routing below, and leaves it on both sides alike.
+
+Common-mode pole of the larger capacitors
+   The 0.13 um refresh switches into 30 fF put a pole near 40 MHz, and the common-mode phase margin at
+   ss_cold fell to 39.7 degrees (``ota_loop``, schematic). 1/0.3 um NMOS and 2/0.2 um PMOS switches on the
+   ``vcm`` and output side give 54.8 degrees.
+
+Switch charge on the control node
+   With wide switches on the ``vref`` and ``ctl`` side, where the NMOS conducts alone, their channel charge
+   moved the output common mode by +15 and +27 mV on the schematic at ff_hot (``ota_cm``) and by +28 and
+   +35 mV on the extracted core (``residue``). 0.5/0.3 um NMOS and 0.5/0.2 um PMOS switches there, and a
+   sink bias device of 1.95/2 um (2.02 before) that moves the static offset a few mV lower, bring the
+   extracted core to 15.8 and 20.6 mV (row ``output_cm``). A 1.88 um device had overshot, with
+   ``ota_cm_error`` at 25.2 mV at ss_cold.
+
+Warm-up lengthened by a one-sided control route
+   With ``ctl`` routed to one side only, the output common mode sat at the rail for about seven
+   conversions after power-up at ss_cold, and ``warm_up`` gave 0.103 mV. The symmetric route and the
+   lower sink bias together brought it to 0.055 mV. Both were changed at once, so their shares are not
+   known.
+
+Loop bench operating point with the larger capacitors
+   The larger CMFB capacitors alone tipped the operating point of ``ota_loop`` at ss_cold into ngspice's
+   transient fallback, which leaves the DC-only ties open and ended with the common mode 476 mV off. The
+   tie of the control gate is no longer clamped, because the clamp opened the common-mode loop during
+   gmin stepping, and the bench solves with a 100 Gohm shunt from the gmin or source steps. The
+   operating point of the loop now converges at every corner. The one with the outputs held at 0.3 and
+   0.9 V still falls back at ss_cold at 20 MS/s, and that bench then prints no swing gain.
+
+Redraw of the CMFB
+   The new capacitors first broke TM1.b spacing at the sense capacitor's strap and left an M4.b notch at
+   the refresh capacitor's via, mended by raising the strap 0.2 um and aligning the via with the switch
+   pin. The switch pitch grew from 4.0 to 4.2 um for Metal2 spacing, and the core keeps its 168 x 201 um.
+
 Comparator
 ----------
 

@@ -225,3 +225,105 @@ figures are from the schematic.
      - CI's CPU-minutes and wall time of the last clean-clone run, in the README: 179 CPU-minutes
        and 23.4 minutes on 8 cores with the drawn core (commit 78f73b2), within the plan's 200
        CPU-minutes and 45 minutes.
+
+Review of the drawn core and of the model and trim plan
+-------------------------------------------------------
+
+The landed stage, with its core drawn and extracted, was read from its netlists and from the waveforms of
+a clean-clone sign-off run, and the plan's model, trim logic and verification were worked by hand against
+the specification. Figures below are from the clean-clone sign-off run of commit FIG_COMMIT unless a
+case names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 25
+     - A planted cascode fault at 50 dB of OTA gain escapes ``dnl_trimmed``. The gain error splits a gap
+       of 0.87 LSB at each threshold over two codes, a DNL of 0.43 LSB, and only the noise draw would
+       fail the row.
+     - serious
+     - The planted fault ties the gates of the first stage's NMOS cascodes to the PMOS cascode bias,
+       which takes the OTA gain to 24.1 to 38.3 dB over the four corners and both modes (``ota_loop`` on a
+       patched copy, schematic). A trial with the PMOS cascodes on the wrong net
+       instead left 73.9 dB and would not be caught. The design is unchanged.
+     - The ``[[fault]]`` entry ``cascode_bias`` on ``dnl_trimmed`` at every corner; the model prints
+       ``ota_gain_db`` from its own OTA run and ``dnl_quiet_lsb`` with the noise draw off.
+   * - 26
+     - The trim is never exercised: the core's configuration offsets differ by about 0.04 LSB, so every
+       correction rounds to zero, and a sign-reversed trim, one never applied, or one whose k is a
+       conversion late all pass.
+     - serious
+     - The logic bench adds offsets of its own with quarter fractions to the model's residue, checks every
+       correction and every output word against its own arithmetic, and runs a full trim, a run cut
+       short, ``trim_en`` raised again, ``swap_en`` held low after a trim and toggled in a run. k is
+       captured on the edge that captures D1.
+     - Rows ``logic_bench`` and ``logic_checks`` (``logic_sim``), and the ``[[fault]]`` entry
+       ``trim_mean``. Changes planted by hand outside CI (k a conversion late, the sign reversed, D1
+       one edge short, a cut run applied, truncation for rounding, a run one code short, either clamp
+       left out) each failed the bench.
+   * - 27
+     - ``model_agreement`` fails on the model's own noise draw, 0.74 mV rms at the residue, and the value
+       held by the next stage differs from the amplifier output by up to 1.75 mV.
+     - moderate
+     - ``model_match`` runs the model with its noise draw off and reads the amplifier output 0.2 ns before
+       ph2 falls with the stage code forced.
+     - Row ``model_agreement`` (``model_match``) at tt.
+   * - 28
+     - CI's CPU time depends on the machine: the same clean-clone run took 179 CPU-minutes on one
+       machine and 328 on a 2.0 GHz one, and the model, its fault and the flow would add 26 to 35
+       CPU-minutes.
+     - moderate
+     - The model is compiled once in the build, its core runs are counted in conversions, the 5 MS/s
+       offsets are taken once at tt, and the README gives each recorded time with its processor.
+     - The CPU time of the clean-clone run and of each new bench, in the README.
+   * - 29
+     - A 9-bit output rounds every correction to a whole LSB, so offsets under 0.5 LSB stay and leave a
+       tone at fs/2.
+     - moderate
+     - The output word keeps two fractional bits, 11 bits in quarter LSB, and the 9-bit code is its
+       rounding. DNL is taken from the code, INL and SNDR from the word.
+     - Rows ``dnl_trimmed``, ``inl_trimmed`` and ``sndr_nyquist`` (``model``) at every corner.
+   * - 30
+     - Without a trim enable the logic trims on live data, whose 18 LSB rms of signal leave each run's
+       estimate about 0.25 LSB off.
+     - minor
+     - ``trim_en`` is a port of the logic and of the d_cosim vectors (17 bits in, 18 out). The
+       whole-stage benches hold it low with ``b`` constant.
+     - ``logic_sim`` (a full-scale sine at fs/12 with ``trim_en`` low leaves the corrections unchanged),
+       and the whole-stage benches ``stage_ramp``, ``stage_sine`` and ``stage_power``.
+   * - 31
+     - The first-stage reset of the OTA barely conducts at mid-rail at ss_cold, and at 20 MS/s the output
+       still holds 21 to 75% of the last residue at the end of ph1.
+     - moderate
+     - Reset devices of 5/0.3 um (NMOS) and 5/0.2 um (PMOS), the lengths where each conducts best at
+       mid-rail, drawn in the core. ``residue`` at ss_cold at 20 MS/s on the extracted core then leaves
+       2.4% of the residue, where it left 75.5%.
+     - Row ``reset_fraction`` (``residue``, ``core_residue``): the differential output 0.2 ns before ph2
+       rises at most 5% of the residue before it, at every corner and in both modes.
+   * - 32
+     - The output common mode of the extracted core at the end of amplify was 0.653 to 0.674 V at ff_hot,
+       because the CMFB's 5 fF sense and 7.5 fF refresh capacitors were small against the extracted
+       capacitance of their switch nodes, while ``ota_cm_error`` judged only the schematic.
+     - moderate
+     - Sense and refresh capacitors of 20 and 30 fF with about 460 fF from ``ctl`` to vss, so the loop's
+       sense ratio and crossover stay, refresh switches at the lengths that conduct at mid-rail, narrow
+       switches on the ``ctl`` side to cut their channel charge, and ``ctl`` drawn as the screened top
+       plate of its capacitor and taken out to both sides. The common-mode phase margin stays at least
+       53 degrees on the schematic.
+     - Row ``output_cm`` (``residue``, ``core_residue``): the output common mode 0.2 ns before ph2 falls
+       within 25 mV of ``vcm`` at every corner and in both modes.
+   * - 33
+     - The operating point of ``ota_loop`` at ss_cold converged only through ngspice's transient
+       fallback.
+     - minor
+     - The control-gate tie is no longer clamped, which had opened the common-mode loop during gmin
+       stepping, and the bench solves with a 100 Gohm shunt from the gmin or source steps. The operating
+       point with the outputs held at 0.3 and 0.9 V still falls back at ss_cold at 20 MS/s, and that
+       figure stands in ``signoff/pending`` (``ota_swing_gain``).
+     - ``ota_loop`` at ss_cold, whose log in the clean-clone run shows no transient fallback.

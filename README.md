@@ -6,7 +6,10 @@ sample the input onto a merged-capacitor 2.5-bit MDAC while six comparators deci
 MDAC amplifies the residue by four into the next stage. The feedback capacitor is swapped among the four
 unit capacitors at every conversion by a permutation of the switch control words, so the offset that each
 configuration leaves can be trimmed digitally. The stage runs at 20 MS/s, or at 5 MS/s with a quarter of
-the bias current when `idle` is high.
+the bias current when `idle` is high. The stage logic captures the stage code, rotates the configuration
+and, with the back end's code, removes each configuration's offset in an 11-bit output word. A
+real-number model of the whole 9-bit pipeline, whose stage parameters come from block runs at each
+corner, gives the converter's linearity.
 
 ```
             clk                                vrefp vrefn vcm        lrefp lrefn
@@ -20,7 +23,8 @@ the bias current when `idle` is high.
            +--> subadc: ref_ladder + 6 comparators --+--> switch_decoder <-- cfg[3:0]
                        | t[5:0]                                               ^
                        v                                                      |
-                  ingaro_logic (SystemVerilog, clocked on ph1): swap sequencer, encoder --> code[2:0]
+                  ingaro_logic (SystemVerilog, clocked on ph1): swap sequencer, encoder,
+                  trim <-- b[6:0] (back end), trim_en, swap_en --> code[2:0], out[10:0]
  bias_gen (idle) --> ib_ota, ib_cmp0..5
 ```
 
@@ -119,6 +123,75 @@ trapezoidal rule, the others with the Gear rule of the configurations, and every
 thread. The trapezoidal rule moved the residue error by at most 0.04 mV at each corner in both modes; at
 ss_hot it gave a ramp error of 0.269 LSB where Gear gave 0.397, and with the tolerance tightened to 1e-3
 the two rules gave 0.258 and 0.335 LSB, so the Gear figure carried more error of the integration.
+
+## Trim logic
+
+`ingaro_logic` (`rtl/`) holds the swap sequencer, the thermometer encoder and the trim. Every register
+changes on the rising edge of ph1, and every register has a reset value.
+
+| Port | Direction | Function |
+|---|---|---|
+| `clk` | in | ph1 |
+| `rst_n` | in | asynchronous reset, active low |
+| `swap_en` | in | rotates the one-hot configuration once a conversion; low holds configuration 0 |
+| `trim_en` | in | takes trim runs while high, with `swap_en` high |
+| `t[5:0]` | in | comparator decisions of the conversion just sampled |
+| `b[6:0]` | in | the back end's code of the residue, L = 5 edges after the stage code is captured |
+| `cfg[3:0]` | out | one-hot configuration to the decoder; unit k is the feedback capacitor |
+| `code[2:0]` | out | stage code D1, the number of comparators tripped |
+| `out[10:0]` | out | output word in quarter LSB, 4 (64 D1 + b) - c_k, held within 0 to 2047 |
+
+On the edge that captures D1 of a conversion, the logic also registers the configuration k of that
+conversion, before the sequencer advances it, and delays both by L edges. Your back end must hold `b` of
+that conversion on the bus from the L-th edge after the capture edge until the next one, which registers
+`out`. The 9-bit code is `out` rounded, (out + 2) >> 2. A 9-bit output alone would round each
+correction to a whole LSB, so the word keeps two fractional bits.
+
+A trim run takes 16384 conversions, 4096 in each configuration, and adds each `b` into one of four 19-bit
+accumulators. It begins while `trim_en` and `swap_en` are high at the next conversion of configuration
+0, so each configuration gets exactly 4096 codes. At the end of the run the corrections become
+c_k = round((4 acc_k - (acc_0 + acc_1 + acc_2 + acc_3)) / 4096) in quarter LSB, that is the mean of
+configuration k less the mean of all four. Runs follow one another while both inputs stay high. A run
+cut short by either input, or by a break in the rotation, changes nothing. The corrections are zero
+after reset and held while `trim_en` is low.
+
+Take the trim with a calibration input whose folded harmonics avoid fs/4 and fs/2, such as a -1 dBFS
+sine of an odd number of cycles in 16384 conversions (the model uses 1001), and hold `trim_en` low in
+normal reception. A tone within fs/16384 of fs/4 or fs/2 is coherent with the swap, so its mean in each
+configuration is taken for an offset and trimmed away.
+
+## Pipeline model
+
+The model (`model/`) is a real-number SystemVerilog description of the 9-bit pipeline, compiled once by
+Verilator in the build. Its first stage solves the charge of each side at the end of amplify in
+configuration k,
+
+    Vres = ((sum_i C_i Vin - sum_{i != k} C_i d_i Vref) / (C_k + (sum_i C_i + Cin) / A) + Vos_k) * s
+
+with d_i the role word of unit i, A the OTA's DC gain, Cin its input capacitance, Vos_k the offset of
+configuration k and s the settling factor of the amplify window, plus a seeded Gaussian noise draw. The
+six thresholds decide D. The back-end stages are ideal and deliver B = floor((Vres / Vref + 1) 64) in
+7 bits, L = 5 conversions late, into the project's own `ingaro_logic`.
+
+The `model` bench (`ingaro.model`) takes every parameter from runs at the corner of the sign-off run:
+
+| Parameter | Run |
+|---|---|
+| C_i, eight units | the extracted core's unit capacitors (the kit's cap_cmim of the drawn size plus the wiring between its plates), with the kit's mismatch of 1% over the square root of the area in um2 drawn for 20 fixed seeds |
+| A, Cin, s | AC and transient runs of the OTA schematic in the amplify configuration with the next-stage load (`benches/model_ota.sp`) |
+| Vos_k | ten conversions of warm-up and four at zero input of the extracted core at 20 MS/s (`benches/model_core.sp`) |
+| Thresholds | one transient of the sub-ADC schematic (`benches/model_subadc.sp`) |
+| Noise | `.noise` of the OTA in amplify from 1 kHz to 10 GHz and kT/C of the sampling, an estimate |
+
+For each seed the model takes a trim run on the calibration sine, then a code-density ramp of 34816
+samples over 1.016 times full scale (67 a code) and a coherent -1 dBFS sine of 1983 cycles in 4096
+samples (0.484 fs). DNL is taken from the 9-bit code, INL from the output word (the mean word in each
+code-wide input bin against the best-fit line), and SNDR from the output word. `dnl_quiet_lsb` is the
+worst DNL with the noise draw off. `model_match` runs the extracted core with the stage code forced over
+the 64-step ramp of `stage_ramp`, reads the amplifier output 0.2 ns before ph2 falls, and compares the
+model's residue at the same inputs, codes and configurations with its noise draw off. It also takes the
+core's offsets at 5 MS/s and prints `idle_trim_shift_mv`, the largest change of a configuration's offset
+less the mean of the four between the modes, which a held trim leaves after a change of `idle`.
 
 ## Notes on this cut
 
