@@ -6,10 +6,11 @@
 .param period = {idle > 0.5 ? 200n : 50n}
 .param warmup = 10
 
-* Power up from 0 V in 20 ns with every node discharged, then warm up. At ss_cold the operating point
+* Power up from 0 V in 30 ns with every node discharged, then warm up. At ss_cold the operating point
 * of the whole stage does not converge, with or without hints on the latches and phases, so no run
-* starts from one.
-Vdd vdd 0 pwl(0 0 20n {vdd})
+* starts from one. Over 20 ns the trapezoidal rule stopped with a time step too small 8.6 ns into
+* power-up at tt once the CMFB was repaired.
+Vdd vdd 0 pwl(0 0 30n {vdd})
 Vidle idle 0 {idle * vdd}
 Vclk clk_src 0 pulse({vdd} 0 {period / 2} 100p 100p {period / 2 - 100p} {period})
 Rclk clk_src clk 50
@@ -57,7 +58,7 @@ Xbuf2 cfg2 cfg_a2 vdd 0 sg13g2_buf_1
 Xbuf3 cfg3 cfg_a3 vdd 0 sg13g2_buf_1
 
 * next-stage input on a supply and common mode of its own
-Vnext vdd_next 0 pwl(0 0 20n {vdd})
+Vnext vdd_next 0 pwl(0 0 30n {vdd})
 Vnext_cm next_cm_src 0 0.35
 Rnext_cm next_cm_src next_cm 10
 Xnext vdd_next 0 clk ph2 outp outn next_cm next_p next_n next_stage

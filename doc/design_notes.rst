@@ -383,6 +383,19 @@ Replica bottom switches at mid-rail at ss_cold
    with residues of +/-0.03 and +/-0.09 V put the held value 6.6 mV off. 8/0.3 um NMOS and 8/0.2 um PMOS
    bottom switches, the lengths where each conducts best at mid-rail, brought that to 0.42 mV.
 
+Core bench stopped in power-up after the CMFB repair
+   With the repaired OTA drawn, ``residue`` at tt in idle stopped with "timestep too small" at ``vrefp``
+   9.9 ns into the 20 ns supply ramp, while the same deck ran in the other mode and at ss_cold. Short
+   runs of that deck ran through power-up with the Gear rule, with ``trtol=1`` (which took more than 490 s
+   of CPU for the whole run against 272 s, and was stopped) and with the supplies ramped over 30 ns. The
+   core harness now ramps every supply over 30 ns, and 500 ns runs of the residue deck passed power-up at
+   all four corners in both modes.
+
+Warm-up at ss_cold after the CMFB repair
+   ``residue`` on the repaired core gave ``warm_delta_mv`` of 0.090 mV at ss_cold at 20 MS/s, close to the
+   0.1 mV of ``warm_up``, because the larger CMFB capacitors take longer to settle from power-up. The
+   residue benches now warm up for 12 conversions.
+
 Core layout
 -----------
 

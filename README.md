@@ -112,9 +112,10 @@ next stage is printed beside it as `next_stage_error_mv`. The function rows read
 `ota_cm` also prints `residue_error_mv`, the output at the ph2 crossing where it already moves, which no
 row reads.
 
-Every stage and core bench powers up from 0 V, because the operating point does not converge at ss_cold,
-and warms up for 10 conversions (0.5 us at 20 MS/s, 2 us at 5 MS/s). The row `warm_up` holds that the
-core has settled by then. The whole-stage benches run with a relative tolerance of 3e-3, a longest step of
+Every stage and core bench powers up from 0 V, because the operating point does not converge at ss_cold.
+The whole-stage benches ramp the supply over 20 ns and the core benches over 30 ns. The residue benches
+warm up for 12 conversions (0.6 us at 20 MS/s, 2.4 us at 5 MS/s) and the others for 10, and the row
+`warm_up` holds that the core has settled by then. The whole-stage benches run with a relative tolerance of 3e-3, a longest step of
 2 ns and the KLU solver, which moved the held values by at most 0.15 mV in a ten-conversion ngspice trial
 of `stage_ramp` at tt and halved its run time. The residue benches keep the default tolerance and a
 longest step of a hundredth of the period, because a 2 ns step at 20 MS/s moved `error_mv` by 0.13 mV at
@@ -199,7 +200,12 @@ Where the design departs from the plan, or a figure is not what it seems, it is 
 
 - A unit whose DAC role is zero has its two bottom plates shorted together and also tied to `vcm`, so the
   top-plate common mode is anchored in every code.
-- The OTA shorts its first-stage outputs in ph1, so every amplify starts from a balanced output.
+- The OTA shorts its first-stage outputs in ph1 through 5/0.3 um NMOS and 5/0.2 um PMOS devices, the
+  lengths where each conducts best at mid-rail, so every amplify starts from a balanced output at every
+  corner (row `reset_fraction`).
+- The CMFB senses on 20 fF and refreshes through 30 fF, with about 460 fF from `ctl` to vss, so its
+  wiring does not move the loop's equilibrium and the output common mode of the extracted core stays
+  within 25 mV of `vcm` (row `output_cm`).
 - The sampling devices are 44/0.6 um with 80 to 90 ohm at tt, over the plan's 60 ohm, because the switches
   were sized for the plan's 0.25 mW budget of the phase generator, switches and decoder.
 - The comparator input capacitors are 80 fF, and the input path tracks at 403 MHz or more at 20 MS/s.
@@ -212,7 +218,8 @@ Where the design departs from the plan, or a figure is not what it seems, it is 
 - The sampled SFDR is 67.0 to 78.1 dBc on the extracted core, where the schematic with its wire loads
   gave 81.4 dBc or more. A run at tt with the core's extracted capacitors deleted gave 82.4 dBc, so the
   wiring capacitance of the drawn core costs the difference. The row's 62 dBc holds with margin.
-- Noise was not simulated in this cut.
+- Noise is an estimate from `.noise` of the OTA in amplify and kT/C of the sampling (the `model`
+  bench), because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 ## Layout of the MDAC core
 
@@ -256,7 +263,8 @@ extracted wiring between its own plates, match within 4.0 aF (`unit_caps`, row `
 Each block's shortest bench was run once outside CI at the crossings that the specification's ranges
 allow: sf and fs at 1.2 V and 27 C, ss at 1.32 V and -40 C, ff at 1.08 V and 105 C, and tt with the
 resistors and capacitors at wcs and at bcs (`make crossed`, configuration `sweeps/crossed.toml`). Figures
-are from the schematic, runs of `signoff sim` at each corner.
+are from the schematic, runs of `signoff sim` at each corner. Every run below came before the repair of
+the OTA's first-stage reset and of its CMFB, and none was repeated after it.
 
 | Corner | bias_startup (us) | OTA gain, 20 / 5 MS/s (dB) | phase margin (deg) | CM phase margin (deg) | preamp gain | threshold shift under slope (mV) | shortest non-overlap (ns) | sampled SFDR (dBc) | boost peak (V) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -320,7 +328,8 @@ the device area of its three leaves.
 
 ## Getting started
 
-You need the tools of this machine kind on the path: ngspice 45, xschem, Magic, Verilator, make,
+You need the tools of this machine kind on the path: ngspice 45, xschem, Magic, Verilator, Icarus
+Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, KLayout, make,
 Python 3, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that the project is
 judged by.
 Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure stands in
@@ -347,6 +356,12 @@ Other targets:
 | `make signoff` | runs `signoff run signoff/ingaro.toml`, every bench at every corner |
 | `make crossed` | runs each block's shortest bench at the crossed corners, outside CI |
 | `make area` | prints the device area of every leaf cell |
+| `make model` | compiles the pipeline model and the model-match bench with Verilator |
+| `make model-tone` | takes trim runs with a tone at fs/4 and with the calibration sine on the model, outside CI |
+| `make logic` | compiles the logic bench (Verilator) and the reset test (Icarus) |
+| `make logic-sim`, `make logic-reset` | runs the logic bench or the reset test |
+| `make flow` | takes the stage logic through the stock OpenROAD flow into `build/flow/` |
+| `make logic-plot` | redraws `doc/logic_layout.png` from the routed logic |
 | `make layout` | draws the MDAC core in Magic into `build/layout/` |
 | `make layout-plot` | redraws `doc/mdac_core_layout.png` from the core's GDS with KLayout |
 
@@ -357,9 +372,11 @@ Other targets:
 | `xschem/` | leaf cells: bias_gen, phase_gen, bootstrap_switch, cap_array, mdac_switches, ota, comparator, ref_ladder, switch_decoder |
 | `spice/` | levels above the leaves: mdac_core, subadc, ingaro_stage |
 | `layout/` | the Magic script of the drawn MDAC core and its parts, and the configuration that extracts it for `make extracted` |
-| `rtl/` | stage logic: swap_sequencer, thermometer_encoder, ingaro_logic |
-| `benches/` | ngspice testbenches; `stage_harness.sp` holds the sources and the logic of the whole-stage benches, `core_harness.sp` those of the core benches, `next_stage.sp` the next-stage input |
-| `ingaro/` | measurements of the stage benches (reconstruction, residue error, recovery, sine fit, spectrum), the device area and the demo |
+| `rtl/` | stage logic: swap_sequencer, thermometer_encoder, trim, ingaro_logic |
+| `model/` | the real-number model of the pipeline: stage_model, backend_model and the testbenches of the model and of the match |
+| `flow/` | the flow script of the stage logic, its configuration, constraints and the OpenROAD steps that it adds |
+| `benches/` | ngspice testbenches; `stage_harness.sp` holds the sources and the logic of the whole-stage benches, `core_harness.sp` those of the core benches, `next_stage.sp` the next-stage input, `model_*.sp` the block runs of the model, `logic/` the logic bench and the reset test |
+| `ingaro/` | measurements of the stage benches (reconstruction, residue error, reset, common mode, recovery, sine fit, spectrum), the model's driver and linearity (DNL, INL, SNDR), the logic and flow readers, the device area and the demo |
 | `sweeps/` | the configuration of the crossed corners, run outside CI |
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items |
 | `tests/` | tests of the measurements, and the planted faults |
