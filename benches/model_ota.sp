@@ -55,10 +55,12 @@ Xswn outn vdd nsn 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 Xclp nsp 0 cap_cmim w=11.55e-6 l=11.55e-6 m=1
 Xcln nsn 0 cap_cmim w=11.55e-6 l=11.55e-6 m=1
 
-* DC-only ties of the floating top plates and CMFB gate, as in the loop bench, with its hints
+* DC-only ties of the floating top plates and CMFB gate, as in the loop bench, with its hints. The CMFB
+* tie is not clamped, because a clamp opens the common-mode loop in the gmin steps, which at ss_cold
+* then collapse the operating point.
 Bip tie_p 0 v=v(vcm)+0.5*(v(oap)-v(oan)-v(swing))
 Bin tie_n 0 v=v(vcm)-0.5*(v(oap)-v(oan)-v(swing))
-Bctl tie_ctl 0 v=max(0, min(v(vdd), 0.5*(v(oap)+v(oan))-v(vcm)+v(xota.vref)))
+Bctl tie_ctl 0 v=0.5*(v(oap)+v(oan))-v(vcm)+v(xota.vref)
 Vswing swing 0 {swing}
 Lip tie_p inp 1e12
 Lin tie_n inn 1e12
@@ -66,6 +68,9 @@ Lctl tie_ctl xota.ctl 1e12
 .nodeset v(inp)=0.6 v(inn)=0.6 v(oap)={0.6+swing/2} v(oan)={0.6-swing/2} v(xota.o1p)=0.55 v(xota.o1n)=0.55 v(xota.ctl)=0.45
 .nodeset v(xota.tail)=0.2 v(xota.dp)=0.3 v(xota.dn)=0.3 v(xota.sn)=0.83 v(xota.sp)=0.83 v(xota.vpl)=0.63
 .nodeset v(xota.vplx)=0.83 v(xota.vpc)=0.36 v(xota.vnc)=0.69 v(xota.vbn)=0.35 v(xota.vbt)=0.29
+
+* start the operating point from the gmin or source steps with a 100 Gohm shunt, as the loop bench does
+.option rshunt=1e11 noopiter
 
 .control
 set num_threads=1
