@@ -11,8 +11,10 @@ Binp inp_src 0 V = 0.6 + V(vin_d) / 2
 Binn inn_src 0 V = 0.6 - V(vin_d) / 2
 
 .save v(ph2) v(vin_d) v(next_p) v(next_n) v(code2) v(code1) v(code0) v(cfg0) v(cfg1) v(cfg2) v(cfg3)
-* tolerance, solver and integration rule of the whole-stage harness
-.tran 0.1n {(warmup + 65) * period + 5n} {(warmup - 2) * period} 2n uic
+* Step at most 1 ns, with the tolerance, solver and integration rule of the whole-stage harness.
+* With 2 ns the run at tt stopped with a time step too small 675 ns in, at a sampling edge, once the
+* CMFB was repaired.
+.tran 0.1n {(warmup + 65) * period + 5n} {(warmup - 2) * period} 1n uic
 
 .control
 set num_threads=1

@@ -494,6 +494,14 @@ Model bench over its share of the CI time
    configuration's offset less the mean between the modes (ff_hot), against 1.95 mV for a quarter LSB at
    the residue.
 
+Model's OTA operating point collapsed at ss_cold
+   The model's OTA deck had copied the loop bench's DC ties before the loop bench was mended for the
+   larger CMFB capacitors. In a clean-clone run the ``model`` bench stopped at ss_cold with the common
+   mode 476 mV off. The deck now leaves the CMFB tie unclamped and starts the operating point from the
+   gmin or source steps with a 100 Gohm shunt, as ``ota_loop`` does. Rerun on that corner's deck it gave
+   -18.7 mV of common mode and 82.9 dB, and at tt the same gain, input capacitance and noise as before
+   to the fourth digit.
+
 Simulator limits of the model
    Verilator failed on a ``longint`` cast inside an expression, which is now taken through a variable.
    Icarus takes no array arguments to functions and no ``case`` on strings, so the model runs in

@@ -3,8 +3,7 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete
 cases through it and reported only faults that they could show. The table keeps each finding, its fix
-and the test or run that covers it. A run named as "to come" belongs to a part that is not built yet,
-and that part stands in ``signoff/pending``.
+and the test or run that covers it.
 
 First review
 ------------
@@ -42,7 +41,7 @@ First review
        a residue error of up to 6 mV at D = +/-3.
      - serious
      - The ladder has its own pins ``lrefp`` and ``lrefn``, and the DAC pins carry no static current.
-     - Row ``residue_error`` at the D = +/-3 levels; ``model_agreement`` to come.
+     - Row ``residue_error`` at the D = +/-3 levels, and ``model_agreement`` (``model_match``).
    * - 5
      - Settling budgeted as one pole, while a two-pole loop at 60 degrees with the real load leaves
        1.4 mV after 22 ns.
@@ -59,7 +58,7 @@ First review
      - A planted unit capacitor 10% small cannot fail ``dnl_trimmed``, because swapping averages it.
      - serious
      - The model fault is the first-stage cascode gate on the wrong bias net.
-     - The ``[[fault]]`` entry on ``dnl_trimmed``, to come with the model.
+     - The ``[[fault]]`` entry ``cascode_bias`` on ``dnl_trimmed`` (case 25).
    * - 8
      - A boost to Vin + 2 VDD puts 3.49 V on the sg13_hv gate at ff_hot.
      - moderate
@@ -74,7 +73,10 @@ First review
      - A tone within fs/16384 of fs/4 or fs/2 is trimmed away with the offsets.
      - moderate
      - None, since the swap is periodic. The datasheet states the limit.
-     - A model run with a tone at fs/4, to come with the model and the trim.
+     - ``make model-tone``, outside CI, on the model's nominal stage with offsets of 0.75, -0.5, 0.25
+       and -1.0 LSB planted: a trim on the calibration sine gave corrections of 3, -2, 2 and -4 quarter
+       LSB and 54.24 dB of SNDR after trim, a trim on a tone at fs/4 gave -101, 11, 107 and -17 quarter
+       LSB and 18.71 dB.
    * - 11
      - A 1 us warm-up at 5 MS/s measures a stage whose bias and CMFB are still settling.
      - moderate
@@ -105,14 +107,16 @@ the design as it stands.
      - serious
      - The trim accumulates only while a trim-enable input is asserted with a calibration signal whose
        folded harmonics avoid fs/4 and fs/2, and holds its corrections in normal reception.
-     - A model run with a full-scale sine at fs/12 and the trim held, to come with the trim logic.
+     - ``logic_sim`` runs a full-scale sine at fs/12 with ``trim_en`` low and checks that every
+       correction is unchanged (rows ``logic_bench`` and ``logic_checks``).
    * - 13
      - The back-end code has no defined latency, so a real back end adds B(n - L) to 64 D1(n) and credits
        it to the wrong configuration unless L is a multiple of 4.
      - serious
      - The latency L of ``b`` is defined in ph1 clocks, and ingaro_logic delays D1 and cfg by L. The
        model's back end delivers ``b`` with the same nonzero L.
-     - The logic bench and ``dnl_trimmed`` with a nonzero L, to come with the trim logic and the model.
+     - ``logic_sim`` with L = 5, which checks every output word against the D1 and k of its own
+       conversion, and ``dnl_trimmed`` (``model``, L = 5).
    * - 14
      - At quarter bias the preamp current falls to a quarter while its rppd loads stay, so the gain falls
        to about 0.75 and the 3-sigma threshold error reaches 49 mV. The input capacitor's division
