@@ -396,6 +396,14 @@ Warm-up at ss_cold after the CMFB repair
    0.1 mV of ``warm_up``, because the larger CMFB capacitors take longer to settle from power-up. The
    residue benches now warm up for 12 conversions.
 
+Whole-stage benches stopped after the CMFB repair
+   In the clean-clone runs after the repair, ``stage_ramp`` at tt stopped with "timestep too small",
+   first 8.6 ns into the 20 ns supply ramp and, with the supplies ramped over 30 ns, 675 ns into the run
+   at a sampling edge. The other corners, ``stage_sine`` and ``stage_power`` ran. Runs of that deck to
+   1 us went through with a longest step of 1 ns (268 s of CPU), so ``stage_ramp`` now steps at most
+   1 ns. The same deck with the Gear rule or a relative tolerance of 2e-3 was stopped before it reached
+   1 us, so neither was judged.
+
 Core layout
 -----------
 

@@ -31,68 +31,95 @@ corner, gives the converter's linearity.
 ## Results
 
 Figures from the `signoff run` of both configurations that `.ci/run` made on a clean clone of commit
-78f73b2, over the
-corners of `signoff/ingaro.limits.toml`: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V,
-105 C) and ff_hot (1.32 V, 105 C). The worst corner is named. The netlist column says whether the bench
-simulates the extracted MDAC core (with the other blocks on their schematics) or only schematics. Each run
-of `signoff run` leaves its own table in `build/signoff/NAME/spec/table.md`.
+d73f57d on this machine (Intel Xeon processor at 2.0 GHz, 8 cores), over the corners of
+`signoff/ingaro.limits.toml`: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C) and
+ff_hot (1.32 V, 105 C). In that run `stage_ramp` stopped at tt with a time step too small, so it ended
+in SIGNOFF FAIL on the rows that read `stage_ramp`. The next commit (ae6ab54) steps `stage_ramp` at most
+1 ns and changes nothing else, and the `stage_ramp` figures below come from `signoff sim` of that bench
+at each corner on a clean clone of it. The worst corner is named. The netlist column says whether a
+figure comes from the model, from a bench that simulates the extracted MDAC core (with the other blocks
+on their schematics) or from schematics only. Each run of `signoff run` leaves its own table in
+`build/signoff/NAME/spec/table.md`.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| function_typical (stage_ramp) | at most 1 LSB | 0.28 LSB | tt | extracted core | met |
-| function_sine_typical (stage_sine) | at most 1 LSB | 0.38 LSB | tt | extracted core | met |
-| function (stage_ramp) | at most 1 LSB | 0.28 LSB | tt, ff_hot | extracted core | met |
+| function_typical (stage_ramp) | at most 1 LSB | 0.27 LSB | tt | extracted core | met |
+| function_sine_typical (stage_sine) | at most 1 LSB | 0.35 LSB | tt | extracted core | met |
+| function (stage_ramp) | at most 1 LSB | 0.27 LSB | ff_hot | extracted core | met |
 | residue_error (residue) | at most 2 mV | 1.13 mV | ff_hot | extracted core | met |
-| residue_error_idle (residue) | at most 2 mV | 1.21 mV | ff_hot | extracted core | met |
-| core_residue_error (core_residue, both modes) | at most 2 mV | 1.17 mV | ff_hot, idle | extracted core | met |
-| phase_margin (ota_loop) | at least 55 deg | 65.3 deg | ff_hot | schematic | met |
-| cm_phase_margin (ota_loop) | at least 45 deg | 51.0 deg | ss_cold | schematic | met |
+| residue_error_idle (residue) | at most 2 mV | 1.22 mV | ff_hot | extracted core | met |
+| core_residue_error (core_residue, both modes) | at most 2 mV | @CORE_RES@ | extracted core | met |
+| phase_margin (ota_loop) | at least 55 deg | 63.6 deg | ff_hot | schematic | met |
+| cm_phase_margin (ota_loop) | at least 45 deg | 53.2 deg | ss_cold | schematic | met |
 | bias_startup | at most 2 us | 0.15 us | ss_hot | schematic | met |
 | threshold_n5 ... threshold_p5 (subadc_mc, 30 samples, 3 sigma) | +/-40 mV | 10.1 mV | tt, +312.5 mV | schematic | met |
-| sampled_sfdr (sfdr) | at least 62 dBc | 67.0 dBc | ss_cold | extracted core | met |
+| sampled_sfdr (sfdr) | at least 62 dBc | 64.2 dBc | ss_cold | extracted core | met |
 | power (stage_power) | at most 3 mW | 1.50 mW | tt | extracted core | met |
 | power_idle (stage_power) | at most 0.9 mW | 0.52 mW | tt | extracted core | met |
-| dnl_trimmed, model_agreement, logic rows | | | | | not built |
-| inl_trimmed, sndr_nyquist (stretch) | | | | | not built |
+| dnl_trimmed (model, 20 seeds) | at most 0.5 LSB | 0.22 LSB | ss_hot | model | met |
+| model_agreement (model_match) | at most 1 mV | 0.48 mV | tt | model and extracted core | met |
+| inl_trimmed (model, stretch) | at most 0.75 LSB | 0.20 LSB | ff_hot | model | met |
+| sndr_nyquist (model, stretch) | at least 53 dB | 53.4 dB | ff_hot | model | met |
+| logic_bench (logic_sim) | 0 failures | 0 | | model and RTL | met |
+| logic_checks (logic_sim) | at least 1000 | 327663 | | model and RTL | met |
+| logic_reset (logic_reset, Icarus) | 0 unknown outputs | 0 | | RTL | met |
+| logic_route (logic_flow) | 0 violations | 0 | | routed logic | met |
+| logic_setup_slack (logic_flow) | at least 0 ns | 20.18 ns | slow | routed logic | met |
+| logic_hold_slack (logic_flow) | at least 0 ns | 0.085 ns | fast | routed logic | met |
 
-The drawn core itself (`signoff/mdac_core.toml`) passes DRC, LVS and its extraction, and the row of the
-project's own `unit_cap_match` (`unit_caps`) gives 4.03 aF against 20 aF.
+The drawn core itself (`signoff/mdac_core.toml`) @CORE_DRC@, and the row of the project's own
+`unit_cap_match` (`unit_caps`) gives @UNIT_CAPS@ against 20 aF.
+
+The model's figures are the worst of 20 seeds of unit-capacitor mismatch with the noise draw on. Its
+OTA gain comes from the OTA schematic at each corner (75.4 dB at ff_hot to 82.9 dB at ss_cold), its
+noise at the residue is an estimate of 0.93 to 1.26 mV rms (`.noise` of the OTA in amplify and kT/C),
+and with the noise draw off the worst DNL is 0.074 LSB (`dnl_quiet_lsb`). Every seed at every corner
+trims to corrections of zero, because the configuration offsets of the extracted core differ by at most
+0.095 mV (ss_hot), under an eighth of an LSB at the residue. The stretch SNDR row is met by 0.4 to
+0.9 dB, and the noise estimate sets most of that margin.
 
 Rows of the project's own:
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| warm_up (residue.warm_delta_mv) | at most 0.1 mV | 0.028 mV | ff_hot | extracted core | met |
-| overrange_recovery (overrange) | at most 2 mV | 0.90 mV | tt | extracted core | met |
-| mode_recovery (mode_change) | at most 2 mV | 0.58 mV | tt | extracted core | met |
+| warm_up (residue.warm_delta_mv) | at most 0.1 mV | 0.053 mV | ss_hot | extracted core | met |
+| reset_fraction (residue) | at most 0.05 | 0.024 | ss_cold | extracted core | met |
+| output_cm (residue) | at most 25 mV | 20.5 mV | ff_hot, idle | extracted core | met |
+| overrange_recovery (overrange) | at most 2 mV | 1.04 mV | tt | extracted core | met |
+| mode_recovery (mode_change) | at most 2 mV | 0.53 mV | tt | extracted core | met |
 | cfg_in_amplify (stage_ramp): cfg edges inside ph2 | 0 | 0 | every corner | extracted core | met |
-| unit_cap_match (unit_caps) | at most 20 aF | 4.03 aF | every corner | extracted core | met |
+| unit_cap_match (unit_caps) | at most 20 aF | @UNIT_CAPS@ | every corner | extracted core | met |
+| core_reset_fraction, core_output_cm (core_residue) | 0.05, 25 mV | @CORE_OWN@ | | extracted core | met |
 | preamp_gain (comparator_gain) | at least 3 | 3.55 | ss_hot | schematic | met |
 | comparator_skew (comparator_skew) | at most 15 mV | 5.5 mV | ss_cold, idle | schematic | met |
 | comparator_bandwidth (comparator_gain) | at least 300 MHz | 403 MHz | ss_cold | schematic | met |
 | ota_dc_gain (ota_loop) | at least 72 dB | 73.7 dB | ff_hot, idle | schematic | met |
-| ota_bandwidth (ota_loop) | at least 70 MHz | 75.6 MHz | ss_hot | schematic | met |
+| ota_bandwidth (ota_loop) | at least 70 MHz | 74.5 MHz | ss_hot | schematic | met |
 | ota_offset (ota_offset, 30 samples, 3 sigma, at the stage input) | +/-10 mV | 8.0 mV | tt | schematic | met |
-| ota_cm_error (ota_cm) | at most 25 mV | 23.2 mV | ss_cold | schematic | met |
-| ota_cm_recovery (ota_cm) | at most 100 mV | 78.1 mV | ff_hot | schematic | met |
-| boost_peak (sfdr) | at most 3.0 V | 2.81 V | ff_hot | extracted core | met |
+| ota_cm_error (ota_cm) | at most 25 mV | 21.8 mV | ss_cold | schematic | met |
+| ota_cm_recovery (ota_cm) | at most 100 mV | 90.8 mV | ff_hot | schematic | met |
+| boost_peak (sfdr) | at most 3.0 V | 2.80 V | ff_hot | extracted core | met |
 | phase_nonoverlap (phases) | at least 0.3 ns | 0.522 ns | ff_hot | extracted core | met |
-| phase_lead (phases) | at least 0.1 ns | 0.256 ns | ff_hot | extracted core | met |
-| boot_turn_off (phases) | at most 0.5 V | 0.058 V | ss_hot, idle | extracted core | met |
+| phase_lead (phases) | at least 0.1 ns | 0.258 ns | ff_hot, idle | extracted core | met |
+| boot_turn_off (phases) | at most 0.5 V | 0.031 V | ss_hot, idle | extracted core | met |
 | threshold_*_idle (subadc_mc at 5 MS/s, 30 samples) | +/-40 mV | 8.1 mV | tt, +312.5 mV | schematic | met |
 
 The residue held by the next stage is within 2.4 mV of the amplifier output at every corner
-(`next_stage_error_mv`, no row). Every open row stands in `signoff/pending` with its figure, together
-with the parts not built yet: the pipeline model, the trim logic, its bench and OpenROAD flow, the
-datasheet and two of the four planted faults. The other two are planted by `signoff run`: both Miller
-capacitors of the OTA at a fifth of their size fail `phase_margin`, and a unit capacitor of the array
-drawn 10% shorter fails `lvs` of the core.
+(`next_stage_error_mv`, no row). `model_match` also gives the core's offsets in both modes at tt: a
+configuration's offset less the mean of the four moves by 0.013 mV between 20 and 5 MS/s, far under
+the 1.95 mV of a quarter LSB at the residue, so a change of `idle` needs no new trim run. Every open row
+stands in `signoff/pending` with its figure, together with the datasheet, which is not written yet.
+Four faults are planted by `signoff run`: both Miller capacitors of the OTA at a fifth of their size fail
+`phase_margin`, the first-stage NMOS cascode gates on the sink bias net take the OTA gain to 24 to 38 dB
+and fail `dnl_trimmed`, a trim that subtracts the mean of configuration k alone fails `logic_bench`, and a
+unit capacitor of the array drawn 10% shorter fails `lvs` of the core. @FAULTS@
 
 ![Ramp and sine through the stage](doc/stage_demo.png)
 
 The plot is written by `python3 -m ingaro.demo --reuse build/signoff/ingaro/spec` from the stage_ramp and
-stage_sine runs at tt of the clean-clone sign-off run of commit 78f73b2, with the extracted core: the stage code as
-D Vref/4, the residue held by the next stage, and the input reconstructed from both.
+stage_sine runs at tt of the clean-clone sign-off run of commit 78f73b2, with the extracted core before the
+repair of the OTA's reset and CMFB: the stage code as D Vref/4, the residue held by the next stage, and
+the input reconstructed from both. It was not drawn again from the later runs.
 
 ## Benches
 
@@ -384,25 +411,41 @@ Other targets:
 
 ## Simulation time
 
-The last clean-clone run of `.ci/run` (commit 78f73b2) took 23.4 minutes of wall time and 179
-CPU-minutes (10716 s of user and system time of the whole run) on the 8 cores of this machine, with an
-empty HOME: within the plan's 45 minutes and 200 CPU-minutes. On a machine of 2 cores it would take about
-90 minutes, an estimate from the CPU time that was not run. The five most costly runs were `stage_ramp` at
-ss_cold and ff_hot (9.7 and 9.3 minutes), `stage_sine` at tt (9.2) and `stage_ramp` at tt and ss_hot
-(9.0 and 8.8). By bench: `stage_ramp` 36.7, `core_residue` 22.6, `subadc_mc` 22.0 (60 samples),
-`residue` 18.2, `sfdr` 16.9, `phases` 15.8 and `ota_cm` 11.9 minutes, summed over the runs while they
-shared the cores; the run times of all benches add up to 178 minutes.
+The clean-clone run of `.ci/run` of commit d73f57d took @WALL@ minutes of wall time and @CPU@
+CPU-minutes (user and system time of the whole run) on this machine, an Intel Xeon processor at 2.0 GHz
+with 8 cores, with an empty HOME. It ran while four `stage_ramp` runs of the next commit shared the cores
+for 32 minutes, so its wall time is longer than the run alone would take. An earlier clean-clone run of
+commit 78f73b2, without the model, the logic and the repaired OTA, took 179 CPU-minutes and 23.4
+minutes on a faster machine, and the same commit took 328 CPU-minutes and 43 minutes on a 2.0 GHz
+machine of the same kind, so CPU times are compared here only within one run. On a machine of 2 cores
+the run would take about @TWO@ minutes, an estimate from the CPU time that was not run.
+
+The new parts cost, in CPU time of that run:
+
+| Bench | CPU time |
+|---|---|
+| `model`, four corners | @MODEL@ |
+| `model` under the planted fault `cascode_bias`, four corners | @MODELF@ |
+| `model_match` at tt | @MATCHT@ |
+| `logic_flow` | @FLOW@ |
+| `logic_sim`, `logic_reset`, the fault `trim_mean` | @LOGIC@ |
+
+Together they add @SHARE@% to the CPU time of the rest of the run. A `model` run takes about three
+CPU-minutes a corner, most of it in the extracted core's ten conversions of warm-up and four at zero
+input (about 100 s) and the sub-ADC's threshold search (about 64 s); the 40 model runs of 20 seeds take
+12 s. `model_match` spends about 600 s in its 78-conversion core run over the ramp and 100 s in its
+core run at 5 MS/s. Detailed routing takes most of the flow.
 
 A whole-stage conversion at 20 MS/s took about 7 s of one core while eight runs shared the cores, so a
-`stage_ramp` run of 75 conversions (10 of warm-up) took about 9 minutes. A core conversion took about
-3.1 s at 20 MS/s (a `residue` run of 43 conversions, 2.2 minutes at tt). A whole-stage bench holds at most 64
-measured conversions after its warm-up, and a sub-ADC mismatch sample 8 conversions in one transient.
-Every ngspice run uses one thread; the rounds that brought the run under its budget are in the design
-notes under Simulation time.
+`stage_ramp` run of 75 conversions (10 of warm-up) takes about 9 to 16 minutes. A core conversion took
+about 6 s at 20 MS/s on this machine. A whole-stage bench holds at most 64 measured conversions after its
+warm-up, and a sub-ADC mismatch sample 8 conversions in one transient. Every ngspice run uses one
+thread; the rounds that brought the run under its budget are in the design notes under Simulation time.
 
 ## Continuous integration
 
-`.ci/run` installs the Python packages, builds the netlists, the logic library, the core's layout and
-its merged extraction from source, runs the tests, prints `signoff/pending` and runs `signoff run` on
+`.ci/run` installs the Python packages, builds the netlists, the cosimulation library, the compiled
+model, the logic bench and reset test, the core's layout and its merged extraction from source, runs the
+tests, prints `signoff/pending` and runs `signoff run` on
 every configuration in `signoff/` (`ingaro.toml` for the stage, `mdac_core.toml` for the drawn core). It
 fails on SIGNOFF FAIL or on a failed test.
