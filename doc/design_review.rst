@@ -234,9 +234,9 @@ Review of the drawn core and of the model and trim plan
 -------------------------------------------------------
 
 The landed stage, with its core drawn and extracted, was read from its netlists and from the waveforms of
-a clean-clone sign-off run, and the plan's model, trim logic and verification were worked by hand against
-the specification. Figures below are from the clean-clone sign-off run of commit FIG_COMMIT unless a
-case names another run.
+a clean-clone sign-off run, and the plan's model, trim logic and verification were worked through concrete cases against the
+specification. Figures below are from the clean-clone sign-off run of commit d73f57d unless a case
+names another run.
 
 .. list-table::
    :header-rows: 1
@@ -256,8 +256,9 @@ case names another run.
        which takes the OTA gain to 24.1 to 38.3 dB over the four corners and both modes (``ota_loop`` on a
        patched copy, schematic). A trial with the PMOS cascodes on the wrong net
        instead left 73.9 dB and would not be caught. The design is unchanged.
-     - The ``[[fault]]`` entry ``cascode_bias`` on ``dnl_trimmed`` at every corner; the model prints
-       ``ota_gain_db`` from its own OTA run and ``dnl_quiet_lsb`` with the noise draw off.
+     - The ``[[fault]]`` entry ``cascode_bias`` on ``dnl_trimmed`` at every corner. Under it the model's
+       own OTA run gave 35.0 to 38.3 dB, ``dnl_lsb`` 1.72 to 2.98 LSB and ``dnl_quiet_lsb`` (noise draw
+       off) 1.34 to 2.46 LSB, where the clean run gave at most 0.22 and 0.074 LSB.
    * - 26
      - The trim is never exercised: the core's configuration offsets differ by about 0.04 LSB, so every
        correction rounds to zero, and a sign-reversed trim, one never applied, or one whose k is a
@@ -268,7 +269,7 @@ case names another run.
        short, ``trim_en`` raised again, ``swap_en`` held low after a trim and toggled in a run. k is
        captured on the edge that captures D1.
      - Rows ``logic_bench`` and ``logic_checks`` (``logic_sim``), and the ``[[fault]]`` entry
-       ``trim_mean``. Changes planted by hand outside CI (k a conversion late, the sign reversed, D1
+       ``trim_mean``. Other changes planted on copies outside CI (k a conversion late, the sign reversed, D1
        one edge short, a cut run applied, truncation for rounding, a run one code short, either clamp
        left out) each failed the bench.
    * - 27
@@ -285,7 +286,10 @@ case names another run.
      - moderate
      - The model is compiled once in the build, its core runs are counted in conversions, the 5 MS/s
        offsets are taken once at tt, and the README gives each recorded time with its processor.
-     - The CPU time of the clean-clone run and of each new bench, in the README.
+     - The CPU time of the clean-clone run and of each new bench, in the README: 424 CPU-minutes for
+       the run of d73f57d on a 2.0 GHz machine, of which the model, its fault, ``model_match``, the flow
+       and the logic benches took 48, 12.9% of the rest. On 2 cores the run would take about 212
+       minutes, over CI's 120, which stands open in ``signoff/pending`` (``ci_time``).
    * - 29
      - A 9-bit output rounds every correction to a whole LSB, so offsets under 0.5 LSB stay and leave a
        tone at fs/2.

@@ -48,7 +48,7 @@ on their schematics) or from schematics only. Each run of `signoff run` leaves i
 | function (stage_ramp) | at most 1 LSB | 0.27 LSB | ff_hot | extracted core | met |
 | residue_error (residue) | at most 2 mV | 1.13 mV | ff_hot | extracted core | met |
 | residue_error_idle (residue) | at most 2 mV | 1.22 mV | ff_hot | extracted core | met |
-| core_residue_error (core_residue, both modes) | at most 2 mV | @CORE_RES@ | extracted core | met |
+| core_residue_error (core_residue, both modes) | at most 2 mV | 1.14 mV | ff_hot, idle | extracted core | met |
 | phase_margin (ota_loop) | at least 55 deg | 63.6 deg | ff_hot | schematic | met |
 | cm_phase_margin (ota_loop) | at least 45 deg | 53.2 deg | ss_cold | schematic | met |
 | bias_startup | at most 2 us | 0.15 us | ss_hot | schematic | met |
@@ -67,8 +67,8 @@ on their schematics) or from schematics only. Each run of `signoff run` leaves i
 | logic_setup_slack (logic_flow) | at least 0 ns | 20.18 ns | slow | routed logic | met |
 | logic_hold_slack (logic_flow) | at least 0 ns | 0.085 ns | fast | routed logic | met |
 
-The drawn core itself (`signoff/mdac_core.toml`) @CORE_DRC@, and the row of the project's own
-`unit_cap_match` (`unit_caps`) gives @UNIT_CAPS@ against 20 aF.
+The drawn core itself (`signoff/mdac_core.toml`) passes DRC, LVS and its extraction (SIGNOFF PASS in the same run), and the row of the project's own
+`unit_cap_match` (`unit_caps`) gives 4.03 aF against 20 aF.
 
 The model's figures are the worst of 20 seeds of unit-capacitor mismatch with the noise draw on. Its
 OTA gain comes from the OTA schematic at each corner (75.4 dB at ff_hot to 82.9 dB at ss_cold), its
@@ -88,8 +88,8 @@ Rows of the project's own:
 | overrange_recovery (overrange) | at most 2 mV | 1.04 mV | tt | extracted core | met |
 | mode_recovery (mode_change) | at most 2 mV | 0.53 mV | tt | extracted core | met |
 | cfg_in_amplify (stage_ramp): cfg edges inside ph2 | 0 | 0 | every corner | extracted core | met |
-| unit_cap_match (unit_caps) | at most 20 aF | @UNIT_CAPS@ | every corner | extracted core | met |
-| core_reset_fraction, core_output_cm (core_residue) | 0.05, 25 mV | @CORE_OWN@ | | extracted core | met |
+| unit_cap_match (unit_caps) | at most 20 aF | 4.03 aF | every corner | extracted core | met |
+| core_reset_fraction, core_output_cm (core_residue) | 0.05, 25 mV | 0.026 (ss_cold), 21.0 mV (ff_hot, idle) | | extracted core | met |
 | preamp_gain (comparator_gain) | at least 3 | 3.55 | ss_hot | schematic | met |
 | comparator_skew (comparator_skew) | at most 15 mV | 5.5 mV | ss_cold, idle | schematic | met |
 | comparator_bandwidth (comparator_gain) | at least 300 MHz | 403 MHz | ss_cold | schematic | met |
@@ -112,7 +112,8 @@ stands in `signoff/pending` with its figure, together with the datasheet, which 
 Four faults are planted by `signoff run`: both Miller capacitors of the OTA at a fifth of their size fail
 `phase_margin`, the first-stage NMOS cascode gates on the sink bias net take the OTA gain to 24 to 38 dB
 and fail `dnl_trimmed`, a trim that subtracts the mean of configuration k alone fails `logic_bench`, and a
-unit capacitor of the array drawn 10% shorter fails `lvs` of the core. @FAULTS@
+unit capacitor of the array drawn 10% shorter fails `lvs` of the core. Under the cascode fault the model
+gave 1.72 to 2.98 LSB of DNL at the four corners, and 1.34 to 2.46 LSB with the noise draw off. All four were caught in the recorded run.
 
 ![Ramp and sine through the stage](doc/stage_demo.png)
 
@@ -242,9 +243,11 @@ Where the design departs from the plan, or a figure is not what it seems, it is 
   loads now that the core is drawn. The OTA cell extracted alone gave 67.0 and 65.8 degrees of phase
   margin at tt (one `signoff sim` of `ota_loop` with the OTA's layout listed), where the schematic gives
   70.2 and 69.2 degrees.
-- The sampled SFDR is 67.0 to 78.1 dBc on the extracted core, where the schematic with its wire loads
-  gave 81.4 dBc or more. A run at tt with the core's extracted capacitors deleted gave 82.4 dBc, so the
-  wiring capacitance of the drawn core costs the difference. The row's 62 dBc holds with margin.
+- The sampled SFDR is 64.2 to 76.6 dBc on the extracted core with the repaired OTA (67.0 to 78.1 dBc
+  before the repair), where the schematic with its wire loads gave 81.4 dBc or more. A run at tt with
+  the core's extracted capacitors deleted gave 82.4 dBc, so the wiring capacitance of the drawn core
+  costs most of the difference. The row's 62 dBc holds by 2.2 dB at ss_cold, and what the repair cost
+  there was not broken down.
 - Noise is an estimate from `.noise` of the OTA in amplify and kT/C of the sampling (the `model`
   bench), because ngspice has no periodic noise analysis and its devices are silent in transient.
 
@@ -411,26 +414,28 @@ Other targets:
 
 ## Simulation time
 
-The clean-clone run of `.ci/run` of commit d73f57d took @WALL@ minutes of wall time and @CPU@
+The clean-clone run of `.ci/run` of commit d73f57d took 71.7 minutes of wall time and 424
 CPU-minutes (user and system time of the whole run) on this machine, an Intel Xeon processor at 2.0 GHz
 with 8 cores, with an empty HOME. It ran while four `stage_ramp` runs of the next commit shared the cores
 for 32 minutes, so its wall time is longer than the run alone would take. An earlier clean-clone run of
 commit 78f73b2, without the model, the logic and the repaired OTA, took 179 CPU-minutes and 23.4
 minutes on a faster machine, and the same commit took 328 CPU-minutes and 43 minutes on a 2.0 GHz
 machine of the same kind, so CPU times are compared here only within one run. On a machine of 2 cores
-the run would take about @TWO@ minutes, an estimate from the CPU time that was not run.
+the run would take about 212 minutes, an estimate from the CPU time that was not run, which is over
+CI's 120 minutes and stands in `signoff/pending` (`ci_time`). Part of the rise over the earlier run is
+the repaired CMFB, whose larger capacitors made a residue run about 20% longer.
 
 The new parts cost, in CPU time of that run:
 
 | Bench | CPU time |
 |---|---|
-| `model`, four corners | @MODEL@ |
-| `model` under the planted fault `cascode_bias`, four corners | @MODELF@ |
-| `model_match` at tt | @MATCHT@ |
-| `logic_flow` | @FLOW@ |
-| `logic_sim`, `logic_reset`, the fault `trim_mean` | @LOGIC@ |
+| `model`, four corners | 781 s (13.0 minutes) of ngspice and model runs |
+| `model` under the planted fault `cascode_bias`, four corners | 587 s (9.8 minutes) |
+| `model_match` at tt | 661 s (11.0 minutes) |
+| `logic_flow` | 815 s (13.6 minutes), from the flow's own logs |
+| `logic_sim`, `logic_reset`, the fault `trim_mean` | under 1 minute, with the fault's rebuild of the bench |
 
-Together they add @SHARE@% to the CPU time of the rest of the run. A `model` run takes about three
+Together they add 12.9% to the CPU time of the rest of the run. A `model` run takes about three
 CPU-minutes a corner, most of it in the extracted core's ten conversions of warm-up and four at zero
 input (about 100 s) and the sub-ADC's threshold search (about 64 s); the 40 model runs of 20 seeds take
 12 s. `model_match` spends about 600 s in its 78-conversion core run over the ramp and 100 s in its
