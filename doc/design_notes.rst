@@ -510,6 +510,13 @@ Model's OTA operating point collapsed at ss_cold
    -18.7 mV of common mode and 82.9 dB, and at tt the same gain, input capacitance and noise as before
    to the fourth digit.
 
+Settling figure of the model fragile at ss_cold
+   The model's OTA deck repeats the fixture of ``ota_loop`` (supplies, bias, ties, hints and options),
+   and the repetition let the operating-point repair reach only the loop bench at first. A trial that
+   moved the shared lines into one included file gave the same gain, input capacitance and noise at all
+   four corners, but the settling error at ss_cold went from 18 to 2431 ppm with only the order of the
+   devices changed. The trial was not kept, and the figure stands open in ``signoff/pending``.
+
 Simulator limits of the model
    Verilator failed on a ``longint`` cast inside an expression, which is now taken through a variable.
    Icarus takes no array arguments to functions and no ``case`` on strings, so the model runs in

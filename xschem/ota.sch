@@ -236,13 +236,13 @@ C {lab_pin.sym} 1020 2590 0 1 {name=l132 lab=rpb}
 C {lab_pin.sym} 980 2620 0 0 {name=l133 lab=ph1}
 C {lab_pin.sym} 1020 2650 0 1 {name=l134 lab=vref}
 C {lab_pin.sym} 1020 2620 0 1 {name=l135 lab=vss}
-T {0.5/0.3 (N) and 0.5/0.2 um (P) on the vref and ctl side, where the NMOS conducts alone, about 10 kOhm at ss_cold: a small channel keeps the charge that each edge leaves on ctl to about 0.6 fC} 1060 2570 0 0 0.2 0.2 {}
+T {0.5/0.3 (N) and 0.5/0.2 um (P) on the vref and ctl side, where the NMOS conducts alone, about 13 kOhm at the 0.45 V of ctl at ss_cold (PMOS off there): a small channel keeps the charge that each edge leaves on ctl to about 0.6 fC} 1060 2570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 2620 0 0 {name=MS2P l=0.2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 2650 0 1 {name=l136 lab=rpb}
 C {lab_pin.sym} 1480 2620 0 0 {name=l137 lab=ph1b}
 C {lab_pin.sym} 1520 2590 0 1 {name=l138 lab=vref}
 C {lab_pin.sym} 1520 2620 0 1 {name=l139 lab=vdd}
-T {0.5/0.3 (N) and 0.5/0.2 um (P) on the vref and ctl side, where the NMOS conducts alone, about 10 kOhm at ss_cold: a small channel keeps the charge that each edge leaves on ctl to about 0.6 fC} 1560 2570 0 0 0.2 0.2 {}
+T {0.5/0.3 (N) and 0.5/0.2 um (P) on the vref and ctl side, where the NMOS conducts alone, about 13 kOhm at the 0.45 V of ctl at ss_cold (PMOS off there): a small channel keeps the charge that each edge leaves on ctl to about 0.6 fC} 1560 2570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2620 0 0 {name=MS3N l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 2590 0 1 {name=l140 lab=rpa}
 C {lab_pin.sym} 1980 2620 0 0 {name=l141 lab=ph2}
@@ -260,13 +260,13 @@ C {lab_pin.sym} 20 2850 0 1 {name=l148 lab=rpb}
 C {lab_pin.sym} -20 2880 0 0 {name=l149 lab=ph2}
 C {lab_pin.sym} 20 2910 0 1 {name=l150 lab=ctl}
 C {lab_pin.sym} 20 2880 0 1 {name=l151 lab=vss}
-T {0.5/0.3 (N) and 0.5/0.2 um (P) on the vref and ctl side, where the NMOS conducts alone, about 10 kOhm at ss_cold: a small channel keeps the charge that each edge leaves on ctl to about 0.6 fC} 60 2830 0 0 0.2 0.2 {}
+T {0.5/0.3 (N) and 0.5/0.2 um (P) on the vref and ctl side, where the NMOS conducts alone, about 13 kOhm at the 0.45 V of ctl at ss_cold (PMOS off there): a small channel keeps the charge that each edge leaves on ctl to about 0.6 fC} 60 2830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 2880 0 0 {name=MS4P l=0.2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 2910 0 1 {name=l152 lab=rpb}
 C {lab_pin.sym} 480 2880 0 0 {name=l153 lab=ph2b}
 C {lab_pin.sym} 520 2850 0 1 {name=l154 lab=ctl}
 C {lab_pin.sym} 520 2880 0 1 {name=l155 lab=vdd}
-T {0.5/0.3 (N) and 0.5/0.2 um (P) on the vref and ctl side, where the NMOS conducts alone, about 10 kOhm at ss_cold: a small channel keeps the charge that each edge leaves on ctl to about 0.6 fC} 560 2830 0 0 0.2 0.2 {}
+T {0.5/0.3 (N) and 0.5/0.2 um (P) on the vref and ctl side, where the NMOS conducts alone, about 13 kOhm at the 0.45 V of ctl at ss_cold (PMOS off there): a small channel keeps the charge that each edge leaves on ctl to about 0.6 fC} 560 2830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2880 0 0 {name=MS5N l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 2850 0 1 {name=l156 lab=rna}
 C {lab_pin.sym} 980 2880 0 0 {name=l157 lab=ph1}
@@ -284,13 +284,13 @@ C {lab_pin.sym} 2020 2850 0 1 {name=l164 lab=rnb}
 C {lab_pin.sym} 1980 2880 0 0 {name=l165 lab=ph1}
 C {lab_pin.sym} 2020 2910 0 1 {name=l166 lab=vref}
 C {lab_pin.sym} 2020 2880 0 1 {name=l167 lab=vss}
-T {0.5/0.3 (N) and 0.5/0.2 um (P) on the vref and ctl side, where the NMOS conducts alone, about 10 kOhm at ss_cold: a small channel keeps the charge that each edge leaves on ctl to about 0.6 fC} 2060 2830 0 0 0.2 0.2 {}
+T {0.5/0.3 (N) and 0.5/0.2 um (P) on the vref and ctl side, where the NMOS conducts alone, about 13 kOhm at the 0.45 V of ctl at ss_cold (PMOS off there): a small channel keeps the charge that each edge leaves on ctl to about 0.6 fC} 2060 2830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2500 2880 0 0 {name=MS6P l=0.2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2520 2910 0 1 {name=l168 lab=rnb}
 C {lab_pin.sym} 2480 2880 0 0 {name=l169 lab=ph1b}
 C {lab_pin.sym} 2520 2850 0 1 {name=l170 lab=vref}
 C {lab_pin.sym} 2520 2880 0 1 {name=l171 lab=vdd}
-T {0.5/0.3 (N) and 0.5/0.2 um (P) on the vref and ctl side, where the NMOS conducts alone, about 10 kOhm at ss_cold: a small channel keeps the charge that each edge leaves on ctl to about 0.6 fC} 2560 2830 0 0 0.2 0.2 {}
+T {0.5/0.3 (N) and 0.5/0.2 um (P) on the vref and ctl side, where the NMOS conducts alone, about 13 kOhm at the 0.45 V of ctl at ss_cold (PMOS off there): a small channel keeps the charge that each edge leaves on ctl to about 0.6 fC} 2560 2830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 3140 0 0 {name=MS7N l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3110 0 1 {name=l172 lab=rna}
 C {lab_pin.sym} -20 3140 0 0 {name=l173 lab=ph2}
@@ -308,13 +308,13 @@ C {lab_pin.sym} 1020 3110 0 1 {name=l180 lab=rnb}
 C {lab_pin.sym} 980 3140 0 0 {name=l181 lab=ph2}
 C {lab_pin.sym} 1020 3170 0 1 {name=l182 lab=ctl}
 C {lab_pin.sym} 1020 3140 0 1 {name=l183 lab=vss}
-T {0.5/0.3 (N) and 0.5/0.2 um (P) on the vref and ctl side, where the NMOS conducts alone, about 10 kOhm at ss_cold: a small channel keeps the charge that each edge leaves on ctl to about 0.6 fC} 1060 3090 0 0 0.2 0.2 {}
+T {0.5/0.3 (N) and 0.5/0.2 um (P) on the vref and ctl side, where the NMOS conducts alone, about 13 kOhm at the 0.45 V of ctl at ss_cold (PMOS off there): a small channel keeps the charge that each edge leaves on ctl to about 0.6 fC} 1060 3090 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 3140 0 0 {name=MS8P l=0.2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 3170 0 1 {name=l184 lab=rnb}
 C {lab_pin.sym} 1480 3140 0 0 {name=l185 lab=ph2b}
 C {lab_pin.sym} 1520 3110 0 1 {name=l186 lab=ctl}
 C {lab_pin.sym} 1520 3140 0 1 {name=l187 lab=vdd}
-T {0.5/0.3 (N) and 0.5/0.2 um (P) on the vref and ctl side, where the NMOS conducts alone, about 10 kOhm at ss_cold: a small channel keeps the charge that each edge leaves on ctl to about 0.6 fC} 1560 3090 0 0 0.2 0.2 {}
+T {0.5/0.3 (N) and 0.5/0.2 um (P) on the vref and ctl side, where the NMOS conducts alone, about 13 kOhm at the 0.45 V of ctl at ss_cold (PMOS off there): a small channel keeps the charge that each edge leaves on ctl to about 0.6 fC} 1560 3090 0 0 0.2 0.2 {}
 T {first-stage reset} 0 3560 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 3700 0 0 {name=MRN l=0.3u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3670 0 1 {name=l400 lab=o1p}

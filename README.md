@@ -141,10 +141,10 @@ next stage is printed beside it as `next_stage_error_mv`. The function rows read
 row reads.
 
 Every stage and core bench powers up from 0 V, because the operating point does not converge at ss_cold.
-The whole-stage benches ramp the supply over 20 ns and the core benches over 30 ns. The residue benches
+The stage and core benches ramp their supplies over 30 ns, because over 20 ns some runs stopped with a time step too small in power-up. The residue benches
 warm up for 12 conversions (0.6 us at 20 MS/s, 2.4 us at 5 MS/s) and the others for 10, and the row
 `warm_up` holds that the core has settled by then. The whole-stage benches run with a relative tolerance of 3e-3, a longest step of
-2 ns and the KLU solver, which moved the held values by at most 0.15 mV in a ten-conversion ngspice trial
+2 ns (1 ns in `stage_ramp`, where 2 ns stopped the run at tt) and the KLU solver, which moved the held values by at most 0.15 mV in a ten-conversion ngspice trial
 of `stage_ramp` at tt and halved its run time. The residue benches keep the default tolerance and a
 longest step of a hundredth of the period, because a 2 ns step at 20 MS/s moved `error_mv` by 0.13 mV at
 tt. The whole-stage, residue, overrange, mode-change, `sfdr` and `phases` benches integrate with the
