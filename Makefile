@@ -15,7 +15,7 @@ RTL := $(wildcard rtl/*.sv)
 
 .PHONY: all setup netlists cosim layout extracted layout-plot demo test bench signoff crossed area clean
 .PHONY: logic logic-sim logic-reset flow logic-plot
-.PHONY: model model-tone
+.PHONY: model model-tone datasheet
 
 all: netlists cosim logic model layout extracted
 
@@ -51,6 +51,10 @@ build/layout/mdac_core_merged.spice: build/layout/mdac_core.mag build/xschem/mda
 # picture of the drawn core for the documents
 layout-plot: layout
 	$(PYTHON_EXE) -m ingaro.layout_plot build/layout/mdac_core.gds doc/mdac_core_layout.png --width 640 --height 760
+
+# datasheet tables and curves from the sign-off runs in build/signoff: make datasheet RUN="the run's name"
+datasheet: layout-plot logic-plot
+	$(PYTHON) -m ingaro.curves "$(RUN)"
 
 # Verilator library for d_cosim
 cosim: build/cosim/ingaro_cosim.so

@@ -24,7 +24,15 @@ meas tran dac_n avg i(vrefn) from=$&from_t to=$&to_t
 meas tran ladder_p avg i(vlrefp) from=$&from_t to=$&to_t
 meas tran ladder_n avg i(vlrefn) from=$&from_t to=$&to_t
 meas tran common avg i(vcm) from=$&from_t to=$&to_t
-let power_mw = -1e3 * (supply * supply_v + dac_p * 0.85 + dac_n * 0.35 + ladder_p * 0.85 + ladder_n * 0.35 + common * 0.6)
+let supply_mw = -1e3 * supply * supply_v
+let dac_mw = -1e3 * (dac_p * 0.85 + dac_n * 0.35)
+let ladder_mw = -1e3 * (ladder_p * 0.85 + ladder_n * 0.35)
+let common_mw = -1e3 * common * 0.6
+let power_mw = supply_mw + dac_mw + ladder_mw + common_mw
+echo "supply_mw = $&supply_mw"
+echo "dac_mw = $&dac_mw"
+echo "ladder_mw = $&ladder_mw"
+echo "common_mw = $&common_mw"
 echo "power_mw = $&power_mw"
 .endc
 .end

@@ -1,6 +1,7 @@
 """Figures of the logic's OpenROAD flow run from its reports."""
 
 import argparse
+import json
 import math
 import re
 import sys
@@ -51,11 +52,31 @@ def corner_slacks(path):
     return slacks
 
 
+def design_area(path):
+    """Die area and standard-cell area in um2 from the flow's final metrics."""
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    try:
+        metrics = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise MeasureError(f"{path} is not JSON: {error}") from None
+    areas = {}
+    for name, key in (("die_area_um2", "finish__design__die__area"), ("cell_area_um2", "finish__design__instance__area")):
+        value = metrics.get(key) if isinstance(metrics, dict) else None
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise MeasureError(f"{path} has no positive {key}")
+        areas[name] = float(value)
+    if areas["cell_area_um2"] > areas["die_area_um2"]:
+        raise MeasureError(f"{path} gives more cell area than die area")
+    return areas
+
+
 def figures(work, design):
     """Figures of one flow run in work/ for the design folder (platform/design/variant)."""
     reports = Path(work) / "reports" / design
     slacks = corner_slacks(reports / "6_corner_slack.rpt")
     result = {"route_violations": route_violations(reports / "5_route_drc.rpt")}
+    result.update(design_area(Path(work) / "logs" / design / "6_report.json"))
     result["setup_slack_ns"] = min(slacks[(corner, "max")] for corner in CORNERS)
     result["hold_slack_ns"] = min(slacks[(corner, "min")] for corner in CORNERS)
     for corner in CORNERS:

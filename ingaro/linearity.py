@@ -39,7 +39,12 @@ def dnl(codes, minimum_hits=16):
 
 
 def inl(vin, words, full_scale=1.0):
-    """INL of the output word, in LSB, from a slow ramp.
+    """INL of the output word, in LSB, from a slow ramp, as inl_profile takes it."""
+    return inl_profile(vin, words, full_scale)[1]
+
+
+def inl_profile(vin, words, full_scale=1.0):
+    """Code of each input bin and the INL of the output word there, in LSB, from a slow ramp.
 
     The input range is cut into bins one code wide. In each bin the mean word (in LSB) is taken, which
     averages the quantization over exactly one code, and its distance from the best-fit line through
@@ -64,7 +69,7 @@ def inl(vin, words, full_scale=1.0):
         raise MeasureError(f"only {len(centres)} input bins hold two or more unclipped words")
     centres, means = np.array(centres, dtype=float), np.array(means)
     slope, offset = np.polyfit(centres, means, 1)
-    return means - (slope * centres + offset)
+    return centres, means - (slope * centres + offset)
 
 
 def sndr_db(values, cycles):

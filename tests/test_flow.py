@@ -12,13 +12,17 @@ CASES = Path(__file__).parent / "cases"
 DESIGN = "ihp-sg13g2/ingaro_logic/base"
 
 
-def make_run(tmp_path, slack, drc):
+def make_run(tmp_path, slack, drc, metrics="flow_report.json"):
     reports = tmp_path / "reports" / DESIGN
     reports.mkdir(parents=True)
+    logs = tmp_path / "logs" / DESIGN
+    logs.mkdir(parents=True)
     if slack:
         shutil.copy(CASES / slack, reports / "6_corner_slack.rpt")
     if drc:
         shutil.copy(CASES / drc, reports / "5_route_drc.rpt")
+    if metrics:
+        shutil.copy(CASES / metrics, logs / "6_report.json")
     return tmp_path
 
 
@@ -29,6 +33,8 @@ def test_known_run(tmp_path):
     assert result["hold_slack_ns"] == pytest.approx(0.1429)
     assert result["setup_slack_fast_ns"] == pytest.approx(22.3914)
     assert result["hold_slack_slow_ns"] == pytest.approx(0.3818)
+    assert result["die_area_um2"] == pytest.approx(95994.6)
+    assert result["cell_area_um2"] == pytest.approx(30612.5)
 
 
 def test_worst_corner_in_either_order(tmp_path):
@@ -66,3 +72,20 @@ def test_missing_slack_report_fails(tmp_path):
 def test_missing_report_exits_non_zero(tmp_path, capsys):
     assert flow.main([str(make_run(tmp_path, "flow_slack.rpt", None)), DESIGN]) == 1
     assert "Error" in capsys.readouterr().out
+
+
+def test_missing_metrics_fail(tmp_path):
+    with pytest.raises(MeasureError, match="6_report.json is missing"):
+        flow.figures(make_run(tmp_path, "flow_slack.rpt", "flow_drc.rpt", None), DESIGN)
+
+
+def test_garbled_metrics_fail(tmp_path):
+    with pytest.raises(MeasureError, match="not JSON"):
+        flow.design_area(CASES / "flow_report_garbled.json")
+    with pytest.raises(MeasureError, match="no positive finish__design__instance__area"):
+        flow.design_area(CASES / "flow_report_no_cells.json")
+
+
+def test_cell_area_over_die_area_fails():
+    with pytest.raises(MeasureError, match="more cell area than die area"):
+        flow.design_area(CASES / "flow_report_swapped.json")

@@ -82,6 +82,16 @@ def test_bowed_word_inl():
     assert linearity.inl(vin, words)[len(result) // 2] < 0
 
 
+def test_inl_profile_places_a_step_at_its_code():
+    vin, words = ramp_words()
+    # every word from code 300 on one LSB high: the step sits between bins 299 and 300
+    words = np.where(words >= 4 * 300, words + 4, words)
+    codes, result = linearity.inl_profile(vin, words)
+    step = int(np.argmax(np.diff(result)))
+    assert codes[step] == 299 and codes[step + 1] == 300
+    assert result[step + 1] - result[step] == pytest.approx(1.0, abs=0.02)
+
+
 def test_inl_rejects_garbled_input():
     vin, words = ramp_words()
     with pytest.raises(MeasureError):

@@ -9,7 +9,8 @@ configuration leaves can be trimmed digitally. The stage runs at 20 MS/s, or at 
 the bias current when `idle` is high. The stage logic captures the stage code, rotates the configuration
 and, with the back end's code, removes each configuration's offset in an 11-bit output word. A
 real-number model of the whole 9-bit pipeline, whose stage parameters come from block runs at each
-corner, gives the converter's linearity.
+corner, gives the converter's linearity. The datasheet, `doc/datasheet.rst`, tells you how to build the
+stage into a converter.
 
 ```
             clk                                vrefp vrefn vcm        lrefp lrefn
@@ -336,7 +337,7 @@ Two cases failed and one was mended:
 
 ## Area
 
-Device area of each leaf cell from its netlist (`make area`): gate area W L of every MOS device, plate
+Device area of each leaf cell from its netlist (`make area`, run on commit f3b2d0a): gate area W L of every MOS device, plate
 area of every MIM capacitor and resistor, and the footprint of every kit standard cell. Wiring, spacing
 and wells are not counted, so the drawn cells will be larger.
 
@@ -347,14 +348,16 @@ and wells are not counted, so the drawn cells will be larger.
 | bootstrap_switch (one a side) | 22741 |
 | cap_array | 538 |
 | mdac_switches | 212 |
-| ota | 1001 |
-| comparator (six) | 275 |
+| ota | 1361 |
+| comparator (one of six) | 275 |
 | ref_ladder | 77 |
 | switch_decoder | 621 |
 
 The two bootstrapped switches take about 0.045 mm2 of MIM capacitors, most of the stage's device area.
-The drawn MDAC core (OTA, array with its dummy ring, switches and their wiring) takes 33835 um2, 19 times
-the device area of its three leaves.
+The drawn MDAC core (OTA, array with its dummy ring, switches and their wiring) takes 33835 um2, 16 times
+the device area of its three leaves. The routed stage logic takes a die of 95995 um2 with 30600 um2 of
+standard cells (`die_area_um2` and `cell_area_um2` of `logic_flow`), larger than the drawn core, because
+the flow places it at 35% utilization.
 
 ## Getting started
 
@@ -392,6 +395,7 @@ Other targets:
 | `make logic-sim`, `make logic-reset` | runs the logic bench or the reset test |
 | `make flow` | takes the stage logic through the stock OpenROAD flow into `build/flow/` |
 | `make logic-plot` | redraws `doc/logic_layout.png` from the routed logic |
+| `make datasheet RUN="..."` | redraws the datasheet's tables and curves in `doc/` from the sign-off runs in `build/signoff/`, naming the run as given, and both layout pictures |
 | `make layout` | draws the MDAC core in Magic into `build/layout/` |
 | `make layout-plot` | redraws `doc/mdac_core_layout.png` from the core's GDS with KLayout |
 
@@ -410,7 +414,7 @@ Other targets:
 | `sweeps/` | the configuration of the crossed corners, run outside CI |
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items |
 | `tests/` | tests of the measurements, and the planted faults |
-| `doc/` | design review and design notes |
+| `doc/` | the datasheet with its generated tables and curves, the layout pictures, the design review and the design notes |
 
 ## Simulation time
 
@@ -452,5 +456,7 @@ thread; the rounds that brought the run under its budget are in the design notes
 `.ci/run` installs the Python packages, builds the netlists, the cosimulation library, the compiled
 model, the logic bench and reset test, the core's layout and its merged extraction from source, runs the
 tests, prints `signoff/pending` and runs `signoff run` on
-every configuration in `signoff/` (`ingaro.toml` for the stage, `mdac_core.toml` for the drawn core). It
-fails on SIGNOFF FAIL or on a failed test.
+every configuration in `signoff/` (`ingaro.toml` for the stage, `mdac_core.toml` for the drawn core).
+It then draws the datasheet's tables and curves from its own runs into `build/datasheet/`, which fails
+when a figure that they need is missing or when the model's seed logs disagree with its rows. It fails on
+SIGNOFF FAIL, on a failed test or when the curves can't be drawn.
