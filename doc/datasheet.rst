@@ -1,7 +1,7 @@
 Ingaro first pipeline stage
 ===========================
 
-.. |run| replace:: clean-clone sign-off run of commit RUNCOMMIT
+.. |run| replace:: clean-clone sign-off run of commit 55ed03c
 
 Ingaro is the first stage of a 9-bit pipelined ADC for the receive path of an industrial single-pair
 Ethernet PHY, on IHP SG13G2 at 1.2 V. It converts a differential input of 1.0 Vpp into a stage code from
@@ -38,7 +38,8 @@ The MDAC core (OTA, capacitor array and switches) is drawn and extracted. The bo
 sub-ADC, phase generator, bias generator and decoder are schematics of the kit's devices, and the stage
 logic is synthesisable SystemVerilog that the kit's standard cells implement.
 
-Every figure below comes from the |run| on a machine of 8 cores, unless its line names another run.
+Every figure below comes from the |run| on an Intel Xeon processor at 2.0 GHz with 8 cores, unless its
+line names another run.
 The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, resistors and capacitors at wcs), ss_hot
 (1.08 V, 105 C, wcs) and ff_hot (1.32 V, 105 C, bcs). Each figure says whether it comes from the model,
 the schematic or the extracted core.
@@ -107,8 +108,8 @@ The analog stage (``ingaro_stage``):
 The next-stage load that every figure assumes is bottom-plate sampled: 0.2 pF of cap_cmim a side
 behind 8/0.3 um NMOS and 8/0.2 um PMOS switches, with its top plates tied to a 0.35 V common mode
 through 0.3/0.13 um NMOS devices that open on the clock edge that ends ``ph2``, and its bottom plates
-opening at ``ph2`` falling. Your next stage must load the residue with no more than this, or the
-residue rows no longer hold.
+opening at ``ph2`` falling. The residue rows hold with this load. A heavier next stage was not
+simulated, so give yours no more input capacitance than this.
 
 The stage logic (``ingaro_logic``), whose every register changes on the rising edge of ``ph1`` and has
 a reset value:
@@ -213,11 +214,22 @@ Figures of the same run that no row holds:
      - 0.93 to 1.26 mV rms, of which kT/C 0.57 mV rms at tt
      - ``.noise`` of the OTA schematic and kT/C (``model``)
 
+The curves below are drawn by the same command from the same run, and each names it. The residue error
+stays under 1.3 mV at every corner in both modes.
+
 .. image:: residue_corners.png
    :alt: Residue error at each corner in both modes
 
+The largest residue of the residue bench (0.49 V at 20 MS/s) overshoots once and then rings about its
+final value. It stays within 2 mV of that value from 15.3 ns after ``ph2`` rises at ss_cold and from
+13.7 ns at ff_hot, of an amplify phase of 23.3 and 24.1 ns.
+
 .. image:: residue_waveform.png
    :alt: Residue of one conversion at ss_cold and ff_hot
+
+The model's DNL and INL after trim are drawn for the seed and corner of the worst figure, and its
+spectrum for those of the lowest SNDR. The spectrum has no tone at fs/4 or fs/2, where the offsets of
+the four configurations would fall.
 
 .. image:: model_linearity.png
    :alt: DNL and INL of the model, worst seed
@@ -228,10 +240,34 @@ Figures of the same run that no row holds:
 Power
 ~~~~~
 
-The stage draws 1.50 mW at 20 MS/s and 0.52 mW at 5 MS/s at tt (rows ``power`` and ``power_idle``),
-over 16 conversions at mid-scale after the warm-up, from the supply and every reference source. The
-stage logic runs in co-simulation, so its own power is not included, but the kit buffers that drive
-``cfg`` are.
+The stage draws 1.50 mW at 20 MS/s and 0.52 mW at 5 MS/s at tt (rows ``power`` and ``power_idle``,
+extracted core), the mean over 16 conversions at mid-scale after the warm-up, from the supply and every
+reference source.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - 20 MS/s (mW)
+     - 5 MS/s (mW)
+   * - ``vdd``
+     - 1.451
+     - 0.476
+   * - ``lrefp``, ``lrefn`` (ladder)
+     - 0.045
+     - 0.045
+   * - ``vcm``
+     - 0.003
+     - 0.001
+   * - ``vrefp``, ``vrefn`` (DAC)
+     - under 0.001
+     - under 0.001
+   * - Total
+     - 1.499
+     - 0.522
+
+The ladder draws the same in both modes, so it takes 9% of the idle power. The stage logic runs in
+co-simulation, so its own power is not included, but the kit buffers that drive ``cfg`` are.
 
 .. image:: power.png
    :alt: Stage power by source in both modes at tt
@@ -245,13 +281,15 @@ start of a conversion, as the mode-change bench does, where the clock's period c
 before ``idle`` moves.
 
 After power-up the bias generator's outputs are within 5% of their final values 0.15 us after the
-supply reaches 90% (row ``bias_startup``, ss_hot, the worse of a 10 ns and a 100 us ramp). Discard the
-first 12 conversions after power-up. The benches warm up for 12 conversions, after which two
-zero-input conversions of one configuration differ by at most 0.053 mV (row ``warm_up``).
+supply reaches 90% (row ``bias_startup``, schematic, worst at ss_hot, the worse of a 10 ns and a 100 us
+ramp). Discard the first 12 conversions after power-up (0.6 us at 20 MS/s, 2.4 us at 5 MS/s). The
+residue benches warm up for 12 conversions from a 30 ns supply ramp, after which two zero-input
+conversions of one configuration differ by at most 0.053 mV (row ``warm_up``, extracted core, every
+corner and both modes).
 
 After a change of ``idle``, discard 20 conversions. From the 21st conversion after a change from 5 to
-20 MS/s and back, the residue error is 0.53 mV at tt (row ``mode_recovery``, tt only). Fewer
-conversions were not measured.
+20 MS/s and again after the change back, the residue error is within 0.53 mV (row ``mode_recovery``,
+extracted core, tt only). The error of the first 20 conversions was not measured.
 
 Trim
 ----
@@ -265,7 +303,9 @@ configuration (819 us at 20 MS/s). At its end the corrections become
 
 in quarter LSB, the mean of configuration k less the mean of all four. Runs follow one another while
 both inputs stay high. A run cut short by either input changes nothing, and the corrections are zero
-after reset and held while ``trim_en`` is low. Hold ``trim_en`` low in normal reception.
+after reset and held while ``trim_en`` is low. Hold ``trim_en`` low in normal reception. If you hold
+``swap_en`` low instead, configuration 0 stays in place, its offset is a constant that causes no tone,
+and no trim run is taken.
 
 Use a calibration input whose folded harmonics avoid fs/4 and fs/2, such as a -1 dBFS sine of an odd
 number of cycles in 16384 conversions. The model uses 1001 cycles.
@@ -273,8 +313,8 @@ number of cycles in 16384 conversions. The model uses 1001 cycles.
 Your back end must deliver the code ``b`` of a conversion on the L-th rising edge of ``ph1`` after the
 edge that captures its stage code, with L = 5, and hold it until the next edge, which registers
 ``out``. The logic registers the configuration of a conversion on the capture edge and delays it by L
-with the code, so each ``b`` meets its own configuration. If your back end has another latency, set the
-parameter ``L`` of ``ingaro_logic`` to it.
+with the code, so each ``b`` meets its own configuration. ``L`` is a parameter of ``ingaro_logic``, but
+the logic bench and the model run it with L = 5 only, so verify another latency before you use it.
 
 The output word keeps two fractional bits, so a correction under half an LSB is still applied. The
 9-bit code is (out + 2) >> 2. A change of ``idle`` needs no new trim run: a configuration's offset less
@@ -287,7 +327,7 @@ Known limits
 
 Tones at fs/4 and fs/2
    A tone within fs/16384 of fs/4 or fs/2 is coherent with the swap, so its mean in each configuration
-   is taken for an offset and trimmed away. In ``make model-tone`` on commit RUNCOMMIT (model, nominal
+   is taken for an offset and trimmed away. In ``make model-tone`` on commit f3b2d0a (model, nominal
    stage with configuration offsets of 0.75, -0.5, 0.25 and -1.0 LSB), a trim run on the calibration
    sine gave corrections of 3, -2, 2 and -4 quarter LSB and an SNDR of 54.24 dB, and a trim run on a
    tone at fs/4 gave -101, 11, 107 and -17 quarter LSB and 18.71 dB. Never trim on such a tone.
@@ -295,14 +335,22 @@ Tones at fs/4 and fs/2
 Noise
    ngspice has no periodic noise analysis and its devices are silent in transient, so the noise is an
    estimate from ``.noise`` of the OTA in amplify (1 kHz to 10 GHz) and kT/C of the sampling, drawn as
-   Gaussian noise in the model. No transient figure of the stage holds noise.
+   Gaussian noise in the model. It is 0.93 mV rms (ss_cold) to 1.26 mV rms (ff_hot) at the residue,
+   0.23 to 0.32 mV rms at the input, against 0.56 mV rms of 9-bit quantization noise. No transient
+   figure of the stage holds noise, and the model's SNDR row holds the estimate.
+
+Back end
+   The model's back-end stages are ideal, so the converter figures hold the first stage alone. Back-end
+   stages on transistors were not built.
 
 Crossed corners
    At ff with 1.08 V and 105 C, which the locked corners do not cross, the OTA's DC gain is 72.8 dB at
    20 MS/s and 69.2 dB at 5 MS/s, and 69.1 and 66.5 dB with the outputs at +/-0.3 V (``signoff sim``
-   of ``ota_loop`` at that corner of ``sweeps/crossed.toml`` on commit RUNCOMMIT, schematic), under the
-   72 dB of ``ota_dc_gain``. The smallest Vgs of the sampling devices there is CROSSEDVGS V (``sfdr``,
-   extracted core), against the 1.6 V that the design holds at ss_cold.
+   of ``ota_loop`` at that corner of ``sweeps/crossed.toml`` on commit f3b2d0a, schematic), under the
+   72 dB of ``ota_dc_gain``. The smallest Vgs of the sampling devices there is 1.591 V (``sfdr`` at that
+   corner, extracted core), against the 1.6 V that the design holds at ss_cold, where it is 1.622 V.
+   Both runs came after the last change to the OTA and the switches. The other crossed corners were
+   run before the repair of the OTA's reset and CMFB, and the README gives them.
 
 Open items
    Every open item of the project stands in ``signoff/pending``, which is shown here as it is:
@@ -329,7 +377,7 @@ Area
      - 30600
      - ``cell_area_um2`` of ``logic_flow``
 
-Device area of each leaf cell from its netlist (``make area`` on commit RUNCOMMIT): gate area W L of
+Device area of each leaf cell from its netlist (``make area`` on commit f3b2d0a): gate area W L of
 every MOS device, plate area of every MIM capacitor and resistor, and the footprint of every kit
 standard cell. Wiring, spacing and wells are not counted.
 

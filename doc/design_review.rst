@@ -72,7 +72,8 @@ First review
    * - 10
      - A tone within fs/16384 of fs/4 or fs/2 is trimmed away with the offsets.
      - moderate
-     - None, since the swap is periodic. The datasheet states the limit.
+     - None, since the swap is periodic. The datasheet states the limit under Known limits, with the
+       run below.
      - ``make model-tone``, outside CI, on the model's nominal stage with offsets of 0.75, -0.5, 0.25
        and -1.0 LSB planted: a trim on the calibration sine gave corrections of 3, -2, 2 and -4 quarter
        LSB and 54.24 dB of SNDR after trim, a trim on a tone at fs/4 gave -101, 11, 107 and -17 quarter

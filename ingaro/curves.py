@@ -17,6 +17,9 @@ FIELDS = ["row", "where", "value", "unit", "netlist"]
 MODES = {"idle=0": "20 MS/s", "idle=1": "5 MS/s"}
 POWER_PARTS = {"supply_mw": "vdd", "dac_mw": "vrefp, vrefn", "ladder_mw": "lrefp, lrefn", "common_mw": "vcm"}
 
+# benches that no analog corner bears on
+NO_CORNERS = ("logic_sim", "logic_reset", "logic_flow")
+
 # where each bench's figure comes from, in the datasheet's words
 SOURCES = {
     "stage_ramp": "extracted core", "stage_sine": "extracted core", "residue": "extracted core",
@@ -49,9 +52,11 @@ def read_values(path):
             raise MeasureError(f"line {number} of {path} has no number: {fields[2]!r}") from None
         if not math.isfinite(value):
             raise MeasureError(f"line {number} of {path} holds {fields[2]}")
-        corner, _, condition = fields[1].partition(" ")
-        rows.append({"row": fields[0], "corner": corner, "condition": condition, "value": value,
-                     "unit": fields[3], "netlist": fields[4]})
+        # a place reads "tt", "tt idle=1" or "tt idle=1, 3sigma of 30 samples"
+        place, _, statistic = fields[1].partition(", ")
+        corner, _, condition = place.partition(" ")
+        rows.append({"row": fields[0], "corner": corner, "condition": condition, "statistic": statistic,
+                     "value": value, "unit": fields[3]})
     if not rows:
         raise MeasureError(f"{path} holds no figures")
     return rows
@@ -93,8 +98,8 @@ def worst(row, found):
 
 
 def where(entry):
-    mode = MODES.get(entry["condition"], entry["condition"])
-    return f"{entry['corner']}, {mode}" if mode else entry["corner"]
+    parts = [entry["corner"], MODES.get(entry["condition"], entry["condition"]), entry["statistic"]]
+    return ", ".join(part for part in parts if part)
 
 
 def number(value):
@@ -114,16 +119,13 @@ def limit(row):
     return f"at least {row['min']:g}{unit}"
 
 
-def source(row, found):
-    """Where the figure comes from, checked against the run's own netlist column."""
+def source(row):
+    """Where the figure comes from. The run's own netlist column reads schematic for every bench of a
+    models configuration, the extracted core's included, so the benches are named here."""
     bench = row["figure"].split(".")[0]
     if bench not in SOURCES:
         raise MeasureError(f"no source is known for the bench {bench}")
-    said = SOURCES[bench]
-    for entry in found:
-        if "extracted" in said and entry["netlist"] == "schematic":
-            raise MeasureError(f"the run took {row['name']} from the schematic, not the {said}")
-    return said
+    return SOURCES[bench]
 
 
 def table_lines(rows, values):
@@ -131,13 +133,17 @@ def table_lines(rows, values):
     lines = []
     for row in rows:
         found = figures_of(values, row["name"])
-        typical = [entry for entry in found if entry["corner"] == "tt"]
+        bench = row["figure"].split(".")[0]
         worst_entry = worst(row, found)
         stretch = " (stretch)" if row.get("stretch") else ""
-        lines.append([f"``{row['name']}``{stretch}", limit(row),
-                      number(worst(row, typical)["value"]) if typical else "",
-                      number(worst_entry["value"]), where(worst_entry), source(row, found),
-                      f"``{row['figure'].split('.')[0]}``"])
+        if bench in NO_CORNERS:
+            typical, place = "", "no process corner"
+        else:
+            at_tt = [entry for entry in found if entry["corner"] == "tt"]
+            typical = number(worst(row, at_tt)["value"]) if at_tt else ""
+            place = where(worst_entry)
+        lines.append([f"``{row['name']}``{stretch}", limit(row), typical, number(worst_entry["value"]), place,
+                      source(row), f"``{bench}``"])
     return lines
 
 
@@ -150,13 +156,27 @@ def rst_table(title, lines):
     return "\n".join(text) + "\n"
 
 
-def tables(project, run_label, runs):
-    """The generated tables of the datasheet: the specification's rows and the project's own."""
+def markdown_table(lines):
+    header = ["Row", "Limit", "Typical (tt)", "Worst", "Worst at", "From", "Bench"]
+    text = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    for line in lines:
+        text.append("| " + " | ".join(cell.replace("``", "`") for cell in line) + " |")
+    return "\n".join(text) + "\n"
+
+
+def table_rows(project, runs):
+    """Lines of the specification's rows and of the project's own, over the runs of each configuration."""
     specification, own = [], []
     for config, folder in runs.items():
         values = read_values(Path(folder) / "spec" / "values.csv")
         specification += table_lines(read_rows(project / "signoff" / f"{config}.limits.toml"), values)
         own += table_lines(read_rows(project / "signoff" / f"{config}.toml"), values)
+    return specification, own
+
+
+def tables(project, run_label, runs):
+    """The generated tables of the datasheet: the specification's rows and the project's own."""
+    specification, own = table_rows(project, runs)
     text = [f".. Generated by python3 -m ingaro.curves from the {run_label}. Do not edit.", ""]
     text.append(rst_table(f"Rows of the specification, {run_label}", specification))
     text.append(rst_table(f"Rows of the project's own, {run_label}", own))
@@ -358,11 +378,17 @@ def main(argv=None):
     parser.add_argument("--stage", default="build/signoff/ingaro", help="folder of the stage's sign-off run")
     parser.add_argument("--core", default="build/signoff/mdac_core", help="folder of the core's sign-off run")
     parser.add_argument("--out", default="doc", help="folder of the curves and the generated tables")
+    parser.add_argument("--markdown", action="store_true", help="print both tables in Markdown and draw nothing")
     options = parser.parse_args(argv)
     project = Path(__file__).resolve().parent.parent
+    runs = {"ingaro": options.stage, "mdac_core": options.core}
 
+    if options.markdown:
+        for lines in table_rows(project, runs):
+            print(markdown_table(lines))
+        return 0
     print(f"reading the runs in {options.stage} and {options.core}", flush=True)
-    text = tables(project, options.label, {"ingaro": options.stage, "mdac_core": options.core})
+    text = tables(project, options.label, runs)
     path = Path(options.out) / "datasheet_tables.rst"
     path.write_text(text)
     print(f"wrote {path}", flush=True)

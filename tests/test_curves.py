@@ -14,11 +14,12 @@ PERIOD = 50e-9
 
 def test_values_are_read_with_corner_and_mode():
     values = curves.read_values(CASES / "values.csv")
-    assert len(values) == 8
+    assert len(values) == 10
     assert values[1]["corner"] == "ss_cold" and values[1]["condition"] == "idle=0"
     assert values[1]["value"] == pytest.approx(1.13)
-    assert values[7]["row"] == "threshold_p5"
+    assert values[7]["row"] == "threshold_p5" and values[7]["value"] == pytest.approx(-9.39)
     assert values[7]["corner"] == "tt" and values[7]["condition"] == ""
+    assert values[7]["statistic"] == "3sigma of 30 samples"
 
 
 @pytest.mark.parametrize("reader, case, message", [
@@ -35,7 +36,7 @@ def test_garbled_or_missing_input_fails(reader, case, message):
 
 
 def entry(corner, value):
-    return {"corner": corner, "condition": "", "value": value, "netlist": "schematic"}
+    return {"corner": corner, "condition": "", "statistic": "", "value": value}
 
 
 def test_worst_of_a_max_row_in_either_order():
@@ -66,11 +67,29 @@ def test_table_line_has_typical_worst_and_source():
     assert line[5] == "schematic"
 
 
-def test_table_refuses_a_schematic_figure_said_to_be_extracted():
+def test_table_places_a_mismatch_row_and_a_logic_row():
     values = curves.read_values(CASES / "values.csv")
-    row = {"name": "phase_margin", "figure": "residue.error_mv", "min": 55}
-    with pytest.raises(MeasureError, match="from the schematic"):
-        curves.table_lines([row], values)
+    row = {"name": "threshold_p5", "figure": "subadc_mc.err_p5_mv", "min": -40, "max": 40, "unit": "mV"}
+    line = curves.table_lines([row], values)[0]
+    assert line[2] == "10.1" and line[3] == "10.1"
+    assert line[4] == "tt, 3sigma of 30 samples"
+    row = {"name": "logic_hold_slack", "figure": "logic_flow.hold_slack_ns", "min": 0, "unit": "ns"}
+    line = curves.table_lines([row], values)[0]
+    assert line[2] == "" and line[3] == "0.0854" and line[4] == "no process corner"
+    assert line[5] == "routed logic"
+
+
+def test_markdown_table_keeps_every_cell():
+    values = curves.read_values(CASES / "values.csv")
+    row = {"name": "phase_margin", "figure": "ota_loop.pm_deg", "min": 55, "unit": "deg"}
+    text = curves.markdown_table(curves.table_lines([row], values))
+    assert text.splitlines()[2] == "| `phase_margin` | at least 55 deg | 69.2 | 63.6 | ff_hot, 5 MS/s | schematic | `ota_loop` |"
+
+
+def test_table_refuses_an_unknown_bench():
+    values = curves.read_values(CASES / "values.csv")
+    with pytest.raises(MeasureError, match="no source is known"):
+        curves.table_lines([{"name": "phase_margin", "figure": "mystery.pm_deg", "min": 55}], values)
 
 
 def test_table_refuses_a_row_without_figures():

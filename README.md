@@ -32,44 +32,49 @@ stage into a converter.
 ## Results
 
 Figures from the `signoff run` of both configurations that `.ci/run` made on a clean clone of commit
-d73f57d on this machine (Intel Xeon processor at 2.0 GHz, 8 cores), over the corners of
+55ed03c on this machine (Intel Xeon processor at 2.0 GHz, 8 cores), over the corners of
 `signoff/ingaro.limits.toml`: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C) and
-ff_hot (1.32 V, 105 C). In that run `stage_ramp` stopped at tt with a time step too small, so it ended
-in SIGNOFF FAIL on the rows that read `stage_ramp`. The next commit (ae6ab54) steps `stage_ramp` at most
-1 ns and changes nothing else, and the `stage_ramp` figures below come from `signoff sim` of that bench
-at each corner on a clean clone of it. The worst corner is named. The netlist column says whether a
-figure comes from the model, from a bench that simulates the extracted MDAC core (with the other blocks
-on their schematics) or from schematics only. Each run of `signoff run` leaves its own table in
+ff_hot (1.32 V, 105 C). Both configurations ended in SIGNOFF PASS. The tables are printed by
+`python3 -m ingaro.curves --markdown` from that run's `spec/values.csv`, the same lines as the
+datasheet's tables. The worst figure is the one nearest the limit over the corners and both modes, the
+typical one the worse of the two modes at tt, and the From column says whether a figure comes from the
+model, from a bench that simulates the extracted MDAC core (with the other blocks on their schematics)
+or from schematics only. Every row below was met. Each run of `signoff run` leaves its own table in
 `build/signoff/NAME/spec/table.md`.
 
-| Row | Limit | Worst | Where | Netlist | Status |
-|---|---|---|---|---|---|
-| function_typical (stage_ramp) | at most 1 LSB | 0.27 LSB | tt | extracted core | met |
-| function_sine_typical (stage_sine) | at most 1 LSB | 0.35 LSB | tt | extracted core | met |
-| function (stage_ramp) | at most 1 LSB | 0.27 LSB | ff_hot | extracted core | met |
-| residue_error (residue) | at most 2 mV | 1.13 mV | ff_hot | extracted core | met |
-| residue_error_idle (residue) | at most 2 mV | 1.22 mV | ff_hot | extracted core | met |
-| core_residue_error (core_residue, both modes) | at most 2 mV | 1.14 mV | ff_hot, idle | extracted core | met |
-| phase_margin (ota_loop) | at least 55 deg | 63.6 deg | ff_hot | schematic | met |
-| cm_phase_margin (ota_loop) | at least 45 deg | 53.2 deg | ss_cold | schematic | met |
-| bias_startup | at most 2 us | 0.15 us | ss_hot | schematic | met |
-| threshold_n5 ... threshold_p5 (subadc_mc, 30 samples, 3 sigma) | +/-40 mV | 10.1 mV | tt, +312.5 mV | schematic | met |
-| sampled_sfdr (sfdr) | at least 62 dBc | 64.2 dBc | ss_cold | extracted core | met |
-| power (stage_power) | at most 3 mW | 1.50 mW | tt | extracted core | met |
-| power_idle (stage_power) | at most 0.9 mW | 0.52 mW | tt | extracted core | met |
-| dnl_trimmed (model, 20 seeds) | at most 0.5 LSB | 0.22 LSB | ss_hot | model | met |
-| model_agreement (model_match) | at most 1 mV | 0.48 mV | tt | model and extracted core | met |
-| inl_trimmed (model, stretch) | at most 0.75 LSB | 0.20 LSB | ff_hot | model | met |
-| sndr_nyquist (model, stretch) | at least 53 dB | 53.4 dB | ff_hot | model | met |
-| logic_bench (logic_sim) | 0 failures | 0 | | model and RTL | met |
-| logic_checks (logic_sim) | at least 1000 | 327663 | | model and RTL | met |
-| logic_reset (logic_reset, Icarus) | 0 unknown outputs | 0 | | RTL | met |
-| logic_route (logic_flow) | 0 violations | 0 | | routed logic | met |
-| logic_setup_slack (logic_flow) | at least 0 ns | 20.18 ns | slow | routed logic | met |
-| logic_hold_slack (logic_flow) | at least 0 ns | 0.085 ns | fast | routed logic | met |
+| Row | Limit | Typical (tt) | Worst | Worst at | From | Bench |
+|---|---|---|---|---|---|---|
+| `function_typical` | at most 1 LSB | 0.268 | 0.268 | tt | extracted core | `stage_ramp` |
+| `function_sine_typical` | at most 1 LSB | 0.349 | 0.349 | tt | extracted core | `stage_sine` |
+| `function` | at most 1 LSB | 0.268 | 0.270 | ff_hot | extracted core | `stage_ramp` |
+| `residue_error` | at most 2 mV | 0.655 | 1.13 | ff_hot, 20 MS/s | extracted core | `residue` |
+| `residue_error_idle` | at most 2 mV | 0.626 | 1.22 | ff_hot, 5 MS/s | extracted core | `residue` |
+| `phase_margin` | at least 55 deg | 67.5 | 63.6 | ff_hot, 20 MS/s | schematic | `ota_loop` |
+| `cm_phase_margin` | at least 45 deg | 55.8 | 53.2 | ss_cold, 20 MS/s | schematic | `ota_loop` |
+| `bias_startup` | at most 2 us | 0.0975 | 0.151 | ss_hot | schematic | `bias_startup` |
+| `threshold_n5` | -40 to 40 mV | -8.26 | -8.26 | tt, 3sigma of 30 samples | schematic | `subadc_mc` |
+| `threshold_n3` | -40 to 40 mV | -8.39 | -8.39 | tt, 3sigma of 30 samples | schematic | `subadc_mc` |
+| `threshold_n1` | -40 to 40 mV | -8.04 | -8.04 | tt, 3sigma of 30 samples | schematic | `subadc_mc` |
+| `threshold_p1` | -40 to 40 mV | -8.16 | -8.16 | tt, 3sigma of 30 samples | schematic | `subadc_mc` |
+| `threshold_p3` | -40 to 40 mV | -8.44 | -8.44 | tt, 3sigma of 30 samples | schematic | `subadc_mc` |
+| `threshold_p5` | -40 to 40 mV | 10.1 | 10.1 | tt, 3sigma of 30 samples | schematic | `subadc_mc` |
+| `sampled_sfdr` | at least 62 dBc | 70.7 | 64.2 | ss_cold, 20 MS/s | extracted core | `sfdr` |
+| `power` | at most 3 mW | 1.50 | 1.50 | tt, 20 MS/s | extracted core | `stage_power` |
+| `power_idle` | at most 0.9 mW | 0.522 | 0.522 | tt, 5 MS/s | extracted core | `stage_power` |
+| `dnl_trimmed` | at most 0.5 LSB | 0.195 | 0.225 | ss_hot | model | `model` |
+| `inl_trimmed` (stretch) | at most 0.75 LSB | 0.167 | 0.201 | ff_hot | model | `model` |
+| `sndr_nyquist` (stretch) | at least 53 dB | 53.8 | 53.4 | ff_hot | model | `model` |
+| `model_agreement` | at most 1 mV | 0.484 | 0.484 | tt | model and extracted core | `model_match` |
+| `logic_bench` | at most 0 |  | 0 | no process corner | model and RTL | `logic_sim` |
+| `logic_checks` | at least 1000 |  | 327663 | no process corner | model and RTL | `logic_sim` |
+| `logic_reset` | at most 0 |  | 0 | no process corner | RTL | `logic_reset` |
+| `logic_route` | at most 0 |  | 0 | no process corner | routed logic | `logic_flow` |
+| `logic_setup_slack` | at least 0 ns |  | 20.2 | no process corner | routed logic | `logic_flow` |
+| `logic_hold_slack` | at least 0 ns |  | 0.0854 | no process corner | routed logic | `logic_flow` |
+| `core_residue_error` | at most 2 mV | 0.614 | 1.14 | ff_hot, 5 MS/s | extracted core | `core_residue` |
 
-The drawn core itself (`signoff/mdac_core.toml`) passes DRC, LVS and its extraction (SIGNOFF PASS in the same run), and the row of the project's own
-`unit_cap_match` (`unit_caps`) gives 4.03 aF against 20 aF.
+The drawn core itself (`signoff/mdac_core.toml`) passes DRC, LVS and its extraction (SIGNOFF PASS in
+the same run), and its rows are the last of each table.
 
 The model's figures are the worst of 20 seeds of unit-capacitor mismatch with the noise draw on. Its
 OTA gain comes from the OTA schematic at each corner (75.4 dB at ff_hot to 82.9 dB at ss_cold), its
@@ -81,38 +86,44 @@ trims to corrections of zero, because the configuration offsets of the extracted
 
 Rows of the project's own:
 
-| Row | Limit | Worst | Where | Netlist | Status |
-|---|---|---|---|---|---|
-| warm_up (residue.warm_delta_mv) | at most 0.1 mV | 0.053 mV | ss_hot | extracted core | met |
-| reset_fraction (residue) | at most 0.05 | 0.024 | ss_cold | extracted core | met |
-| output_cm (residue) | at most 25 mV | 20.5 mV | ff_hot, idle | extracted core | met |
-| overrange_recovery (overrange) | at most 2 mV | 1.04 mV | tt | extracted core | met |
-| mode_recovery (mode_change) | at most 2 mV | 0.53 mV | tt | extracted core | met |
-| cfg_in_amplify (stage_ramp): cfg edges inside ph2 | 0 | 0 | every corner | extracted core | met |
-| unit_cap_match (unit_caps) | at most 20 aF | 4.03 aF | every corner | extracted core | met |
-| core_reset_fraction, core_output_cm (core_residue) | 0.05, 25 mV | 0.026 (ss_cold), 21.0 mV (ff_hot, idle) | | extracted core | met |
-| preamp_gain (comparator_gain) | at least 3 | 3.55 | ss_hot | schematic | met |
-| comparator_skew (comparator_skew) | at most 15 mV | 5.5 mV | ss_cold, idle | schematic | met |
-| comparator_bandwidth (comparator_gain) | at least 300 MHz | 403 MHz | ss_cold | schematic | met |
-| ota_dc_gain (ota_loop) | at least 72 dB | 73.7 dB | ff_hot, idle | schematic | met |
-| ota_bandwidth (ota_loop) | at least 70 MHz | 74.5 MHz | ss_hot | schematic | met |
-| ota_offset (ota_offset, 30 samples, 3 sigma, at the stage input) | +/-10 mV | 8.0 mV | tt | schematic | met |
-| ota_cm_error (ota_cm) | at most 25 mV | 21.8 mV | ss_cold | schematic | met |
-| ota_cm_recovery (ota_cm) | at most 100 mV | 90.8 mV | ff_hot | schematic | met |
-| boost_peak (sfdr) | at most 3.0 V | 2.80 V | ff_hot | extracted core | met |
-| phase_nonoverlap (phases) | at least 0.3 ns | 0.522 ns | ff_hot | extracted core | met |
-| phase_lead (phases) | at least 0.1 ns | 0.258 ns | ff_hot, idle | extracted core | met |
-| boot_turn_off (phases) | at most 0.5 V | 0.031 V | ss_hot, idle | extracted core | met |
-| threshold_*_idle (subadc_mc at 5 MS/s, 30 samples) | +/-40 mV | 8.1 mV | tt, +312.5 mV | schematic | met |
+| Row | Limit | Typical (tt) | Worst | Worst at | From | Bench |
+|---|---|---|---|---|---|---|
+| `warm_up` | at most 0.1 mV | 0.0083 | 0.0530 | ss_hot, 20 MS/s | extracted core | `residue` |
+| `reset_fraction` | at most 0.05 | 0.0070 | 0.0235 | ss_cold, 20 MS/s | extracted core | `residue` |
+| `output_cm` | at most 25 mV | 3.98 | 20.5 | ff_hot, 5 MS/s | extracted core | `residue` |
+| `overrange_recovery` | at most 2 mV | 1.04 | 1.04 | tt | extracted core | `overrange` |
+| `mode_recovery` | at most 2 mV | 0.526 | 0.526 | tt | extracted core | `mode_change` |
+| `cfg_in_amplify` | at most 0 | 0 | 0 | tt | extracted core | `stage_ramp` |
+| `preamp_gain` | at least 3 | 3.92 | 3.55 | ss_hot, 20 MS/s | schematic | `comparator_gain` |
+| `ota_dc_gain` | at least 72 dB | 80.7 | 73.7 | ff_hot, 5 MS/s | schematic | `ota_loop` |
+| `ota_cm_recovery` | at most 100 mV | 73.6 | 90.8 | ff_hot, 20 MS/s | schematic | `ota_cm` |
+| `boost_peak` | at most 3 V | 2.75 | 2.80 | ff_hot, 20 MS/s | extracted core | `sfdr` |
+| `comparator_skew` | at most 15 mV | 3.99 | 5.49 | ss_cold, 5 MS/s | schematic | `comparator_skew` |
+| `comparator_bandwidth` | at least 300 MHz | 836 | 403 | ss_cold, 20 MS/s | schematic | `comparator_gain` |
+| `phase_nonoverlap` | at least 0.3 ns | 0.653 | 0.522 | ff_hot, 20 MS/s | extracted core | `phases` |
+| `phase_lead` | at least 0.1 ns | 0.344 | 0.258 | ff_hot, 5 MS/s | extracted core | `phases` |
+| `boot_turn_off` | at most 0.5 V | -0.0774 | 0.0307 | ss_hot, 5 MS/s | extracted core | `phases` |
+| `ota_offset` | -10 to 10 mV | -8.03 | -8.03 | tt, 20 MS/s, 3sigma of 30 samples | schematic | `ota_offset` |
+| `ota_cm_error` | at most 25 mV | 14.4 | 21.8 | ss_cold, 20 MS/s | schematic | `ota_cm` |
+| `ota_bandwidth` | at least 70 MHz | 96.3 | 74.5 | ss_hot, 20 MS/s | schematic | `ota_loop` |
+| `threshold_n5_idle` | -40 to 40 mV | 6.97 | 6.97 | tt, 5 MS/s, 3sigma of 30 samples | schematic | `subadc_mc` |
+| `threshold_n3_idle` | -40 to 40 mV | -6.23 | -6.23 | tt, 5 MS/s, 3sigma of 30 samples | schematic | `subadc_mc` |
+| `threshold_n1_idle` | -40 to 40 mV | -6.21 | -6.21 | tt, 5 MS/s, 3sigma of 30 samples | schematic | `subadc_mc` |
+| `threshold_p1_idle` | -40 to 40 mV | -6.02 | -6.02 | tt, 5 MS/s, 3sigma of 30 samples | schematic | `subadc_mc` |
+| `threshold_p3_idle` | -40 to 40 mV | -6.82 | -6.82 | tt, 5 MS/s, 3sigma of 30 samples | schematic | `subadc_mc` |
+| `threshold_p5_idle` | -40 to 40 mV | -8.10 | -8.10 | tt, 5 MS/s, 3sigma of 30 samples | schematic | `subadc_mc` |
+| `unit_cap_match` | at most 20 aF | 4.03 | 4.03 | tt | extracted core | `unit_caps` |
+| `core_reset_fraction` | at most 0.05 | 0.0086 | 0.0261 | ss_cold, 20 MS/s | extracted core | `core_residue` |
+| `core_output_cm` | at most 25 mV | 4.87 | 21.0 | ff_hot, 5 MS/s | extracted core | `core_residue` |
 
 The residue held by the next stage is within 2.4 mV of the amplifier output at every corner
 (`next_stage_error_mv`, no row). `model_match` also gives the core's offsets in both modes at tt: a
 configuration's offset less the mean of the four moves by 0.013 mV between 20 and 5 MS/s, far under
 the 1.95 mV of a quarter LSB at the residue, so a change of `idle` needs no new trim run. Every open row
-stands in `signoff/pending` with its figure, together with the datasheet, which is not written yet.
+stands in `signoff/pending` with its figure, and no part of the specification is left unbuilt.
 Four faults are planted by `signoff run`: both Miller capacitors of the OTA at a fifth of their size fail
-`phase_margin`, the first-stage NMOS cascode gates on the sink bias net take the OTA gain to 24 to 38 dB
-and fail `dnl_trimmed`, a trim that subtracts the mean of configuration k alone fails `logic_bench`, and a
+`phase_margin` (42.1 degrees at ff_hot), the first-stage NMOS cascode gates on the sink bias net take the
+OTA gain of the model's OTA run to 35.0 to 38.3 dB and fail `dnl_trimmed`, a trim that subtracts the mean of configuration k alone fails `logic_bench`, and a
 unit capacitor of the array drawn 10% shorter fails `lvs` of the core. Under the cascode fault the model
 gave 1.72 to 2.98 LSB of DNL at the four corners, and 1.34 to 2.46 LSB with the noise draw off. All four were caught in the recorded run.
 
@@ -122,6 +133,16 @@ The plot is written by `python3 -m ingaro.demo --reuse build/signoff/ingaro/spec
 stage_sine runs at tt of the clean-clone sign-off run of commit 78f73b2, with the extracted core before the
 repair of the OTA's reset and CMFB: the stage code as D Vref/4, the residue held by the next stage, and
 the input reconstructed from both. It was not drawn again from the later runs.
+
+## Datasheet
+
+`doc/datasheet.rst` is the user guide of the stage, with its pins, operating conditions, electrical
+characteristics, modes, trim, known limits and area. Its two tables of rows
+(`doc/datasheet_tables.rst`) and its curves (`residue_corners.png`, `residue_waveform.png`,
+`model_linearity.png`, `model_spectrum.png` and `power.png` in `doc/`) are generated by
+`python3 -m ingaro.curves` (`make datasheet RUN="..."`) from the `spec/values.csv` and the run folders
+of a sign-off run, and each names that run. The layout pictures come from `make layout-plot` and
+`make logic-plot`. The committed ones come from the run that the Results section names.
 
 ## Benches
 
@@ -294,8 +315,9 @@ extracted wiring between its own plates, match within 4.0 aF (`unit_caps`, row `
 Each block's shortest bench was run once outside CI at the crossings that the specification's ranges
 allow: sf and fs at 1.2 V and 27 C, ss at 1.32 V and -40 C, ff at 1.08 V and 105 C, and tt with the
 resistors and capacitors at wcs and at bcs (`make crossed`, configuration `sweeps/crossed.toml`). Figures
-are from the schematic, runs of `signoff sim` at each corner. Every run below came before the repair of
-the OTA's first-stage reset and of its CMFB, and none was repeated after it.
+are from the schematic, runs of `signoff sim` at each corner. Every run in the table came before the
+repair of the OTA's first-stage reset and of its CMFB. Of them only `ota_loop` and `sfdr` at ff with
+1.08 V and 105 C were repeated after it, on commit f3b2d0a, as the last paragraph of this section gives.
 
 | Corner | bias_startup (us) | OTA gain, 20 / 5 MS/s (dB) | phase margin (deg) | CM phase margin (deg) | preamp gain | threshold shift under slope (mV) | shortest non-overlap (ns) | sampled SFDR (dBc) | boost peak (V) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -334,6 +356,12 @@ Two cases failed and one was mended:
 - At ff with 1.08 V and 105 C the OTA's gain falls to 69.2 dB in idle (68.7 and 66.5 dB at the ends of
   the output swing), under the 72 dB of `ota_dc_gain`, and the smallest Vgs of the sampling devices is
   1.590 V against the plan's 1.6 V. Both stand in `signoff/pending`.
+
+After the repair of the OTA, `signoff sim` of `ota_loop` and `sfdr` at that corner (commit f3b2d0a)
+gave an OTA gain of 72.8 dB at 20 MS/s and 69.2 dB in idle, 69.1 and 66.5 dB with the outputs at
++/-0.3 V, phase margins of 68.9 and 68.3 degrees and common-mode margins of 58.5 and 59.0 degrees
+(schematic), and on the extracted core a sampled SFDR of 79.7 dBc, a boost peak of 2.53 V and a
+smallest Vgs of 1.591 V. The repair moved neither shortfall.
 
 ## Area
 
