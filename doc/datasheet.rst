@@ -1,7 +1,7 @@
 Ingaro first pipeline stage
 ===========================
 
-.. |run| replace:: clean-clone sign-off run of commit 55ed03c
+.. |run| replace:: clean-clone sign-off run of commit d659cd0
 
 Ingaro is the first stage of a 9-bit pipelined ADC for the receive path of an industrial single-pair
 Ethernet PHY, on IHP SG13G2 at 1.2 V. It converts a differential input of 1.0 Vpp into a stage code from
@@ -94,12 +94,13 @@ The analog stage (``ingaro_stage``):
    * - ``cfg0`` ... ``cfg3``
      - in
      - CMOS, one-hot
-     - from ``ingaro_logic`` through kit buffers (sg13g2_buf_1); unit k is the feedback capacitor
+     - from ``ingaro_logic``, through one sg13g2_buf_1 each in every bench, into the decoder; unit k is
+       the feedback capacitor
    * - ``ph1``, ``ph2``
      - out
      - CMOS
-     - track and amplify phases; ``ph1`` clocks ``ingaro_logic``, ``ph2`` falling ends the next stage's
-       sampling
+     - track and amplify phases; ``ph1`` clocks ``ingaro_logic``, and ``ph2`` falling opens the next
+       stage's bottom plates
    * - ``outp``, ``outn``
      - out
      - 0.6 V common mode, +/-0.5 V differential
@@ -171,7 +172,7 @@ Operating conditions
      - -0.5 to +0.5 V differential (1.0 Vpp); 9-bit LSB 1.953 mV at the input, 7.8 mV at the residue
    * - Overrange
      - 1.1 times full scale: the boosted gate then peaks at 2.80 V at ff_hot (row ``boost_peak``,
-       3.0 V allowed, 3.3 V rating), and after four conversions held there the residue is back within
+       extracted core, 3.0 V allowed, 3.3 V rating), and after four conversions held there the residue is back within
        1.04 mV from the second conversion (row ``overrange_recovery``, tt)
 
 The comparator thresholds are +/-62.5, +/-187.5 and +/-312.5 mV differential, taken from the ladder.
@@ -186,7 +187,10 @@ worst figure is the one nearest the limit over the four corners and both modes, 
 is the worse of the two modes at tt. Rows taken from 30 mismatch samples give 3 sigma about the mean.
 A stretch row is printed and gates nothing. The model's rows are the worst of 20 seeds of
 unit-capacitor mismatch with a noise draw. DNL is taken from the 9-bit code and INL and SNDR from the
-11-bit word.
+11-bit word. The From column names the netlist that each bench simulates. The run's own table writes
+"schematic" for every row of the stage's configuration, the extracted core's included. In the run,
+every bench that the column calls extracted core simulated the extracted ``mdac_core`` with its 790
+wiring capacitors.
 
 .. include:: datasheet_tables.rst
 
@@ -327,7 +331,7 @@ Known limits
 
 Tones at fs/4 and fs/2
    A tone within fs/16384 of fs/4 or fs/2 is coherent with the swap, so its mean in each configuration
-   is taken for an offset and trimmed away. In ``make model-tone`` on commit f3b2d0a (model, nominal
+   is taken for an offset and trimmed away. In ``make model-tone`` on a clean clone of commit d659cd0 (model, nominal
    stage with configuration offsets of 0.75, -0.5, 0.25 and -1.0 LSB), a trim run on the calibration
    sine gave corrections of 3, -2, 2 and -4 quarter LSB and an SNDR of 54.24 dB, and a trim run on a
    tone at fs/4 gave -101, 11, 107 and -17 quarter LSB and 18.71 dB. Never trim on such a tone.
@@ -377,7 +381,7 @@ Area
      - 30600
      - ``cell_area_um2`` of ``logic_flow``
 
-Device area of each leaf cell from its netlist (``make area`` on commit f3b2d0a): gate area W L of
+Device area of each leaf cell from its netlist (``make area`` on a clean clone of commit d659cd0): gate area W L of
 every MOS device, plate area of every MIM capacitor and resistor, and the footprint of every kit
 standard cell. Wiring, spacing and wells are not counted.
 
@@ -416,6 +420,9 @@ standard cell. Wiring, spacing and wells are not counted.
      - 621
 
 The two bootstrapped switches hold most of the stage's device area in their boot capacitors.
+
+The pictures of the drawn core and of the routed logic below are drawn with KLayout by ``make
+layout-plot`` and ``make logic-plot`` from the GDS files that the |run| built.
 
 .. image:: mdac_core_layout.png
    :alt: Layout of the MDAC core

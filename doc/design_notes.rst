@@ -585,3 +585,15 @@ Gear at a relaxed tolerance inflated the ramp error
    0.269 and 0.258 LSB at the same two tolerances, so most of the difference came from the integration,
    not from the stage. The row now reads the trapezoidal run.
 
+
+Datasheet
+---------
+
+Drawing step failed on the sign-off run's own figures
+   In the clean-clone run of commit 55ed03c both configurations ended in SIGNOFF PASS, but the step of
+   ``.ci/run`` that draws the datasheet's tables failed, so the run exited with 1. The step refused every
+   row of the extracted core, because it checked the source of each row against the netlist column of
+   ``spec/values.csv``, and that column reads schematic for every bench of a models configuration, the
+   extracted core's included. The same file also writes the place of a mismatch row as "tt, 3sigma of 30
+   samples", which the step read as a corner named "tt,". The source of each bench is now named in
+   ``ingaro/curves.py`` alone, the place is split at its comma, and the tests hold both forms.

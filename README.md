@@ -32,7 +32,7 @@ stage into a converter.
 ## Results
 
 Figures from the `signoff run` of both configurations that `.ci/run` made on a clean clone of commit
-55ed03c on this machine (Intel Xeon processor at 2.0 GHz, 8 cores), over the corners of
+d659cd0 on this machine (Intel Xeon processor at 2.0 GHz, 8 cores), over the corners of
 `signoff/ingaro.limits.toml`: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C) and
 ff_hot (1.32 V, 105 C). Both configurations ended in SIGNOFF PASS. The tables are printed by
 `python3 -m ingaro.curves --markdown` from that run's `spec/values.csv`, the same lines as the
@@ -40,7 +40,10 @@ datasheet's tables. The worst figure is the one nearest the limit over the corne
 typical one the worse of the two modes at tt, and the From column says whether a figure comes from the
 model, from a bench that simulates the extracted MDAC core (with the other blocks on their schematics)
 or from schematics only. Every row below was met. Each run of `signoff run` leaves its own table in
-`build/signoff/NAME/spec/table.md`.
+`build/signoff/NAME/spec/table.md`. That table and `spec/values.csv` write "schematic" for every row of
+`signoff/ingaro.toml`, whose kind is models, the benches on the extracted core included, so the From
+column is the project's own. In that run the `cells.spice` of every bench that the column calls
+extracted core holds the extracted `mdac_core` with its 790 wiring capacitors.
 
 | Row | Limit | Typical (tt) | Worst | Worst at | From | Bench |
 |---|---|---|---|---|---|---|
@@ -365,7 +368,7 @@ smallest Vgs of 1.591 V. The repair moved neither shortfall.
 
 ## Area
 
-Device area of each leaf cell from its netlist (`make area`, run on commit f3b2d0a): gate area W L of every MOS device, plate
+Device area of each leaf cell from its netlist (`make area`, run on a clean clone of commit d659cd0): gate area W L of every MOS device, plate
 area of every MIM capacitor and resistor, and the footprint of every kit standard cell. Wiring, spacing
 and wells are not counted, so the drawn cells will be larger.
 
@@ -384,7 +387,7 @@ and wells are not counted, so the drawn cells will be larger.
 The two bootstrapped switches take about 0.045 mm2 of MIM capacitors, most of the stage's device area.
 The drawn MDAC core (OTA, array with its dummy ring, switches and their wiring) takes 33835 um2, 16 times
 the device area of its three leaves. The routed stage logic takes a die of 95995 um2 with 30600 um2 of
-standard cells (`die_area_um2` and `cell_area_um2` of `logic_flow`), larger than the drawn core, because
+standard cells (`die_area_um2` and `cell_area_um2` of `logic_flow` in the run of d659cd0), larger than the drawn core, because
 the flow places it at 35% utilization.
 
 ## Getting started
@@ -446,32 +449,33 @@ Other targets:
 
 ## Simulation time
 
-The clean-clone run of `.ci/run` of commit d73f57d took 71.7 minutes of wall time and 424
+The clean-clone run of `.ci/run` of commit d659cd0 took 56.9 minutes of wall time and 399
 CPU-minutes (user and system time of the whole run) on this machine, an Intel Xeon processor at 2.0 GHz
-with 8 cores, with an empty HOME. It ran while four `stage_ramp` runs of the next commit shared the cores
-for 32 minutes, so its wall time is longer than the run alone would take. An earlier clean-clone run of
-commit 78f73b2, without the model, the logic and the repaired OTA, took 179 CPU-minutes and 23.4
-minutes on a faster machine, and the same commit took 328 CPU-minutes and 43 minutes on a 2.0 GHz
-machine of the same kind, so CPU times are compared here only within one run. On a machine of 2 cores
-the run would take about 212 minutes, an estimate from the CPU time that was not run, which is over
-CI's 120 minutes and stands in `signoff/pending` (`ci_time`). Part of the rise over the earlier run is
-the repaired CMFB, whose larger capacitors made a residue run about 20% longer.
+with 8 cores, with an empty HOME and no other run on the cores. It exited with 0. The run before it, of
+commit 55ed03c, gave the same `spec/values.csv` in both configurations and took 60.3 minutes and 424
+CPU-minutes, but exited with 1 because its step that draws the datasheet failed (design notes,
+Datasheet). An earlier clean-clone run of commit 78f73b2, without the model, the logic and the repaired
+OTA, took 179 CPU-minutes and 23.4 minutes on a faster machine, and the same commit took 328
+CPU-minutes and 43 minutes on a 2.0 GHz machine of the same kind, so CPU times are compared here only
+within one run. On a machine of 2 cores the run would take about 200 minutes, an estimate from the CPU
+time that was not run, which is over CI's 120 minutes and stands in `signoff/pending` (`ci_time`).
 
-The new parts cost, in CPU time of that run:
+The model, the logic and the flow cost, in CPU time of the run of d659cd0:
 
 | Bench | CPU time |
 |---|---|
-| `model`, four corners | 781 s (13.0 minutes) of ngspice and model runs |
-| `model` under the planted fault `cascode_bias`, four corners | 587 s (9.8 minutes) |
-| `model_match` at tt | 661 s (11.0 minutes) |
-| `logic_flow` | 815 s (13.6 minutes), from the flow's own logs |
+| `model`, four corners | 688 s (11.5 minutes) of ngspice and model runs |
+| `model` under the planted fault `cascode_bias`, four corners | 636 s (10.6 minutes) |
+| `model_match` at tt | 540 s (9.0 minutes) |
+| `logic_flow` | 671 s (11.2 minutes), from the flow's own logs |
 | `logic_sim`, `logic_reset`, the fault `trim_mean` | under 1 minute, with the fault's rebuild of the bench |
 
-Together they add 12.9% to the CPU time of the rest of the run. A `model` run takes about three
+Together they add about 12% to the CPU time of the rest of the run. A `model` run takes about three
 CPU-minutes a corner, most of it in the extracted core's ten conversions of warm-up and four at zero
-input (about 100 s) and the sub-ADC's threshold search (about 64 s); the 40 model runs of 20 seeds take
-12 s. `model_match` spends about 600 s in its 78-conversion core run over the ramp and 100 s in its
-core run at 5 MS/s. Detailed routing takes most of the flow.
+input (about 100 s) and the sub-ADC's threshold search (about 50 s); the 40 model runs of 20 seeds take
+12 s. `model_match` spends 437 s in its 78-conversion core run over the ramp and 88 s in its core run at
+5 MS/s. Detailed routing takes most of the flow. Drawing the datasheet's tables
+and curves at the end of the run takes under a minute.
 
 A whole-stage conversion at 20 MS/s took about 7 s of one core while eight runs shared the cores, so a
 `stage_ramp` run of 75 conversions (10 of warm-up) takes about 9 to 16 minutes. A core conversion took
