@@ -306,7 +306,8 @@ configuration (819 us at 20 MS/s). At its end the corrections become
     c_k = round((4 acc_k - (acc_0 + acc_1 + acc_2 + acc_3)) / 4096)
 
 in quarter LSB, the mean of configuration k less the mean of all four. Runs follow one another while
-both inputs stay high. A run cut short by either input changes nothing, and the corrections are zero
+both inputs stay high. A run cut short by either input, or by a break in the rotation, changes nothing,
+and the corrections are zero
 after reset and held while ``trim_en`` is low. Hold ``trim_en`` low in normal reception. If you hold
 ``swap_en`` low instead, configuration 0 stays in place, its offset is a constant that causes no tone,
 and no trim run is taken.
@@ -331,8 +332,8 @@ Known limits
 
 Tones at fs/4 and fs/2
    A tone within fs/16384 of fs/4 or fs/2 is coherent with the swap, so its mean in each configuration
-   is taken for an offset and trimmed away. In ``make model-tone`` on a clean clone of commit d659cd0 (model, nominal
-   stage with configuration offsets of 0.75, -0.5, 0.25 and -1.0 LSB), a trim run on the calibration
+   is taken for an offset and trimmed away. In ``make model-tone`` on a clean clone of commit d659cd0
+   (model, nominal stage with configuration offsets of 0.75, -0.5, 0.25 and -1.0 LSB), a trim run on the calibration
    sine gave corrections of 3, -2, 2 and -4 quarter LSB and an SNDR of 54.24 dB, and a trim run on a
    tone at fs/4 gave -101, 11, 107 and -17 quarter LSB and 18.71 dB. Never trim on such a tone.
 
@@ -381,8 +382,8 @@ Area
      - 30600
      - ``cell_area_um2`` of ``logic_flow``
 
-Device area of each leaf cell from its netlist (``make area`` on a clean clone of commit d659cd0): gate area W L of
-every MOS device, plate area of every MIM capacitor and resistor, and the footprint of every kit
+Device area of each leaf cell from its netlist (``make area`` on a clean clone of commit d659cd0):
+gate area W L of every MOS device, plate area of every MIM capacitor and resistor, and the footprint of every kit
 standard cell. Wiring, spacing and wells are not counted.
 
 .. list-table::

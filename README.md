@@ -79,13 +79,11 @@ extracted core holds the extracted `mdac_core` with its 790 wiring capacitors.
 The drawn core itself (`signoff/mdac_core.toml`) passes DRC, LVS and its extraction (SIGNOFF PASS in
 the same run), and its rows are the last of each table.
 
-The model's figures are the worst of 20 seeds of unit-capacitor mismatch with the noise draw on. Its
-OTA gain comes from the OTA schematic at each corner (75.4 dB at ff_hot to 82.9 dB at ss_cold), its
-noise at the residue is an estimate of 0.93 to 1.26 mV rms (`.noise` of the OTA in amplify and kT/C),
-and with the noise draw off the worst DNL is 0.074 LSB (`dnl_quiet_lsb`). Every seed at every corner
-trims to corrections of zero, because the configuration offsets of the extracted core differ by at most
-0.095 mV (ss_hot), under an eighth of an LSB at the residue. The stretch SNDR row is met by 0.4 to
-0.9 dB, and the noise estimate sets most of that margin.
+The model's figures are the worst of 20 seeds of unit-capacitor mismatch with the noise draw on. The
+stretch SNDR row is met by 0.4 to 0.9 dB, and the noise estimate sets most of that margin. The figures
+of the same run that no row holds (the model's OTA gain, the spread of the configuration offsets, the
+noise estimate, the DNL with the noise draw off, the residue held by the next stage and the offsets'
+shift between the modes) are given once, in the datasheet under Electrical characteristics and Trim.
 
 Rows of the project's own:
 
@@ -119,14 +117,12 @@ Rows of the project's own:
 | `core_reset_fraction` | at most 0.05 | 0.0086 | 0.0261 | ss_cold, 20 MS/s | extracted core | `core_residue` |
 | `core_output_cm` | at most 25 mV | 4.87 | 21.0 | ff_hot, 5 MS/s | extracted core | `core_residue` |
 
-The residue held by the next stage is within 2.4 mV of the amplifier output at every corner
-(`next_stage_error_mv`, no row). `model_match` also gives the core's offsets in both modes at tt: a
-configuration's offset less the mean of the four moves by 0.013 mV between 20 and 5 MS/s, far under
-the 1.95 mV of a quarter LSB at the residue, so a change of `idle` needs no new trim run. Every open row
-stands in `signoff/pending` with its figure, and no part of the specification is left unbuilt.
+Every open row stands in `signoff/pending` with its figure, and no part of the specification is left
+unbuilt.
 Four faults are planted by `signoff run`: both Miller capacitors of the OTA at a fifth of their size fail
 `phase_margin` (42.1 degrees at ff_hot), the first-stage NMOS cascode gates on the sink bias net take the
-OTA gain of the model's OTA run to 35.0 to 38.3 dB and fail `dnl_trimmed`, a trim that subtracts the mean of configuration k alone fails `logic_bench`, and a
+OTA gain of the model's OTA run to 35.0 to 38.3 dB and fail `dnl_trimmed`, a trim that subtracts the
+mean of configuration k alone fails `logic_bench`, and a
 unit capacitor of the array drawn 10% shorter fails `lvs` of the core. Under the cascode fault the model
 gave 1.72 to 2.98 LSB of DNL at the four corners, and 1.34 to 2.46 LSB with the noise draw off. All four were caught in the recorded run.
 
@@ -181,38 +177,15 @@ the two rules gave 0.258 and 0.335 LSB, so the Gear figure carried more error of
 ## Trim logic
 
 `ingaro_logic` (`rtl/`) holds the swap sequencer, the thermometer encoder and the trim. Every register
-changes on the rising edge of ph1, and every register has a reset value.
-
-| Port | Direction | Function |
-|---|---|---|
-| `clk` | in | ph1 |
-| `rst_n` | in | asynchronous reset, active low |
-| `swap_en` | in | rotates the one-hot configuration once a conversion; low holds configuration 0 |
-| `trim_en` | in | takes trim runs while high, with `swap_en` high |
-| `t[5:0]` | in | comparator decisions of the conversion just sampled |
-| `b[6:0]` | in | the back end's code of the residue, L = 5 edges after the stage code is captured |
-| `cfg[3:0]` | out | one-hot configuration to the decoder; unit k is the feedback capacitor |
-| `code[2:0]` | out | stage code D1, the number of comparators tripped |
-| `out[10:0]` | out | output word in quarter LSB, 4 (64 D1 + b) - c_k, held within 0 to 2047 |
+changes on the rising edge of ph1, and every register has a reset value. Its ports, the back end's
+timing, the output word and the way to take a trim run are given once, in the datasheet's Pins and Trim
+sections.
 
 On the edge that captures D1 of a conversion, the logic also registers the configuration k of that
-conversion, before the sequencer advances it, and delays both by L edges. Your back end must hold `b` of
-that conversion on the bus from the L-th edge after the capture edge until the next one, which registers
-`out`. The 9-bit code is `out` rounded, (out + 2) >> 2. A 9-bit output alone would round each
-correction to a whole LSB, so the word keeps two fractional bits.
-
-A trim run takes 16384 conversions, 4096 in each configuration, and adds each `b` into one of four 19-bit
-accumulators. It begins while `trim_en` and `swap_en` are high at the next conversion of configuration
-0, so each configuration gets exactly 4096 codes. At the end of the run the corrections become
-c_k = round((4 acc_k - (acc_0 + acc_1 + acc_2 + acc_3)) / 4096) in quarter LSB, that is the mean of
-configuration k less the mean of all four. Runs follow one another while both inputs stay high. A run
-cut short by either input, or by a break in the rotation, changes nothing. The corrections are zero
-after reset and held while `trim_en` is low.
-
-Take the trim with a calibration input whose folded harmonics avoid fs/4 and fs/2, such as a -1 dBFS
-sine of an odd number of cycles in 16384 conversions (the model uses 1001), and hold `trim_en` low in
-normal reception. A tone within fs/16384 of fs/4 or fs/2 is coherent with the swap, so its mean in each
-configuration is taken for an offset and trimmed away.
+conversion, before the sequencer advances it, and delays both by L = 5 edges, so each `b` meets the D1
+and k of its own conversion. A trim run adds each `b` into one of four 19-bit accumulators and begins at
+the next conversion of configuration 0, so each configuration gets exactly 4096 codes. A run cut short
+by either input, or by a break in the rotation, changes nothing.
 
 ## Pipeline model
 
@@ -368,8 +341,8 @@ smallest Vgs of 1.591 V. The repair moved neither shortfall.
 
 ## Area
 
-Device area of each leaf cell from its netlist (`make area`, run on a clean clone of commit d659cd0): gate area W L of every MOS device, plate
-area of every MIM capacitor and resistor, and the footprint of every kit standard cell. Wiring, spacing
+Device area of each leaf cell from its netlist (`make area`, run on a clean clone of commit d659cd0):
+gate area W L of every MOS device, plate area of every MIM capacitor and resistor, and the footprint of every kit standard cell. Wiring, spacing
 and wells are not counted, so the drawn cells will be larger.
 
 | Cell | Device area (um2) |
@@ -387,8 +360,8 @@ and wells are not counted, so the drawn cells will be larger.
 The two bootstrapped switches take about 0.045 mm2 of MIM capacitors, most of the stage's device area.
 The drawn MDAC core (OTA, array with its dummy ring, switches and their wiring) takes 33835 um2, 16 times
 the device area of its three leaves. The routed stage logic takes a die of 95995 um2 with 30600 um2 of
-standard cells (`die_area_um2` and `cell_area_um2` of `logic_flow` in the run of d659cd0), larger than the drawn core, because
-the flow places it at 35% utilization.
+standard cells (`die_area_um2` and `cell_area_um2` of `logic_flow` in the run of d659cd0), larger
+than the drawn core, because the flow places it at 35% utilization.
 
 ## Getting started
 
