@@ -287,9 +287,9 @@ names another run.
      - moderate
      - The model is compiled once in the build, its core runs are counted in conversions, the 5 MS/s
        offsets are taken once at tt, and the README gives each recorded time with its processor.
-     - The CPU time of the clean-clone run and of each new bench, in the README: 399 CPU-minutes for
-       the run of d659cd0 on a 2.0 GHz machine, of which the model, its fault, ``model_match``, the flow
-       and the logic benches took about 43, about 12% of the rest. On 2 cores the run would take about 200
+     - The CPU time of the clean-clone run and of each new bench, in the README: 431 CPU-minutes for
+       the run of 5d173f8 on a 2.0 GHz machine, of which the model, its fault, ``model_match``, the flow
+       and the logic benches took about 47, about 12% of the rest. On 2 cores the run would take about 215
        minutes, over CI's 120, which stands open in ``signoff/pending`` (``ci_time``).
    * - 29
      - A 9-bit output rounds every correction to a whole LSB, so offsets under 0.5 LSB stay and leave a

@@ -422,32 +422,34 @@ Other targets:
 
 ## Simulation time
 
-The clean-clone run of `.ci/run` of commit d659cd0 took 56.9 minutes of wall time and 399
+The clean-clone run of `.ci/run` of commit 5d173f8 took 61.5 minutes of wall time and 431
 CPU-minutes (user and system time of the whole run) on this machine, an Intel Xeon processor at 2.0 GHz
-with 8 cores, with an empty HOME and no other run on the cores. It exited with 0. The run before it, of
-commit 55ed03c, gave the same `spec/values.csv` in both configurations and took 60.3 minutes and 424
-CPU-minutes, but exited with 1 because its step that draws the datasheet failed (design notes,
-Datasheet). An earlier clean-clone run of commit 78f73b2, without the model, the logic and the repaired
-OTA, took 179 CPU-minutes and 23.4 minutes on a faster machine, and the same commit took 328
-CPU-minutes and 43 minutes on a 2.0 GHz machine of the same kind, so CPU times are compared here only
-within one run. On a machine of 2 cores the run would take about 200 minutes, an estimate from the CPU
-time that was not run, which is over CI's 120 minutes and stands in `signoff/pending` (`ci_time`).
+with 8 cores, with an empty HOME and no other run on the cores. It exited with 0 and gave the same
+`spec/values.csv` in both configurations as the run of d659cd0 that the Results section names, which
+took 56.9 minutes and 399 CPU-minutes, so the same work cost 8% more CPU time in one run than in the
+other on this machine. The run of commit 55ed03c before them gave the same figures too, but exited with 1 because its
+step that draws the datasheet failed (design notes, Datasheet). An earlier clean-clone run of commit
+78f73b2, without the model, the logic and the repaired OTA, took 179 CPU-minutes and 23.4 minutes on a
+faster machine, and the same commit took 328 CPU-minutes and 43 minutes on a 2.0 GHz machine of the same
+kind, so CPU times are compared here only within one run. On a machine of 2 cores the run would take
+about 215 minutes, an estimate from the CPU time that was not run, which is over CI's 120 minutes and
+stands in `signoff/pending` (`ci_time`).
 
-The model, the logic and the flow cost, in CPU time of the run of d659cd0:
+The model, the logic and the flow cost, in CPU time of the run of 5d173f8:
 
 | Bench | CPU time |
 |---|---|
-| `model`, four corners | 688 s (11.5 minutes) of ngspice and model runs |
-| `model` under the planted fault `cascode_bias`, four corners | 636 s (10.6 minutes) |
-| `model_match` at tt | 540 s (9.0 minutes) |
-| `logic_flow` | 671 s (11.2 minutes), from the flow's own logs |
+| `model`, four corners | 680 s (11.3 minutes) of ngspice and model runs |
+| `model` under the planted fault `cascode_bias`, four corners | 719 s (12.0 minutes) |
+| `model_match` at tt | 639 s (10.7 minutes) |
+| `logic_flow` | 744 s (12.4 minutes), from the flow's own logs |
 | `logic_sim`, `logic_reset`, the fault `trim_mean` | under 1 minute, with the fault's rebuild of the bench |
 
 Together they add about 12% to the CPU time of the rest of the run. A `model` run takes about three
 CPU-minutes a corner, most of it in the extracted core's ten conversions of warm-up and four at zero
 input (about 100 s) and the sub-ADC's threshold search (about 50 s); the 40 model runs of 20 seeds take
-12 s. `model_match` spends 437 s in its 78-conversion core run over the ramp and 88 s in its core run at
-5 MS/s. Detailed routing takes most of the flow. Drawing the datasheet's tables
+10 to 11 s. `model_match` spends 515 s in its 78-conversion core run over the ramp and 110 s in its core
+run at 5 MS/s. Detailed routing takes most of the flow. Drawing the datasheet's tables
 and curves at the end of the run takes under a minute.
 
 A whole-stage conversion at 20 MS/s took about 7 s of one core while eight runs shared the cores, so a
