@@ -40,7 +40,14 @@ foreach ramp_time 10n 100u
   if step > 2n
     let step = 2n
   end
-  tran $&step $&stop uic
+
+  * Let the longest step grow to half the ramp, at most 20 ns. A longest step equal to the print step
+  * put 100000 points into the run after the 10 ns ramp and 52000 into the one after the 100 us ramp.
+  let longest = $ramp_time / 2
+  if longest > 20n
+    let longest = 20n
+  end
+  tran $&step $&stop 0 $&longest uic
   let t90 = 0.9 * $ramp_time
   let last = 0
   foreach meter vm0 vm1 vm2 vm3 vm4 vm5 vm6
@@ -55,6 +62,7 @@ foreach ramp_time 10n 100u
     echo "final current of $meter: $&final_ua uA"
   end
   let start = (last - t90) * 1e6
+  echo "start-up after the $ramp_time ramp: $&start us"
   if start > worst
     let worst = start
   end
