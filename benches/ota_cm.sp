@@ -65,10 +65,10 @@ Bdm dm 0 v = v(outp) - v(outn) - 4 * (v(inp) - v(inn))
 .csparam threshold = {vdd / 2}
 
 .save v(ph2) v(cm) v(dm)
-* Hold the longest step to 0.2 ns at 20 MS/s and 0.8 ns at 5 MS/s, where 0.2 ns gave the same
-* errors within 0.03 mV at tt in 1.8 times the time. It keeps the Gear rule of the configuration,
-* because the trapezoidal rule moved the common-mode error at ff_hot by 3 mV.
-.tran 0.2n {(warmup + conversions) * period + 1n} 0 {period / 250} uic
+* Hold the longest step to a hundredth of the period, 0.5 ns at 20 MS/s and 2 ns at 5 MS/s, as in
+* the residue bench. It keeps the Gear rule of the configuration, because the trapezoidal rule moved
+* the common-mode error at ff_hot by 3 mV.
+.tran 0.2n {(warmup + conversions) * period + 1n} 0 {period / 100} uic
 
 .include next_stage.sp
 

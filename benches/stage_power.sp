@@ -8,13 +8,13 @@ Binn inn_src 0 V = 0.6
 
 .save i(vdd) i(vrefp) i(vrefn) i(vlrefp) i(vlrefn) i(vcm)
 * tolerance, solver and integration rule of the whole-stage harness
-.tran 0.1n {(warmup + 16) * period} {warmup * period} 2n uic
+.tran 0.1n {(warmup + 8) * period} {warmup * period} 2n uic
 
 .csparam supply_v = vdd
 .csparam from_t = {warmup * period}
-.csparam to_t = {(warmup + 16) * period}
+.csparam to_t = {(warmup + 8) * period}
 
-* supply and every reference source over 16 whole conversions
+* supply and every reference source over 8 whole conversions, two turns of the swap
 .control
 set num_threads=1
 run
