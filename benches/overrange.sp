@@ -23,7 +23,8 @@ Core overrange recovery
 * with the Gear rule to 0.90 mV
 .option rshunt=1e12 method=trap
 .save v(ph2) v(vin_d) v(next_p) v(next_n) v(code2) v(code1) v(code0) v(cfg0) v(cfg1) v(cfg2) v(cfg3) v(outp) v(outn)
-.tran 0.1n {(warmup + 25) * period + 5n} {(warmup - 6) * period} 0.5n uic
+* step at most 1 ns, as the residue bench does at 20 MS/s
+.tran 0.1n {(warmup + 25) * period + 5n} {(warmup - 6) * period} 1n uic
 
 .control
 set num_threads=1
