@@ -6,12 +6,13 @@ Core mode change
 .param idle_a = 1
 .param idle_b = 0
 .param rest = 1
-.param first = 16
+.param first = 12
 .param second = 32
 .param period = {period_b}
 
-* 5 MS/s at quarter bias from power-up, then 20 MS/s, then 5 MS/s again. Every group of eight
-* conversions holds four at zero input, one a configuration, and four at +/-0.49 V of residue.
+* 5 MS/s at quarter bias from power-up for the 12 conversions of warm-up of the residue bench, then
+* 20 MS/s, then 5 MS/s again. Every group of eight conversions holds four at zero input, one a
+* configuration, and four at +/-0.49 V of residue.
 .func odd(n) {n - 2 * floor(n / 2)}
 .func active(m) {m - 8 * floor(m / 8) >= 4}
 .func dval(m) {0}
@@ -22,7 +23,8 @@ Core mode change
 * with the Gear rule to 0.58 mV
 .option rshunt=1e12 method=trap
 .save v(ph2) v(vin_d) v(next_p) v(next_n) v(code2) v(code1) v(code0) v(cfg0) v(cfg1) v(cfg2) v(cfg3) v(outp) v(outn) v(idle)
-.tran 0.1n {t2 + 32 * period_a + 5n} {t1 - 4 * period_a} 0.5n uic
+* Step at most 1 ns, as the residue bench does at 20 MS/s and half of its step at 5 MS/s.
+.tran 0.1n {t2 + 32 * period_a + 5n} {t1 - 4 * period_a} 1n uic
 
 .control
 set num_threads=1
