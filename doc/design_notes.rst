@@ -579,6 +579,136 @@ CI over its time budget
       sets the whole-stage options once in the harness and gave the same figures, 179 CPU-minutes and
       23.4 minutes.
 
+CI over the budget of a machine of 2 cores
+   The clean-clone run of ``.ci/run`` of commit 5d173f8 took 431 CPU-minutes, and CI on a machine of
+   2 cores of the same speed needs at most 200. The CPU time of every process of the clean-clone run of
+   e32c8c7 was read every 3 s while other runs shared the 8 cores, which gives each bench's own cost
+   (seconds of CPU, all runs of the bench, that run):
+
+   ======================  ======  ==========================================================
+   Bench                   Runs    CPU time (s)
+   ======================  ======  ==========================================================
+   ``stage_ramp``          4       3832
+   ``sfdr``                4       2688
+   ``subadc_mc``           60      1962 for the 30 samples at 20 MS/s, about 30 s a sample in idle
+   ``phases``              8       2032
+   ``residue``             8       2020
+   ``ota_cm``              8       1808
+   ``comparator_skew``     8       1011
+   ``stage_sine``          1       937
+   ``stage_power``         2       774
+   ``mode_change``         1       717
+   ``model``               4       710
+   ``bias_startup``        4       561
+   ``model_match``         1       557
+   ``overrange``           1       210
+   ``comparator_gain``     8       120
+   ``ota_offset``          60      93
+   ``ota_loop``            8       53
+   ======================  ======  ==========================================================
+
+   The core's configuration and the faults had not run when the profile was read; by the clean-clone
+   run of 5d173f8 the flow takes 744 s and the model under ``cascode_bias`` 719 s.
+
+   Under that load one run of a bench took up to 20% more CPU time than the same run with fewer runs
+   beside it, so the changes below are judged by runs made side by side and by the time points that
+   ngspice accepted, and every figure by its move against a tenth of its row's margin (the distance
+   from the worst figure over the corners to the limit). The figures are from scratch runs of
+   ``signoff sim``, one bench at one corner, on the extracted core unless the bench runs schematics,
+   and each figure before a change is that of the profiled run at the same corner, except those of
+   ``core_residue``, which are from the clean-clone run of d659cd0 (the same as 5d173f8).
+
+   - ``core_residue`` ran the 28 conversions of ``residue``. Its row needs the whole output range,
+     both signs and every configuration, so it now runs the codes -3, -1, +1 and +3 in the four
+     configurations, with the signs and steps of ``residue`` (16 conversions, 33 periods of simulated
+     time against 45). Its worst figures over the corners moved from 1.14 to 1.148 mV
+     (``core_residue_error``, ff_hot at 5 MS/s), from 0.0261 to 0.0250 (``core_reset_fraction``,
+     ss_cold at 20 MS/s) and from 21.0 to 20.7 mV (``core_output_cm``, ff_hot at 5 MS/s), and the
+     typical ones from 0.614 to 0.606 mV, 0.0086 to 0.0086 and 4.87 to 4.84 mV. The eight runs took
+     2126 s of CPU under a load of 15 runs on the 8 cores, and a run of the earlier deck takes about
+     1.4 times as long as the new one by its simulated time and time points.
+   - The residue benches step at most 1 ns at 20 MS/s, where they stepped 0.5 ns. In ``residue`` this
+     took 210 s of CPU at tt against 246 s for the same deck with 0.5 ns run beside it, with 21% fewer
+     time points, and moved the figures as the table below gives. A 4 ns step at 5 MS/s moved the idle
+     error by at most 0.007 mV, but it stopped the core bench at ss_cold (below), so idle keeps 2 ns.
+   - ``bias_startup`` stepped at most its print step, 50 ps over the 5 us after the 10 ns ramp and
+     2 ns over the 105 us of the slow ramp, 150000 time points in all. The longest step is now half the
+     ramp and at most 20 ns. A corner took 8 to 9 s of CPU against 131 to 148 s, and ``start_us`` moved
+     from 0.0975, 0.1161, 0.1511 and 0.0888 us to 0.0937, 0.1121, 0.1472 and 0.0891 us at tt,
+     ss_cold, ss_hot and ff_hot, against a tenth of its margin of 0.185 us.
+   - ``stage_power`` averages 8 conversions, two turns of the swap, where it averaged 16. At tt it
+     gave 1.4998 mW at 20 MS/s against 1.4989 mW in 260 s of CPU against 354 s, and 0.52187 mW at
+     5 MS/s as before in 284 s against 420 s.
+   - ``overrange`` steps at most 1 ns too, where it stepped 0.5 ns: 1.058 mV at tt against 1.039 mV
+     (a tenth of the margin of ``overrange_recovery`` is 0.096 mV), 194 s of CPU against 210 s, with
+     21% fewer time points.
+   - ``mode_change`` warms up for the 12 idle conversions of the residue bench, where it took 16, and
+     steps at most 1 ns, where it stepped 0.5 ns in both modes: 0.536 mV at tt against 0.526 mV (a
+     tenth of the margin of ``mode_recovery`` is 0.147 mV), 0.525 mV in idle against 0.524 mV, in
+     532 s of CPU against 717 s.
+   - ``ota_cm`` (schematic) stepped at most a 250th of the period, and now a hundredth, 0.5 ns at
+     20 MS/s and 2 ns at 5 MS/s. Its eight runs took 1372 s of CPU against 1808 s, and its figures
+     moved as the second table below gives.
+
+   ``residue`` at 20 MS/s before and after the change of step, each figure with a tenth of its row's
+   margin:
+
+   ========  ==================  ==================  ==================  ==================
+   Corner    ``error_mv``        ``warm_delta_mv``   ``reset_fraction``  ``output_cm_mv``
+   ========  ==================  ==================  ==================  ==================
+   tt        0.655 to 0.651      0.0083 to 0.0064    0.0070 to 0.0069    3.91 to 3.96
+   ss_cold   0.571 to 0.599      0.0053 to 0.0042    0.0235 to 0.0241    13.78 to 13.83
+   ss_hot    0.678 to 0.639      0.0530 to 0.0495    0.0026 to 0.0021    6.32 to 6.31
+   ff_hot    1.131 to 1.081      0.0004 to 0.0015    0.0089 to 0.0094    15.78 to 15.75
+   Tenth     0.087               0.0047              0.0027              0.45
+   ========  ==================  ==================  ==================  ==================
+
+   ``ota_cm`` before and after, 20 MS/s and 5 MS/s, against a tenth of the margins of ``ota_cm_error``
+   (0.32 mV) and ``ota_cm_recovery`` (0.92 mV):
+
+   ========  ==============================  ==============================
+   Corner    ``cm_error_mv``                 ``cm_recovery_mv``
+   ========  ==============================  ==============================
+   tt        14.44 to 14.29, 10.08 to 10.07  73.60 to 73.60, 72.55 to 72.54
+   ss_cold   21.82 to 21.86, 18.80 to 18.73  54.86 to 54.86, 54.54 to 54.44
+   ss_hot    13.41 to 13.39, 10.73 to 10.74  51.28 to 51.29, 51.24 to 51.25
+   ff_hot    0.57 to 0.61, 8.30 to 8.31      90.79 to 91.02, 87.42 to 87.41
+   ========  ==============================  ==============================
+
+   Three trials were not kept. ``phases`` with four conversions of warm-up at 20 MS/s, where it takes
+   eight, took 190 s of CPU against 255 s at tt and kept its edges within 6 ps, but the gate drive at
+   ph2 fell from -0.077 to -0.136 V at tt and from -0.150 to -0.217 V at ss_cold, more than the
+   0.047 V that is a tenth of the margin of ``boot_turn_off``. ``stage_ramp`` at a relative tolerance of 1e-2 had taken
+   960 s of CPU at tt and at ss_cold when it was stopped before its end, more than the whole run at
+   3e-3 took in the profiled run (936 s), so most of its time points are set by the switching edges and
+   not by the tolerance. ``subadc_mc`` with the trapezoidal rule and KLU had taken over 120 s for one
+   sample when it was stopped, against 59 s with Gear and Sparse. A sample spends 50 of its 59 s in
+   the evaluation of the devices, over 11849 Newton iterations at 3360 time points, 949 of them
+   rejected.
+
+   With these changes the estimate for the whole of ``.ci/run``, from the profiled run and the runs
+   above, is 390 to 400 CPU-minutes against about 440 for the profiled run, faults included. The
+   benches that no change here reached (``stage_ramp``, ``stage_sine``, ``subadc_mc``, ``phases``,
+   ``comparator_skew``, ``sfdr`` and the model's benches) take about 300 of them, so the run is still
+   over the 200 CPU-minutes of a machine of 2 cores, and ``ci_time`` stays open.
+
+Core bench stopped in idle with a 4 ns step
+   With a longest step of 4 ns at 5 MS/s, ``core_residue`` at ss_cold (scratch run, extracted core) stopped with a time step too small
+   at ``clk`` 5.41 us into the run, just after a clock edge, while ``residue`` with the same step ran at
+   every corner. The residue benches keep 2 ns at 5 MS/s, which ran at every corner in both
+   configurations.
+
+Full-scale input step left on the output after ph1
+   In a scratch run on the extracted core, a first shorter pattern of ``core_residue`` put +0.4975 and -0.4975 V at the input in turn (codes +3
+   and -3 at +/-0.49 V of residue). At ss_cold at 20 MS/s the differential output 0.2 ns before ph2
+   rose was then 27 to 29 mV, 5.5 to 6.0% of the residue before it, and ``core_reset_fraction`` read
+   0.0597 against its 0.05. The output at that instant follows the step of the input, not the residue
+   before: after a conversion at the same input it was 0.43 mV with 0.49 V of residue before, after a
+   0.625 V step 21 mV and after a 0.245 V step 10 mV. The residue error of the same run was 0.68 mV. The
+   row is held with the input steps of ``residue`` (at most 0.25 V from one conversion to the next),
+   and no row holds the output at the end of ph1 after a full-scale input step, which a sine near
+   Nyquist makes.
+
 Gear at a relaxed tolerance inflated the ramp error
    With the Gear rule at a relative tolerance of 3e-3, ``stage_ramp`` gave 0.397 LSB at ss_hot, the
    worst ``function`` figure of the earlier runs; at 1e-3 it gave 0.335 LSB. The trapezoidal rule gave
