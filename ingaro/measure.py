@@ -119,21 +119,58 @@ def sfdr_dbc(values):
     return float(10 * np.log10(power[carrier] / max(spurs.max(), power[carrier] * 1e-30)))
 
 
-def residue_error_mv(vin, code, config, residue, vref=VREF):
-    """Largest |residue - zero-input residue of its configuration - (4 Vin - D Vref)|, in mV."""
+def linear_difference_rms(values, reference):
+    """Rms of values less the straight-line fit of them on reference."""
+    values, reference = (np.asarray(part, dtype=float) for part in (values, reference))
+    if values.shape != reference.shape or values.ndim != 1 or values.size < 3:
+        raise MeasureError(f"{values.size} values against {reference.size} reference values")
+    if not (np.all(np.isfinite(values)) and np.all(np.isfinite(reference))):
+        raise MeasureError("a value or reference value is not finite")
+    basis = np.column_stack([reference, np.ones(reference.size)])
+    weights, *_ = np.linalg.lstsq(basis, values, rcond=None)
+    return float(np.sqrt(np.mean((values - basis @ weights) ** 2)))
+
+
+def residue_errors(vin, code, config, residue, vref=VREF):
+    """Error, ideal residue and stage code D of each conversion away from zero input, after removing
+    the mean zero-input residue of its configuration."""
     vin, code, config, residue = (np.asarray(part, dtype=float) for part in (vin, code, config, residue))
+    if not vin.shape == code.shape == config.shape == residue.shape or vin.ndim != 1:
+        raise MeasureError(f"{vin.size} inputs, {code.size} codes, {config.size} configurations and {residue.size} residues")
+    if not all(np.all(np.isfinite(part)) for part in (vin, code, config, residue)):
+        raise MeasureError("an input, code, configuration or residue is not finite")
     zero = np.abs(vin) < 1e-6
-    errors = []
-    for index in np.nonzero(~zero)[0]:
+    moving = np.nonzero(~zero)[0]
+    if moving.size == 0:
+        raise MeasureError("no conversion away from zero input")
+    errors = np.empty(moving.size)
+    for position, index in enumerate(moving):
         same = zero & (config == config[index])
         if not same.any():
             raise MeasureError(f"configuration {config[index]:g} has no zero-input conversion")
-        offset = residue[same].mean()
-        ideal = 4 * vin[index] - (code[index] - 3) * vref
-        errors.append(residue[index] - offset - ideal)
-    if not errors:
-        raise MeasureError("no conversion away from zero input")
+        errors[position] = residue[index] - residue[same].mean() - (4 * vin[index] - (code[index] - 3) * vref)
+    ideal = 4 * vin[moving] - (code[moving] - 3) * vref
+    return errors, ideal, code[moving] - 3
+
+
+def residue_error_mv(vin, code, config, residue, vref=VREF):
+    """Largest |residue - zero-input residue of its configuration - (4 Vin - D Vref)|, in mV."""
+    errors, _, _ = residue_errors(vin, code, config, residue, vref)
     return float(np.max(np.abs(errors)) * 1e3)
+
+
+def level_fit(vin, code, config, residue, vref=VREF):
+    """Least-squares fit of the residue error to a + g * ideal residue + s * D.
+
+    Returns a, g and s (V, relative, V per step of D) and the rms left over, in V. s is the level error
+    of the DAC and g the gain error of the residue."""
+    errors, ideal, steps = residue_errors(vin, code, config, residue, vref)
+    basis = np.column_stack([np.ones(errors.size), ideal, steps])
+    if errors.size < 4 or np.linalg.matrix_rank(basis) < 3:
+        raise MeasureError(f"{errors.size} conversions with {np.unique(steps).size} codes can't separate the gain from the levels")
+    weights, *_ = np.linalg.lstsq(basis, errors, rcond=None)
+    left = errors - basis @ weights
+    return float(weights[0]), float(weights[1]), float(weights[2]), float(np.sqrt(np.mean(left ** 2)))
 
 
 def one_hot(bits):

@@ -118,6 +118,12 @@ def residue(folder):
     print(f"error_mv = {measure.residue_error_mv(*parts, record['output'][window]):.4f}")
     print(f"next_stage_error_mv = {measure.residue_error_mv(*parts, record['residue'][window]):.4f}")
 
+    # split the error into the residue's gain and the DAC's level for each step of D
+    _, gain, slope, left = measure.level_fit(*parts, record["output"][window])
+    print(f"dac_slope_mv = {slope * 1e3:.4f}")
+    print(f"gain_error_pct = {gain * 100:.4f}")
+    print(f"fit_rms_mv = {left * 1e3:.4f}")
+
     # what the reset leaves of the residue before, and the common mode at the end of amplify
     judged = np.arange(record["end"].size)[window]
     if judged[0] < 1:
@@ -176,20 +182,95 @@ def mode_change(folder, settle=RECOVERY):
     print(f"error_mv = {worst:.4f}")
 
 
+# Amplify drives every bottom plate, so the MDAC transfers only the differential top-plate charge fixed
+# when ph1e opens the top plates. The bottom plates track the input until ph1 falls, and the top plates
+# follow them through the units once open, so the voltage across the units drifts by the top plates'
+# parasitic share of that motion, which the OTA's input devices make nonlinear. The sampled value is
+# therefore read 0.1 ns after ph1e falls, when ph1e is within 0.15 V of ground at every corner and both
+# devices of the top-plate switches are off, and ph1 has not begun to fall. The floating reading is
+# the voltage across unit 0 0.5 ns after ph1 falls, when both plates float and the charge of the opening
+# switch has split between the unit and its bottom-plate wiring.
+UNITS = 4
+SAMPLED_DELAY = 0.1e-9
+FLOATING_DELAY = 0.5e-9
+
+
+def plate_voltages(wave, unit):
+    """Differential voltage across one unit capacitor of each side."""
+    top = measure.column(wave, "v(xcore.top_p)") - measure.column(wave, "v(xcore.top_n)")
+    return measure.column(wave, f"v(bot_p{unit})") - measure.column(wave, f"v(bot_n{unit})") - top
+
+
+def falls(wave, name):
+    time = measure.column(wave, "time")
+    phase = measure.column(wave, name)
+    return measure.crossings(time, phase, 0.5 * phase.max(), -1)
+
+
+def opening(wave, ends):
+    """The last fall of ph1e before each of the given times, within a period."""
+    opens = falls(wave, "v(ph1e)")
+    before = np.searchsorted(opens, ends) - 1
+    if np.any(before < 0):
+        raise measure.MeasureError("a sample has no fall of ph1e before it")
+    spacing = np.min(np.diff(ends)) if ends.size > 1 else np.inf
+    if np.any(ends - opens[before] > spacing):
+        raise measure.MeasureError("a sample has no fall of ph1e in its own period")
+    return opens[before]
+
+
+def sampled_values(wave, opens):
+    """Mean differential voltage across the four units just after ph1e opens the top plates."""
+    summed = sum(plate_voltages(wave, unit) for unit in range(UNITS)) / UNITS
+    return measure.sample(measure.column(wave, "time"), summed, opens + SAMPLED_DELAY)
+
+
+def floating_values(wave, ph1_falls):
+    """Differential voltage across unit 0 once both plates float."""
+    return measure.sample(measure.column(wave, "time"), plate_voltages(wave, 0), ph1_falls + FLOATING_DELAY)
+
+
 def sfdr(folder):
-    path = folder / "sfdr_samples.txt"
-    try:
-        values = np.loadtxt(path, ndmin=1)
-    except (OSError, ValueError) as error:
-        raise measure.MeasureError(f"can't read {path}: {error}") from None
-    if values.ndim != 1 or values.size != RECORD:
-        raise measure.MeasureError(f"{path} holds {values.size} values, not {RECORD}")
-    print(f"sfdr_dbc = {measure.sfdr_dbc(values):.3f}")
+    wave = measure.read_wave(folder / "sfdr_wave.txt")
+    time = measure.column(wave, "time")
+    over = measure.crossings(time, measure.column(wave, "v(over)"), 0.5, 1)
+    if over.size != 1:
+        raise measure.MeasureError(f"the input goes over range {over.size} times, not once")
+
+    # the record is the 64 samples before the input goes over range
+    ends = falls(wave, "v(ph1)")
+    ends = ends[ends < over[0]]
+    if ends.size < RECORD:
+        raise measure.MeasureError(f"the waveform holds {ends.size} samples before the overrange, not {RECORD}")
+    ends = ends[-RECORD:]
+    sampled = sampled_values(wave, opening(wave, ends))
+    print(f"samples = {sampled.size}")
+    print(f"sfdr_dbc = {measure.sfdr_dbc(sampled):.3f}")
+    print(f"sfdr_floating_dbc = {measure.sfdr_dbc(floating_values(wave, ends)):.3f}")
+
+
+def sfdr_residue(folder):
+    wave = measure.read_wave(folder / "wave.txt")
+    record = conversions(wave)
+    if record["end"].size != RECORD:
+        raise measure.MeasureError(f"the waveform holds {record['end'].size} whole conversions, not {RECORD}")
+    if "output" not in record:
+        raise measure.MeasureError("the waveform needs v(outp) and v(outn), the amplifier output")
+
+    # the input that the residue gives back, as the back end would take it
+    estimate = measure.reconstruct(record["code"], record["output"])
+    print(f"conversions = {estimate.size}")
+    print(f"residue_sfdr_dbc = {measure.sfdr_dbc(estimate):.3f}")
+
+    # the same conversions read on the plates as the sfdr bench reads them
+    sampled = sampled_values(wave, opening(wave, record["end"]))
+    print(f"sampled_sfdr_dbc = {measure.sfdr_dbc(sampled):.3f}")
+    print(f"difference_rms_mv = {measure.linear_difference_rms(estimate, sampled) * 1e3:.4f}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ingaro.post")
-    parser.add_argument("figure", choices=["ramp", "sine", "residue", "overrange", "mode_change", "sfdr"])
+    parser.add_argument("figure", choices=["ramp", "sine", "residue", "overrange", "mode_change", "sfdr", "sfdr_residue"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
     print(f"reading the {args.figure} run in {args.dir}", file=sys.stderr)

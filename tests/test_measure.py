@@ -103,6 +103,79 @@ def test_residue_error_needs_a_zero_input_conversion():
         measure.residue_error_mv(vin[3:], code[3:], config[3:], residue[3:])
 
 
+def level_case(gain, slope, offset=0.0, codes=range(-3, 4)):
+    """Four zero-input conversions, then four of each code at +/-0.49 V of ideal residue, alternating."""
+    steps = np.repeat(np.asarray(list(codes)), 4)
+    sign = np.where(np.arange(steps.size) % 2 == 0, 1.0, -1.0)
+    vin = np.concatenate([np.zeros(4), (0.5 * steps + 0.49 * sign) / 4])
+    code = np.concatenate([np.full(4, 3), steps + 3])
+    config = np.arange(vin.size) % 4
+    offsets = np.array([0.002, -0.001, 0.0005, 0.003])
+    ideal = 4 * vin - (code - 3) * 0.5
+    residue = offsets[config] + np.where(vin == 0, 0.0, ideal * (1 + gain) + slope * (code - 3) + offset)
+    return vin, code, config, residue
+
+
+def test_level_fit_recovers_a_known_slope_and_gain():
+    offset, gain, slope, left = measure.level_fit(*level_case(-0.0015, -1e-4, 2e-4))
+    assert gain == pytest.approx(-0.0015, abs=1e-9)
+    assert slope == pytest.approx(-1e-4, abs=1e-10)
+    assert offset == pytest.approx(2e-4, abs=1e-10)
+    assert left == pytest.approx(0, abs=1e-10)
+
+
+def test_level_fit_keeps_the_signs_and_a_factor_of_two():
+    _, gain, slope, _ = measure.level_fit(*level_case(0.003, 2e-4))
+    assert gain == pytest.approx(0.003, abs=1e-9)
+    assert slope == pytest.approx(2e-4, abs=1e-10)
+
+
+def test_level_fit_tells_the_gain_from_the_levels():
+    _, gain, slope, _ = measure.level_fit(*level_case(0.002, 0.0))
+    assert slope == pytest.approx(0, abs=1e-10)
+    _, gain, slope, _ = measure.level_fit(*level_case(0.0, 1e-4))
+    assert gain == pytest.approx(0, abs=1e-9)
+    assert slope == pytest.approx(1e-4, abs=1e-10)
+
+
+def test_level_fit_leaves_what_no_line_explains():
+    vin, code, config, residue = level_case(0.0, 0.0)
+    residue[10] += 1e-3
+    _, _, _, left = measure.level_fit(vin, code, config, residue)
+    assert 1e-4 < left < 1e-3
+
+
+def test_level_fit_needs_more_than_one_code():
+    with pytest.raises(measure.MeasureError):
+        measure.level_fit(*level_case(0.001, 1e-4, codes=[2]))
+
+
+def test_level_fit_fails_on_a_short_or_garbled_record():
+    vin, code, config, residue = level_case(0.001, 1e-4)
+    with pytest.raises(measure.MeasureError):
+        measure.level_fit(vin[:7], code[:7], config[:7], residue[:7])
+    with pytest.raises(measure.MeasureError):
+        measure.level_fit(vin, code, config, residue[:-1])
+    residue[12] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.level_fit(vin, code, config, residue)
+
+
+def test_linear_difference_ignores_gain_and_offset():
+    reference = np.sin(np.arange(64))
+    assert measure.linear_difference_rms(1.01 * reference + 0.2, reference) == pytest.approx(0, abs=1e-12)
+    values = reference.copy()
+    values[5] += 0.008
+    assert measure.linear_difference_rms(values, reference) == pytest.approx(1e-3, rel=0.05)
+
+
+def test_linear_difference_rejects_garbled_input():
+    with pytest.raises(measure.MeasureError):
+        measure.linear_difference_rms([1.0, 2.0, 3.0], [1.0, 2.0])
+    with pytest.raises(measure.MeasureError):
+        measure.linear_difference_rms([1.0, np.inf, 3.0], [1.0, 2.0, 3.0])
+
+
 def test_crossings_tell_rising_from_falling():
     time = np.linspace(0, 10, 1001)
     signal = np.where((time > 2) & (time < 6), 1.0, 0.0)
@@ -167,16 +240,85 @@ def test_read_wave_fails_on_a_short_row(tmp_path):
         measure.read_wave(tmp_path / "wave.txt")
 
 
-def test_post_fails_on_a_short_sample_file(tmp_path, capsys):
-    np.savetxt(tmp_path / "sfdr_samples.txt", np.zeros(63))
+def sfdr_wave(path, sampled, late, floating, top, count=70, over_after=66, period=50e-9):
+    """Conversions of 50 ns whose ph1e falls 23.5 ns and ph1 24 ns into each. The four units of each side
+    hold sampled[n] with unit offsets that cancel in their mean and the top plates move by top[n]. From
+    0.3 ns after ph1e falls every unit moves on by late[n], and from 0.2 ns after ph1 falls unit 0 alone
+    moves on by floating[n]. The input goes over range after over_after conversions."""
+    time = np.arange(0, (count + 1) * period, 0.05e-9)
+    index = np.clip((time // period).astype(int), 0, count - 1)
+    phase = np.mod(time, period)
+    columns = {"time": time, "v(ph1)": np.where(phase < 24e-9, 1.2, 0.0), "v(ph1e)": np.where(phase < 23.5e-9, 1.2, 0.0)}
+    columns["v(over)"] = np.where(time > (over_after + 0.1) * period, 1.0, 0.0)
+    differential = np.asarray(top, dtype=float)[index]
+    columns["v(xcore.top_p)"] = 0.6 + differential / 2
+    columns["v(xcore.top_n)"] = 0.6 - differential / 2
+    for unit, spread in enumerate([0.003, -0.001, -0.004, 0.002]):
+        across = np.asarray(sampled, dtype=float)[index] + spread
+        across = across + np.where(phase > 23.8e-9, np.asarray(late, dtype=float)[index], 0.0)
+        if unit == 0:
+            across = across + np.where(phase > 24.2e-9, np.asarray(floating, dtype=float)[index], 0.0)
+        columns[f"v(bot_p{unit})"] = 0.6 + (differential + across) / 2
+        columns[f"v(bot_n{unit})"] = 0.6 - (differential + across) / 2
+    write_wave(path, columns)
+
+
+def spectrum_conversions(spurs, count=70, record_start=2):
+    """A spectrum record placed at conversions record_start to record_start + 63, noise elsewhere."""
+    values = np.random.default_rng(3).normal(0, 0.05, count)
+    values[record_start:record_start + 64] = spectrum_record(spurs)
+    return values
+
+
+def spurs_only(spurs):
+    return spectrum_conversions(spurs) - spectrum_conversions([])
+
+
+def test_post_sfdr_reads_the_plates_after_ph1e_falls(tmp_path, capsys):
+    sampled = spectrum_conversions([(9, 1e-3)])
+    sfdr_wave(tmp_path / "sfdr_wave.txt", sampled, spurs_only([(20, 2e-3)]), spurs_only([(5, 4e-3)]), spurs_only([(13, 2e-3)]))
+    assert post.main(["sfdr", "--dir", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "sfdr_dbc = 60.000" in out
+    assert "sfdr_floating_dbc = 47.959" in out
+
+
+def test_post_sfdr_keeps_the_two_readings_apart(tmp_path, capsys):
+    sampled = spectrum_conversions([(9, 3e-3)])
+    sfdr_wave(tmp_path / "sfdr_wave.txt", sampled, spurs_only([(9, -3e-3)]), spurs_only([(5, 1e-3)]), np.zeros(70))
+    assert post.main(["sfdr", "--dir", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "sfdr_dbc = 50.458" in out
+    assert "sfdr_floating_dbc = 60.000" in out
+
+
+def test_post_sfdr_fails_on_a_short_record(tmp_path, capsys):
+    values = spectrum_conversions([(9, 1e-3)])
+    sfdr_wave(tmp_path / "sfdr_wave.txt", values, np.zeros(70), np.zeros(70), np.zeros(70), over_after=60)
     assert post.main(["sfdr", "--dir", str(tmp_path)]) == 1
     assert "not 64" in capsys.readouterr().out
 
 
-def test_post_sfdr_of_a_known_record(tmp_path, capsys):
-    np.savetxt(tmp_path / "sfdr_samples.txt", spectrum_record([(9, 1e-3)]))
-    assert post.main(["sfdr", "--dir", str(tmp_path)]) == 0
-    assert "sfdr_dbc = 60.000" in capsys.readouterr().out
+def test_post_sfdr_needs_the_overrange(tmp_path, capsys):
+    values = spectrum_conversions([(9, 1e-3)])
+    sfdr_wave(tmp_path / "sfdr_wave.txt", values, np.zeros(70), np.zeros(70), np.zeros(70), over_after=80)
+    assert post.main(["sfdr", "--dir", str(tmp_path)]) == 1
+    assert "over range 0 times" in capsys.readouterr().out
+
+
+def test_post_sfdr_fails_without_a_plate(tmp_path, capsys):
+    values = spectrum_conversions([(9, 1e-3)])
+    sfdr_wave(tmp_path / "sfdr_wave.txt", values, np.zeros(70), np.zeros(70), np.zeros(70))
+    lines = (tmp_path / "sfdr_wave.txt").read_text().splitlines()
+    keep = [index for index, name in enumerate(lines[0].split()) if name != "v(bot_n2)"]
+    (tmp_path / "sfdr_wave.txt").write_text("\n".join(" ".join(line.split()[index] for index in keep) for line in lines) + "\n")
+    assert post.main(["sfdr", "--dir", str(tmp_path)]) == 1
+    assert "v(bot_n2)" in capsys.readouterr().out
+
+
+def test_post_sfdr_fails_on_a_missing_wave(tmp_path, capsys):
+    assert post.main(["sfdr", "--dir", str(tmp_path)]) == 1
+    assert "no waveform file" in capsys.readouterr().out
 
 
 def test_conversions_read_the_amplifier_before_ph2_falls(tmp_path):
@@ -288,3 +430,54 @@ def test_mode_change_needs_the_idle_pin(tmp_path, capsys):
     conversion_wave(tmp_path / "wave.txt", vin, np.full(16, 3), np.arange(16) % 4, np.zeros(16))
     assert post.main(["mode_change", "--dir", str(tmp_path)]) == 1
     assert "v(idle)" in capsys.readouterr().out
+
+
+def sfdr_residue_case(path, residue_error, plate_error, count=64):
+    """A sine of 64 coherent samples through the stage, its code from the nominal thresholds, with
+    errors added to the amplified residue and to the voltage across the units."""
+    vin = 0.445 * spectrum_record([])
+    code = np.searchsorted([-0.3125, -0.1875, -0.0625, 0.0625, 0.1875, 0.3125], vin)
+    output = 4 * vin - (code - 3) * 0.5 + residue_error
+    conversion_wave(path, np.zeros(count), code, np.arange(count) % 4, output)
+    wave = measure.read_wave(path)
+    time = wave["time"]
+    index = np.clip(((time - 2e-9) // 50e-9).astype(int), 0, count - 1)
+    wave["v(ph1e)"] = np.where(np.mod(time, 50e-9) < 23.5e-9, 1.2, 0.0)
+    wave["v(xcore.top_p)"] = np.full(time.size, 0.6)
+    wave["v(xcore.top_n)"] = np.full(time.size, 0.6)
+    across = (vin + plate_error)[index]
+    for unit in range(4):
+        wave[f"v(bot_p{unit})"] = 0.6 + across / 2
+        wave[f"v(bot_n{unit})"] = 0.6 - across / 2
+    write_wave(path, wave)
+
+
+def test_sfdr_residue_reconstructs_the_input(tmp_path, capsys):
+    count = np.arange(64)
+    residue_error = 4 * 0.445 * 1e-3 * np.sin(2 * np.pi * 9 * count / 64 + 0.7)
+    plate_error = 0.445 * 3e-3 * np.sin(2 * np.pi * 5 * count / 64 + 0.7)
+    sfdr_residue_case(tmp_path / "wave.txt", residue_error, plate_error)
+    assert post.main(["sfdr_residue", "--dir", str(tmp_path)]) == 0
+    found = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(found["residue_sfdr_dbc"]) == pytest.approx(60.0, abs=0.01)
+    assert float(found["sampled_sfdr_dbc"]) == pytest.approx(50.46, abs=0.01)
+    expected = np.sqrt((0.445e-3) ** 2 / 2 + (0.445 * 3e-3) ** 2 / 2) * 1e3
+    assert float(found["difference_rms_mv"]) == pytest.approx(expected, rel=0.02)
+
+
+def test_sfdr_residue_needs_the_whole_record(tmp_path, capsys):
+    sfdr_residue_case(tmp_path / "wave.txt", np.zeros(64), np.zeros(64))
+    wave = measure.read_wave(tmp_path / "wave.txt")
+    keep = wave["time"] < 60 * 50e-9
+    write_wave(tmp_path / "wave.txt", {name: values[keep] for name, values in wave.items()})
+    assert post.main(["sfdr_residue", "--dir", str(tmp_path)]) == 1
+    assert "not 64" in capsys.readouterr().out
+
+
+def test_sfdr_residue_needs_ph1e(tmp_path, capsys):
+    sfdr_residue_case(tmp_path / "wave.txt", np.zeros(64), np.zeros(64))
+    wave = measure.read_wave(tmp_path / "wave.txt")
+    del wave["v(ph1e)"]
+    write_wave(tmp_path / "wave.txt", wave)
+    assert post.main(["sfdr_residue", "--dir", str(tmp_path)]) == 1
+    assert "v(ph1e)" in capsys.readouterr().out

@@ -97,11 +97,15 @@ def residue_wave(path, vin, code, start, output, common):
         np.savetxt(stream, np.column_stack([columns[name] for name in names]))
 
 
-def residue_case(path, start_errors=(), cm_errors=()):
-    """Eight zero-input conversions, then levels of +/-0.49 V residue at code 3 that alternate in sign."""
-    vin = np.array([0.0] * 8 + [0.1225, -0.1225] * 6)
-    code = np.full(vin.size, 3)
-    output = 4 * vin
+def residue_case(path, start_errors=(), cm_errors=(), gain=0.0, slope=0.0):
+    """Eight zero-input conversions, then levels of +/-0.49 V residue that alternate in sign, with the
+    stage code stepping from -3 to 3."""
+    steps = np.array([-3, -2, -1, 0, 1, 2, 3, -3, -2, -1, 0, 1])
+    sign = np.where(np.arange(steps.size) % 2 == 0, 1.0, -1.0)
+    vin = np.concatenate([np.zeros(8), (0.5 * steps + 0.49 * sign) / 4])
+    code = np.concatenate([np.full(8, 3), steps + 3])
+    output = 4 * vin - (code - 3) * 0.5
+    output = output * (1 + gain) + slope * (code - 3) * (vin != 0)
     start = np.zeros(vin.size)
     common = np.full(vin.size, 0.6)
     for position, value in start_errors:
@@ -157,3 +161,28 @@ def test_residue_fails_on_a_garbled_line(tmp_path, capsys):
         stream.write("1e-6 garbage\n")
     assert post.main(["residue", "--dir", str(tmp_path)]) == 1
     assert "Error" in capsys.readouterr().out
+
+
+def test_residue_prints_the_level_slope_and_the_gain_error(tmp_path, capsys):
+    residue_case(tmp_path / "wave.txt", gain=-0.0012, slope=-0.0001)
+    assert post.main(["residue", "--dir", str(tmp_path)]) == 0
+    found = figures(capsys)
+    assert found["dac_slope_mv"] == "-0.1000"
+    assert found["gain_error_pct"] == "-0.1200"
+    assert found["error_mv"] == "0.8880"
+
+
+def test_residue_level_slope_keeps_its_sign(tmp_path, capsys):
+    residue_case(tmp_path / "wave.txt", gain=0.0005, slope=0.0002)
+    assert post.main(["residue", "--dir", str(tmp_path)]) == 0
+    found = figures(capsys)
+    assert found["dac_slope_mv"] == "0.2000"
+    assert found["gain_error_pct"] == "0.0500"
+
+
+def test_residue_fails_with_a_single_code(tmp_path, capsys):
+    vin = np.array([0.0] * 8 + [0.1225, -0.1225] * 6)
+    code = np.full(vin.size, 3)
+    residue_wave(tmp_path / "wave.txt", vin, code, np.zeros(vin.size), 4 * vin, np.full(vin.size, 0.6))
+    assert post.main(["residue", "--dir", str(tmp_path)]) == 1
+    assert "can't separate" in capsys.readouterr().out
