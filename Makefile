@@ -13,7 +13,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all setup netlists cosim layout extracted layout-plot demo test bench signoff crossed area clean
+.PHONY: all setup netlists cosim layout extracted layout-plot demo test bench signoff crossed sfdr-residue area clean
 .PHONY: logic logic-sim logic-reset flow logic-plot
 .PHONY: model model-tone datasheet
 
@@ -138,6 +138,17 @@ crossed: all
 	  done; \
 	done
 	cat build/crossed.log
+
+# sampled SFDR from the amplified residue at ss_cold and tt, outside CI
+SFDR_RESIDUE_CORNERS := ss_cold tt
+sfdr-residue: all
+	@mkdir -p build
+	rm -f build/sfdr_residue.log
+	for corner in $(SFDR_RESIDUE_CORNERS); do \
+	  echo "running sfdr_residue at $$corner"; \
+	  signoff sim sweeps/sampling.toml sfdr_residue --corner $$corner -j 1 --out build/sim/sfdr_residue_$$corner >> build/sfdr_residue.log 2>&1 || exit 1; \
+	done
+	grep -h "_dbc\|difference_rms" build/sim/sfdr_residue_*/spec/sfdr_residue/*/run.log
 
 # device area of every leaf cell
 area: netlists

@@ -52,7 +52,8 @@ Xcore vdd 0 bot_p0 bot_p1 bot_p2 bot_p3 bot_n0 bot_n1 bot_n2 bot_n3 outp outn
 + vrefp vrefn vcm ib_ota ph1 ph1b ph1e ph1eb ph2 ph2b
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 mdac_core
 
-.save v(ph1) v(inp) v(inn) v(xcore.top_p) v(xcore.top_n) v(bot_p0) v(bot_n0) v(xboot_p.gate) v(xboot_n.gate)
+.save v(ph1) v(ph1e) v(over) v(inp) v(inn) v(xcore.top_p) v(xcore.top_n) v(xboot_p.gate) v(xboot_n.gate)
+.save v(bot_p0) v(bot_p1) v(bot_p2) v(bot_p3) v(bot_n0) v(bot_n1) v(bot_n2) v(bot_n3)
 * Hold the longest step to a hundredth of the period, 0.5 ns, where the default of 0.1 ns gave,
 * with the Gear rule, an SFDR 0.23 dB lower at tt and cost a sixth more time.
 .tran 0.1n {(warmup + record + overrange + 0.5) * period} 0 {period / 100}
@@ -67,19 +68,22 @@ Xcore vdd 0 bot_p0 bot_p1 bot_p2 bot_p3 bot_n0 bot_n1 bot_n2 bot_n3 outp outn
 set num_threads=1
 run
 
-* sampled differential value and gate drive of both switches
-let held = v(bot_p0) - v(xcore.top_p) - v(bot_n0) + v(xcore.top_n)
+* gate drive of both switches
 let drive_p = v(xboot_p.gate) - v(inp)
 let drive_n = v(xboot_n.gate) - v(inn)
 let gate_p = v(xboot_p.gate)
 let gate_n = v(xboot_n.gate)
+linearize drive_p drive_n gate_p gate_n v(ph1) v(ph1e) v(over) v(xcore.top_p) v(xcore.top_n) v(bot_p0) v(bot_p1) v(bot_p2) v(bot_p3) v(bot_n0) v(bot_n1) v(bot_n2) v(bot_n3)
 let phase = v(ph1)
-linearize held drive_p drive_n gate_p gate_n phase
 let step = time[1] - time[0]
 let threshold = supply / 2
 
-* find ph1 falling after each clock fall, read the value 0.5 ns later
-shell rm -f sfdr_samples.txt
+* write the plates for the post step, which reads the sampled values
+set wr_singlescale
+set wr_vecnames
+wrdata sfdr_wave.txt v(ph1) v(ph1e) v(over) v(xcore.top_p) v(xcore.top_n) v(bot_p0) v(bot_p1) v(bot_p2) v(bot_p3) v(bot_n0) v(bot_n1) v(bot_n2) v(bot_n3)
+
+* find ph1 falling after each clock fall, read the gate drive 0.4 ns before
 let drive_min = 10
 let conversion = warm + 1
 while conversion <= warm + count
@@ -88,8 +92,6 @@ while conversion <= warm + count
   while phase[point + 1] > threshold
     let point = point + 1
   end
-  let value = held[point + 5]
-  echo "$&value" >> sfdr_samples.txt
   let before = point - 4
   if drive_p[before] < drive_min
     let drive_min = drive_p[before]
