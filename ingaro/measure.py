@@ -119,16 +119,15 @@ def sfdr_dbc(values):
     return float(10 * np.log10(power[carrier] / max(spurs.max(), power[carrier] * 1e-30)))
 
 
-def linear_difference_rms(values, reference):
-    """Rms of values less the straight-line fit of them on reference."""
+def distortion_difference_rms(values, reference, cycles):
+    """Rms difference of what two coherent records hold beside their own best-fit sines."""
     values, reference = (np.asarray(part, dtype=float) for part in (values, reference))
-    if values.shape != reference.shape or values.ndim != 1 or values.size < 3:
+    if values.shape != reference.shape or values.ndim != 1:
         raise MeasureError(f"{values.size} values against {reference.size} reference values")
     if not (np.all(np.isfinite(values)) and np.all(np.isfinite(reference))):
         raise MeasureError("a value or reference value is not finite")
-    basis = np.column_stack([reference, np.ones(reference.size)])
-    weights, *_ = np.linalg.lstsq(basis, values, rcond=None)
-    return float(np.sqrt(np.mean((values - basis @ weights) ** 2)))
+    left = (values - sine_fit(values, cycles)) - (reference - sine_fit(reference, cycles))
+    return float(np.sqrt(np.mean(left ** 2)))
 
 
 def residue_errors(vin, code, config, residue, vref=VREF):

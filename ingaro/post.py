@@ -265,7 +265,9 @@ def sfdr_residue(folder):
     # the same conversions read on the plates as the sfdr bench reads them
     sampled = sampled_values(wave, opening(wave, record["end"]))
     print(f"sampled_sfdr_dbc = {measure.sfdr_dbc(sampled):.3f}")
-    print(f"difference_rms_mv = {measure.linear_difference_rms(estimate, sampled) * 1e3:.4f}")
+
+    # what the two records hold beside the sine must agree if the residue follows the plates
+    print(f"distortion_difference_mv = {measure.distortion_difference_rms(estimate, sampled, SINE_CYCLES) * 1e3:.4f}")
 
 
 def main(argv=None):

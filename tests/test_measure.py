@@ -161,19 +161,26 @@ def test_level_fit_fails_on_a_short_or_garbled_record():
         measure.level_fit(vin, code, config, residue)
 
 
-def test_linear_difference_ignores_gain_and_offset():
-    reference = np.sin(np.arange(64))
-    assert measure.linear_difference_rms(1.01 * reference + 0.2, reference) == pytest.approx(0, abs=1e-12)
-    values = reference.copy()
-    values[5] += 0.008
-    assert measure.linear_difference_rms(values, reference) == pytest.approx(1e-3, rel=0.05)
+def test_distortion_difference_ignores_the_sine():
+    phase = 2 * np.pi * 31 * np.arange(64) / 64
+    spur = 1e-3 * np.sin(2 * np.pi * 5 * np.arange(64) / 64)
+    values = 0.44 * np.sin(phase) + spur
+    reference = 0.43 * np.sin(phase + 0.05) + 0.01 + spur
+    assert measure.distortion_difference_rms(values, reference, 31) == pytest.approx(0, abs=1e-12)
 
 
-def test_linear_difference_rejects_garbled_input():
+def test_distortion_difference_of_a_spur_in_either_record():
+    phase = 2 * np.pi * 31 * np.arange(64) / 64
+    spur = 2e-3 * np.sin(2 * np.pi * 5 * np.arange(64) / 64)
+    assert measure.distortion_difference_rms(np.sin(phase) + spur, np.sin(phase), 31) == pytest.approx(2e-3 / np.sqrt(2))
+    assert measure.distortion_difference_rms(np.sin(phase), np.sin(phase) + spur, 31) == pytest.approx(2e-3 / np.sqrt(2))
+
+
+def test_distortion_difference_rejects_garbled_input():
     with pytest.raises(measure.MeasureError):
-        measure.linear_difference_rms([1.0, 2.0, 3.0], [1.0, 2.0])
+        measure.distortion_difference_rms(np.zeros(64), np.zeros(63), 31)
     with pytest.raises(measure.MeasureError):
-        measure.linear_difference_rms([1.0, np.inf, 3.0], [1.0, 2.0, 3.0])
+        measure.distortion_difference_rms(np.full(64, np.inf), np.zeros(64), 31)
 
 
 def test_crossings_tell_rising_from_falling():
@@ -462,7 +469,7 @@ def test_sfdr_residue_reconstructs_the_input(tmp_path, capsys):
     assert float(found["residue_sfdr_dbc"]) == pytest.approx(60.0, abs=0.01)
     assert float(found["sampled_sfdr_dbc"]) == pytest.approx(50.46, abs=0.01)
     expected = np.sqrt((0.445e-3) ** 2 / 2 + (0.445 * 3e-3) ** 2 / 2) * 1e3
-    assert float(found["difference_rms_mv"]) == pytest.approx(expected, rel=0.02)
+    assert float(found["distortion_difference_mv"]) == pytest.approx(expected, rel=1e-3)
 
 
 def test_sfdr_residue_needs_the_whole_record(tmp_path, capsys):
