@@ -148,7 +148,7 @@ sfdr-residue: all
 	  echo "running sfdr_residue at $$corner"; \
 	  signoff sim sweeps/sampling.toml sfdr_residue --corner $$corner -j 1 --out build/sim/sfdr_residue_$$corner >> build/sfdr_residue.log 2>&1 || exit 1; \
 	done
-	grep -h "_dbc\|distortion_difference" build/sim/sfdr_residue_*/spec/sfdr_residue/*/run.log
+	grep -h "_dbc\|distortion_difference" build/sim/sfdr_residue_*/spec/sfdr_residue/*/post.log
 
 # device area of every leaf cell
 area: netlists
