@@ -467,6 +467,59 @@ Sampled SFDR lower on the extracted core
    switch block), not from the OTA. The row holds 62 dBc; which of the bottom-plate couplings costs the
    most was not broken down in this cut.
 
+Sampled SFDR read on floating plates
+   ``sfdr`` read the voltage across unit 0 0.5 ns after ph1 fell, when both plates float and the charge
+   of the opening sampling device has split between the unit and its 33 to 35 fF of bottom-plate wiring.
+   Amplify drives every bottom plate and transfers only the differential top-plate charge fixed when ph1e
+   opens the top plates, so that reading held errors that the MDAC never uses. The row now reads the mean
+   differential voltage across the four units of each side 0.1 ns after ph1e falls, when ph1e is within
+   0.15 V of ground, both devices of each top-plate switch are off and ph1 has not begun to fall. Read
+   later, the value drifts, because the top plates follow the still-tracking bottom plates and the top
+   plates' own parasitic (about 0.3 of the motion, largely the OTA's input devices) takes its share. At
+   ss_cold the same run gave 80.2 dBc 0.1 ns after ph1e and 73.9 dBc at the fall of ph1. The old reading
+   is printed beside it as ``sfdr_floating_dbc``, which no row gates.
+
+   ``sfdr_residue`` (``make sfdr-residue``, configuration ``sweeps/sampling.toml``) shows which reading the
+   MDAC follows. It runs the extracted core in the core harness on the same sine, sampled at the same
+   phases, with the stage code of each sample forced from the nominal thresholds, and reconstructs the
+   input as (residue + D Vref)/4 from the amplifier output 0.2 ns before ph2 falls. It also reads the
+   plates of the same run as ``sfdr`` does. The last two columns give the rms difference between what the
+   reconstructed input holds beside its best-fit sine and what each reading of ``sfdr`` holds, the
+   sfdr samples aligned to the same phases (``signoff sim`` of both benches on commit cbba3e8, extracted
+   core, read with the post step of fa23996).
+
+   ========  =========  ==================  ======================  ============  ====================
+   Corner    sfdr_dbc   sfdr_floating_dbc   residue reconstruction  plates, same  difference, sampled
+                                                                    run           / floating reading
+   ========  =========  ==================  ======================  ============  ====================
+   ss_cold   80.2 dBc   63.7 dBc            77.2 dBc                84.5 dBc      0.088 / 0.215 mV
+   tt        90.3 dBc   71.1 dBc            90.6 dBc                93.2 dBc      0.029 / 0.114 mV
+   ========  =========  ==================  ======================  ============  ====================
+
+   The floating reading holds 0.210 mV rms beside its sine at ss_cold and 0.108 mV at tt, and its
+   difference from the residue is as large, so none of its error reaches the residue. The plates of the
+   same run agree with the residue within 0.060 and 0.015 mV. The residue's own largest spur at ss_cold
+   is the third harmonic at -77.2 dBc, which the amplify phase adds.
+
+Sampled SFDR fell after the OTA repair
+   The clean-clone run of 78f73b2 gave 67.0 dBc for ``sampled_sfdr`` at ss_cold, and those of d73f57d and
+   later 64.2 dBc. Between the two commits only the OTA changed, in its schematic (first-stage reset, CMFB
+   capacitors, ``ctl`` load and CMFB switches) and in its drawing, and the wiring capacitance of every
+   top and bottom plate in the extraction of 78f73b2 (a scratch build) agrees with the present one within
+   0.01 fF. The present deck on the core of 78f73b2 at ss_cold (scratch run) gave 82.4 dBc for the
+   sampled value and 66.2 dBc for the floating reading, against 80.2 and 63.7 dBc on the present core. In
+   both readings the largest spur is bin 1 of the 64, which no harmonic of bin 31 reaches, and it is a
+   slow drift across the record. 0.5 ns after ph1 falls the differential top-plate voltage drifts by
+   0.44 mV over the 64 samples on the present core and by 0.33 mV on the older one (0.077 and 0.054 mV
+   0.1 ns after ph1e). Every control word is low in ``sfdr``, so the OTA runs open loop with its inputs on
+   the floating top plates, and after the eight conversions of warm-up it is still settling from its
+   operating point. The larger CMFB capacitors settle more slowly at ss_cold, as the residue warm-up also
+   showed, and the input devices couple that drift onto the top plates. With the fitted trend removed
+   the floating reading gives 69.0 dBc on the older core and 67.0 dBc on the present one. A scratch copy
+   of the present core with the first-stage reset held off gave 62.9 dBc and a drift of 0.62 mV, so the
+   reset's own switching is not the cause. The sampled value carries 0.068 mV of the drift, which sets
+   its largest spur at ss_cold, so the row reads the sampler conservatively there.
+
 Extracted fingers multiplied the device count
    Magic extracts every finger as a device of its own, 383 MOS instances in the core against 109 in the
    schematic, and a core residue run took 463 s at tt. The Makefile merges the fingers of each device

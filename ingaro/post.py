@@ -188,8 +188,9 @@ def mode_change(folder, settle=RECOVERY):
 # parasitic share of that motion, which the OTA's input devices make nonlinear. The sampled value is
 # therefore read 0.1 ns after ph1e falls, when ph1e is within 0.15 V of ground at every corner and both
 # devices of the top-plate switches are off, and ph1 has not begun to fall. The floating reading is
-# the voltage across unit 0 0.5 ns after ph1 falls, when both plates float and the charge of the opening
-# switch has split between the unit and its bottom-plate wiring.
+# the voltage across unit 0 about 0.5 ns after ph1 falls, when both plates float and the charge of the
+# opening switch has split between the unit and its bottom-plate wiring. It is taken at the point of
+# the 0.1 ns grid where the bench read it before, because it moves by up to 2.4 dB within that step.
 UNITS = 4
 SAMPLED_DELAY = 0.1e-9
 FLOATING_DELAY = 0.5e-9
@@ -226,8 +227,14 @@ def sampled_values(wave, opens):
 
 
 def floating_values(wave, ph1_falls):
-    """Differential voltage across unit 0 once both plates float."""
-    return measure.sample(measure.column(wave, "time"), plate_voltages(wave, 0), ph1_falls + FLOATING_DELAY)
+    """Differential voltage across unit 0 once both plates float, 0.5 ns after the last point of the
+    deck's evenly stepped waveform before each fall of ph1."""
+    time = measure.column(wave, "time")
+    step = time[1] - time[0]
+    if not np.allclose(np.diff(time), step, rtol=1e-3, atol=0):
+        raise measure.MeasureError("the floating reading needs an evenly stepped waveform")
+    points = time[0] + np.floor((ph1_falls - time[0]) / step + 1e-6) * step
+    return measure.sample(time, plate_voltages(wave, 0), points + FLOATING_DELAY)
 
 
 def sfdr(folder):

@@ -488,3 +488,13 @@ def test_sfdr_residue_needs_ph1e(tmp_path, capsys):
     write_wave(tmp_path / "wave.txt", wave)
     assert post.main(["sfdr_residue", "--dir", str(tmp_path)]) == 1
     assert "v(ph1e)" in capsys.readouterr().out
+
+
+def test_post_sfdr_needs_an_evenly_stepped_wave(tmp_path, capsys):
+    values = spectrum_conversions([(9, 1e-3)])
+    sfdr_wave(tmp_path / "sfdr_wave.txt", values, np.zeros(70), np.zeros(70), np.zeros(70))
+    lines = (tmp_path / "sfdr_wave.txt").read_text().splitlines()
+    del lines[1000]
+    (tmp_path / "sfdr_wave.txt").write_text("\n".join(lines) + "\n")
+    assert post.main(["sfdr", "--dir", str(tmp_path)]) == 1
+    assert "evenly stepped" in capsys.readouterr().out
