@@ -321,6 +321,42 @@ Top-plate switch at 0.6 V
    ``vcm`` by smaller ones. The top-plate voltage stays at ``vcm``, so the switch resistance is linear and
    adds only a fixed delay of about 0.5 ns at ss_cold to the sampling, well inside the redundancy.
 
+DAC level error in the top-plate charge
+   Fitted over the measured conversions of ``residue`` (error = a + g times the ideal residue + s times
+   D, printed as ``gain_error_pct`` and ``dac_slope_mv``), the residue error falls by about 0.1 mV for
+   each step of the stage code at ff_hot and ss_hot at 20 MS/s, 0.30 mV at D = +/-3, so the DAC
+   subtracts about 0.02% more than Vref there. Scratch runs of the residue deck at ff_hot at 20 MS/s on
+   the extracted core, with the plates and references probed, ruled out the three expected sources:
+
+   - Reference settling through the 10 ohm sources and the switches. With 1 ohm sources the slope stayed
+     at -0.0992 mV, and 0.2 ns before ph2 falls every DAC bottom plate sits within 65 uV of its source
+     voltage on average, which would give a slope of +0.015 mV, of the other sign.
+   - Junction leakage at 105 C. The same run at 27 C with the ff devices gave -0.102 mV.
+   - Leakage through the top-plate switches. With their gates driven 0.3 V beyond the rails when off
+     (a scratch netlist) the slope was -0.087 mV.
+
+   The error is in the top plates' differential charge. Counted as the charge of the four units plus a
+   linear parasitic of 1.2 Cu a side, that charge changes between the sampling instant and the end of
+   amplify by 0.088 mV times Cu for each step of D, most of the slope, and the change is set within the
+   first few ns of ph2, while the top plates swing by up to 190 mV differential and their common mode
+   falls to 0.25 V. It is as large at ff at 27 C as at 105 C, and at ss it follows temperature (0.011 mV
+   at ss_cold, 0.095 mV at ss_hot), so it follows the OTA's input devices and the top-plate excursion
+   more than any leakage. The device that takes the charge was not found in this cut.
+
+   No fix is needed for the row. Its share of the 2 mV budget of the plan (section Budgets) is
+   |s| times 3, 0.30 mV at the hot corners, which the 0.3 mV line for signal-dependent charge takes.
+   At ff_hot at 20 MS/s, the worst corner, the fit splits the 1.13 mV of ``error_mv`` as follows:
+
+   ================================================  ==========  ===================================
+   Budget line                                       Plan        Measured, ff_hot, 20 MS/s
+   ================================================  ==========  ===================================
+   Finite gain, settling and capacitor ratio         1.25 mV     0.79 mV (-0.161% of 0.49 V)
+   Signal-dependent charge, now the DAC level        0.3 mV      0.30 mV (3 steps of 0.099 mV)
+   Output nonlinearity and the rest                  0.3 mV      0.031 mV rms left by the fit
+   Margin                                            0.15 mV
+   Total                                             2.0 mV      1.13 mV (``error_mv``)
+   ================================================  ==========  ===================================
+
 Whole stage
 -----------
 
@@ -468,7 +504,7 @@ Sampled SFDR lower on the extracted core
    most was not broken down in this cut.
 
 Sampled SFDR read on floating plates
-   ``sfdr`` read the voltage across unit 0 0.5 ns after ph1 fell, when both plates float and the charge
+   ``sfdr`` read the voltage across unit 0 0.4 to 0.5 ns after ph1 fell, when both plates float and the charge
    of the opening sampling device has split between the unit and its 33 to 35 fF of bottom-plate wiring.
    Amplify drives every bottom plate and transfers only the differential top-plate charge fixed when ph1e
    opens the top plates, so that reading held errors that the MDAC never uses. The row now reads the mean
@@ -479,6 +515,26 @@ Sampled SFDR read on floating plates
    ss_cold the same run gave 80.2 dBc 0.1 ns after ph1e and 73.9 dBc at the fall of ph1. The old reading
    is printed beside it as ``sfdr_floating_dbc``, which no row gates.
 
+   The bench's figures at the four corners, before (the deck of 5737630) and after (the deck of cbba3e8,
+   read with the post step of f62a618), each one ``signoff sim`` of ``sfdr`` on the extracted core, are
+   given below with the CPU time of each run (user and system seconds). The floating reading repeats the
+   old figure within 0.002 dB. The runs shared the machine with other simulations, and the CPU time of
+   one deck moved by up to 20% from run to run, so the new deck, which adds only the writing of the
+   plates, costs what the old one did within that spread.
+
+   ========  =========  ==================  =========  ===========  ================  ==========  ==========
+   Corner    sfdr_dbc   sfdr_floating_dbc   old        gate_peak_v  gate_drive_min_v  CPU before  CPU after
+   ========  =========  ==================  =========  ===========  ================  ==========  ==========
+   tt        90.3 dBc   70.7 dBc            70.7 dBc   2.748 V      1.797 V           707 s       542 s
+   ss_cold   80.2 dBc   64.2 dBc            64.2 dBc   2.563 V      1.622 V           632 s       596 s
+   ss_hot    95.5 dBc   76.6 dBc            76.6 dBc   2.577 V      1.636 V           638 s       644 s
+   ff_hot    94.9 dBc   71.4 dBc            71.4 dBc   2.799 V      1.884 V           573 s       650 s
+   ========  =========  ==================  =========  ===========  ================  ==========  ==========
+
+   A relative tolerance of 1e-3 in place of 1e-4 took 274 s at ss_cold but moved ``sfdr_dbc`` by 2.4 dB,
+   more than a tenth of its 18 dB margin, and 3e-4 took 465 s and moved it by 0.06 dB and
+   ``gate_peak_v`` by 2.5 mV (scratch runs at ss_cold only), so the bench keeps 1e-4.
+
    ``sfdr_residue`` (``make sfdr-residue``, configuration ``sweeps/sampling.toml``) shows which reading the
    MDAC follows. It runs the extracted core in the core harness on the same sine, sampled at the same
    phases, with the stage code of each sample forced from the nominal thresholds, and reconstructs the
@@ -486,17 +542,17 @@ Sampled SFDR read on floating plates
    plates of the same run as ``sfdr`` does. The last two columns give the rms difference between what the
    reconstructed input holds beside its best-fit sine and what each reading of ``sfdr`` holds, the
    sfdr samples aligned to the same phases (``signoff sim`` of both benches on commit cbba3e8, extracted
-   core, read with the post step of fa23996).
+   core, read with the post step of f62a618).
 
    ========  =========  ==================  ======================  ============  ====================
    Corner    sfdr_dbc   sfdr_floating_dbc   residue reconstruction  plates, same  difference, sampled
                                                                     run           / floating reading
    ========  =========  ==================  ======================  ============  ====================
-   ss_cold   80.2 dBc   63.7 dBc            77.2 dBc                84.5 dBc      0.088 / 0.215 mV
-   tt        90.3 dBc   71.1 dBc            90.6 dBc                93.2 dBc      0.029 / 0.114 mV
+   ss_cold   80.2 dBc   64.2 dBc            77.2 dBc                84.5 dBc      0.088 / 0.206 mV
+   tt        90.3 dBc   70.7 dBc            90.6 dBc                93.2 dBc      0.029 / 0.119 mV
    ========  =========  ==================  ======================  ============  ====================
 
-   The floating reading holds 0.210 mV rms beside its sine at ss_cold and 0.108 mV at tt, and its
+   The floating reading holds 0.199 mV rms beside its sine at ss_cold and 0.113 mV at tt, and its
    difference from the residue is as large, so none of its error reaches the residue. The plates of the
    same run agree with the residue within 0.060 and 0.015 mV. The residue's own largest spur at ss_cold
    is the third harmonic at -77.2 dBc, which the amplify phase adds.
@@ -507,17 +563,17 @@ Sampled SFDR fell after the OTA repair
    capacitors, ``ctl`` load and CMFB switches) and in its drawing, and the wiring capacitance of every
    top and bottom plate in the extraction of 78f73b2 (a scratch build) agrees with the present one within
    0.01 fF. The present deck on the core of 78f73b2 at ss_cold (scratch run) gave 82.4 dBc for the
-   sampled value and 66.2 dBc for the floating reading, against 80.2 and 63.7 dBc on the present core. In
-   both readings the largest spur is bin 1 of the 64, which no harmonic of bin 31 reaches, and it is a
-   slow drift across the record. 0.5 ns after ph1 falls the differential top-plate voltage drifts by
-   0.44 mV over the 64 samples on the present core and by 0.33 mV on the older one (0.077 and 0.054 mV
-   0.1 ns after ph1e). Every control word is low in ``sfdr``, so the OTA runs open loop with its inputs on
+   sampled value and 67.0 dBc for the floating reading, the figure of that clean-clone run, against 80.2
+   and 64.2 dBc on the present core. In both readings the two largest spurs are bins 1 and 3 of the 64,
+   which no low harmonic of bin 31 reaches, and they come from a slow drift across the record. At the
+   floating reading's instant the differential top-plate voltage drifts by 0.44 mV over the 64 samples
+   on the present core and by 0.32 mV on the older one (0.077 and 0.054 mV 0.1 ns after ph1e). Every control word is low in ``sfdr``, so the OTA runs open loop with its inputs on
    the floating top plates, and after the eight conversions of warm-up it is still settling from its
    operating point. The larger CMFB capacitors settle more slowly at ss_cold, as the residue warm-up also
-   showed, and the input devices couple that drift onto the top plates. With the fitted trend removed
-   the floating reading gives 69.0 dBc on the older core and 67.0 dBc on the present one. A scratch copy
-   of the present core with the first-stage reset held off gave 62.9 dBc and a drift of 0.62 mV, so the
-   reset's own switching is not the cause. The sampled value carries 0.068 mV of the drift, which sets
+   showed, and the input devices couple that drift onto the top plates. With a straight line fitted to
+   the drift and removed, the floating reading gives 70.3 dBc on the older core and 68.1 dBc on the
+   present one. A scratch copy of the present core with the first-stage reset held off gave 63.2 dBc and
+   a drift of 0.60 mV, so the reset's own switching is not the cause. The sampled value carries 0.068 mV of the drift, which sets
    its largest spur at ss_cold, so the row reads the sampler conservatively there.
 
 Extracted fingers multiplied the device count
