@@ -343,9 +343,10 @@ DAC level error in the top-plate charge
    at ss_cold, 0.095 mV at ss_hot), so it follows the OTA's input devices and the top-plate excursion
    more than any leakage. The device that takes the charge was not found in this cut.
 
-   No fix is needed for the row. Its share of the 2 mV budget of the plan (section Budgets) is
-   |s| times 3, 0.30 mV at the hot corners, which the 0.3 mV line for signal-dependent charge takes.
-   At ff_hot at 20 MS/s, the worst corner, the fit splits the 1.13 mV of ``error_mv`` as follows:
+   No fix is needed for the row. Its share of the 2 mV residue budget (Ingaro architecture, section
+   Budgets) is three times the size of s, 0.30 mV at the hot corners, which the 0.3 mV line for
+   signal-dependent charge takes. At ff_hot at 20 MS/s, the worst corner, the fit splits the 1.13 mV of
+   ``error_mv`` as follows:
 
    ================================================  ==========  ===================================
    Budget line                                       Plan        Measured, ff_hot, 20 MS/s
@@ -509,7 +510,8 @@ Sampled SFDR read on floating plates
    Amplify drives every bottom plate and transfers only the differential top-plate charge fixed when ph1e
    opens the top plates, so that reading held errors that the MDAC never uses. The row now reads the mean
    differential voltage across the four units of each side 0.1 ns after ph1e falls, when ph1e is within
-   0.15 V of ground, both devices of each top-plate switch are off and ph1 has not begun to fall. Read
+   0.13 V of ground, both devices of each top-plate switch are off and ph1 is still within 4% of VDD at
+   every corner (ph1e leads ph1 by 0.23 ns at ff_hot and 0.52 ns at ss_hot in these runs). Read
    later, the value drifts, because the top plates follow the still-tracking bottom plates and the top
    plates' own parasitic (about 0.3 of the motion, largely the OTA's input devices) takes its share. At
    ss_cold the same run gave 80.2 dBc 0.1 ns after ph1e and 73.9 dBc at the fall of ph1. The old reading

@@ -186,8 +186,8 @@ def mode_change(folder, settle=RECOVERY):
 # when ph1e opens the top plates. The bottom plates track the input until ph1 falls, and the top plates
 # follow them through the units once open, so the voltage across the units drifts by the top plates'
 # parasitic share of that motion, which the OTA's input devices make nonlinear. The sampled value is
-# therefore read 0.1 ns after ph1e falls, when ph1e is within 0.15 V of ground at every corner and both
-# devices of the top-plate switches are off, and ph1 has not begun to fall. The floating reading is
+# therefore read 0.1 ns after ph1e falls, when ph1e is within 0.13 V of ground at every corner, so both
+# devices of each top-plate switch are off, and ph1 is still within 4% of VDD. The floating reading is
 # the voltage across unit 0 about 0.5 ns after ph1 falls, when both plates float and the charge of the
 # opening switch has split between the unit and its bottom-plate wiring. It is taken at the point of
 # the 0.1 ns grid where the bench read it before, because it moves by up to 2.4 dB within that step.
@@ -250,7 +250,10 @@ def sfdr(folder):
     if ends.size < RECORD:
         raise measure.MeasureError(f"the waveform holds {ends.size} samples before the overrange, not {RECORD}")
     ends = ends[-RECORD:]
-    sampled = sampled_values(wave, opening(wave, ends))
+    opens = opening(wave, ends)
+    if np.any(opens + SAMPLED_DELAY >= ends):
+        raise measure.MeasureError("ph1 falls within 0.1 ns of ph1e, before the sampled value can be read")
+    sampled = sampled_values(wave, opens)
     print(f"samples = {sampled.size}")
     print(f"sfdr_dbc = {measure.sfdr_dbc(sampled):.3f}")
     print(f"sfdr_floating_dbc = {measure.sfdr_dbc(floating_values(wave, ends)):.3f}")

@@ -498,3 +498,13 @@ def test_post_sfdr_needs_an_evenly_stepped_wave(tmp_path, capsys):
     (tmp_path / "sfdr_wave.txt").write_text("\n".join(lines) + "\n")
     assert post.main(["sfdr", "--dir", str(tmp_path)]) == 1
     assert "evenly stepped" in capsys.readouterr().out
+
+
+def test_post_sfdr_needs_ph1e_ahead_of_ph1(tmp_path, capsys):
+    values = spectrum_conversions([(9, 1e-3)])
+    sfdr_wave(tmp_path / "sfdr_wave.txt", values, np.zeros(70), np.zeros(70), np.zeros(70))
+    wave = measure.read_wave(tmp_path / "sfdr_wave.txt")
+    wave["v(ph1e)"] = np.where(np.mod(wave["time"], 50e-9) < 23.95e-9, 1.2, 0.0)
+    write_wave(tmp_path / "sfdr_wave.txt", wave)
+    assert post.main(["sfdr", "--dir", str(tmp_path)]) == 1
+    assert "within 0.1 ns" in capsys.readouterr().out
