@@ -343,6 +343,22 @@ DAC level error in the top-plate charge
    at ss_cold, 0.095 mV at ss_hot), so it follows the OTA's input devices and the top-plate excursion
    more than any leakage. The device that takes the charge was not found in this cut.
 
+   ``residue`` at the four corners in both modes (``signoff sim`` with the deck and post step of
+   fa23996, extracted core, one run each) gave these figures, with the CPU time of each run:
+
+   ========  ========  ==========  ============  ==============  ===========  ========
+   Corner    Mode      error_mv    dac_slope_mv  gain_error_pct  fit_rms_mv   CPU
+   ========  ========  ==========  ============  ==============  ===========  ========
+   tt        20 MS/s   0.655       -0.030        -0.106          0.019        282 s
+   tt        5 MS/s    0.626       -0.036        -0.102          0.016        300 s
+   ss_cold   20 MS/s   0.571       -0.011        -0.099          0.025        287 s
+   ss_cold   5 MS/s    0.548       -0.016        -0.099          0.009        320 s
+   ss_hot    20 MS/s   0.678       -0.095        -0.070          0.035        276 s
+   ss_hot    5 MS/s    0.939       -0.036        -0.167          0.009        301 s
+   ff_hot    20 MS/s   1.131       -0.099        -0.161          0.031        283 s
+   ff_hot    5 MS/s    1.223       -0.095        -0.184          0.036        317 s
+   ========  ========  ==========  ============  ==============  ===========  ========
+
    No fix is needed for the row. Its share of the 2 mV residue budget (Ingaro architecture, section
    Budgets) is three times the size of s, 0.30 mV at the hot corners, which the 0.3 mV line for
    signal-dependent charge takes. At ff_hot at 20 MS/s, the worst corner, the fit splits the 1.13 mV of
