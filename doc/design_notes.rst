@@ -549,9 +549,11 @@ Sampled SFDR read on floating plates
    ff_hot    94.9 dBc   71.4 dBc            71.4 dBc   2.799 V      1.884 V           573 s       650 s
    ========  =========  ==================  =========  ===========  ================  ==========  ==========
 
-   A relative tolerance of 1e-3 in place of 1e-4 took 274 s at ss_cold but moved ``sfdr_dbc`` by 2.4 dB,
-   more than a tenth of its 18 dB margin, and 3e-4 took 465 s and moved it by 0.06 dB and
-   ``gate_peak_v`` by 2.5 mV (scratch runs at ss_cold only), so the bench keeps 1e-4.
+   A looser relative tolerance was tried in scratch runs of the same deck. 1e-3 in place of 1e-4 took
+   274 s at ss_cold but moved ``sfdr_dbc`` by 2.4 dB, more than a tenth of its 18 dB margin there. 3e-4
+   took 465, 444 and 460 s at ss_cold, tt and ff_hot and moved ``gate_peak_v`` by at most 2.5 mV, but
+   moved ``sfdr_dbc`` by 2.86 dB at tt, just over a tenth of its 28.3 dB margin, and the floating reading
+   by 6.5 dB at ff_hot, so the bench keeps 1e-4. ss_hot was not run at 3e-4.
 
    ``sfdr_residue`` (``make sfdr-residue``, configuration ``sweeps/sampling.toml``) shows which reading the
    MDAC follows. It runs the extracted core in the core harness on the same sine, sampled at the same
