@@ -29,6 +29,8 @@ module model_top;
 
   // run settings, from plusargs
   string output_path = "model_run.txt";
+  string mode = "trimmed";
+  bit    trim_allowed = 1'b1;
   int    warm_up = 16;
   int    cal_cycles = 1001;
   real   cal_amplitude = 0.4456;
@@ -89,6 +91,7 @@ module model_top;
 
   initial begin
     void'($value$plusargs("out=%s", output_path));
+    void'($value$plusargs("mode=%s", mode));
     void'($value$plusargs("warm_up=%d", warm_up));
     void'($value$plusargs("cal_cycles=%d", cal_cycles));
     void'($value$plusargs("cal_amplitude=%f", cal_amplitude));
@@ -101,6 +104,18 @@ module model_top;
     void'($value$plusargs("sine_cycles=%d", sine_cycles));
     void'($value$plusargs("sine_amplitude=%f", sine_amplitude));
     void'($value$plusargs("sine_phase=%f", sine_phase));
+
+    // Hold the swap or the trim for the comparison runs. The timeline stays that of a trimmed run,
+    // so every mode sees the same inputs and the same noise draws.
+    case (mode)
+      "trimmed": ;
+      "untrimmed": trim_allowed = 1'b0;
+      "held": begin
+        trim_allowed = 1'b0;
+        swap_en = 1'b0;
+      end
+      default: $fatal(1, "model_top: unknown mode %s", mode);
+    endcase
     total = warm_up + TRIM_RUN + trim_extra + gap + ramp_samples + sine_samples + L + 4;
     phase_of = new[total];
     vin_of = new[total];
@@ -130,7 +145,7 @@ module model_top;
       end else begin
         vin <= input_at(conversion);
         phase_of[conversion] = phase_at(conversion);
-        trim_en <= (phase_at(conversion) == 1);
+        trim_en <= trim_allowed && (phase_at(conversion) == 1);
       end
     end
   end

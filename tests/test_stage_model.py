@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+from ingaro import model
+
 MATCH = Path(__file__).resolve().parent.parent / "build" / "model" / "match" / "match_top"
 IDEAL = {"gain": 1e12, "cin": 0.0}
 
@@ -61,3 +63,36 @@ def test_moved_threshold_changes_the_code(tmp_path):
 def test_unknown_parameter_stops_the_run(tmp_path):
     with pytest.raises(subprocess.CalledProcessError):
         residues(tmp_path, {"gain_db": 80.0}, [(0.1, 0)])
+
+
+MODEL = Path(__file__).resolve().parent.parent / "build" / "model" / "obj" / "model_top"
+
+
+def converter_run(tmp_path, mode, parameters):
+    assert MODEL.exists(), "build the model first: make model"
+    stage = tmp_path / "mode.stage"
+    stage.write_text("".join(f"{name} {value!r}\n" for name, value in parameters.items()))
+    output = tmp_path / f"{mode}.txt"
+    subprocess.run([str(MODEL), f"+stage_params={stage}", f"+out={output}", f"+mode={mode}"],
+                   check=True, capture_output=True)
+    return model.read_log(output)
+
+
+def test_held_swap_keeps_the_mismatch_that_the_rotation_spreads(tmp_path):
+    # unit 1 of each side 2% large: role a in configuration 0, so a held swap puts its whole error
+    # on the steps at +/-62.5 mV
+    parameters = dict(IDEAL, cap_p1=102e-15, cap_n1=102e-15)
+    held = converter_run(tmp_path, "held", parameters)
+    swapped = converter_run(tmp_path, "untrimmed", parameters)
+    after = held["phase"] >= model.RAMP
+    assert set(held["config"][after]) == {0}
+    assert set(swapped["config"][after]) == {0, 1, 2, 3}
+    dnl_held = model.converter_figures(held)[0]
+    dnl_swapped = model.converter_figures(swapped)[0]
+    assert dnl_held > 2 * dnl_swapped
+    assert dnl_held > 0.5
+
+
+def test_unknown_mode_stops_the_run(tmp_path):
+    with pytest.raises(subprocess.CalledProcessError):
+        converter_run(tmp_path, "swapped", IDEAL)
