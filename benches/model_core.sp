@@ -1,8 +1,10 @@
 * Model runs of the extracted core
 * Included by the model's own decks after the corner header and the cell netlist, with their own
-* .param lines for idle, ramp and warmup. Four zero-input conversions follow the warm-up, one a
-* configuration, for the offsets Vos_k. With ramp = 1, the 64-step ramp at (k + 0.5)/64 of full scale
-* follows them, its stage code forced from the nominal thresholds.
+* .param lines for idle, ramp, full and warmup. Four zero-input conversions follow the warm-up, one a
+* configuration, for the offsets Vos_k. With full = 1, eight conversions near the full residue follow,
+* D = +3 at +0.4975 V and D = -3 at -0.4975 V (a residue of +/-0.49 V) in every configuration, for the
+* settling factor. With ramp = 1, the 64-step ramp at (k + 0.5)/64 of full scale follows them, its
+* stage code forced from the nominal thresholds.
 .param period = {idle > 0.5 ? 200n : 50n}
 .param period_a = {period}
 .param period_b = {period}
@@ -11,13 +13,18 @@
 .param rest = 1
 .param first = 100000
 .param second = 0
-.param measured = {ramp > 0.5 ? 68 : 4}
+.param full_input = 0.4975
+.param measured = {ramp > 0.5 ? 76 : 4 + 8 * full}
 
-.func active(m) {(m >= 4) * (m < 68) * ramp}
-.func step(m) {-0.5 + (m - 4 + 0.5) / 64}
+* signs of the full residues: + - + - in configurations 0 to 3, then - + - +
+.func fullres(m) {(m >= 4) * (m < 12) * full}
+.func parity(j) {j - 2 * floor(j / 2)}
+.func polarity(m) {(1 - 2 * parity(m - 4)) * (1 - 2 * (m >= 8))}
+.func active(m) {(m >= 12) * (m < 76) * ramp}
+.func step(m) {-0.5 + (m - 12 + 0.5) / 64}
 .func ideal(x) {(x > 0.0625) + (x > 0.1875) + (x > 0.3125) - (x < -0.0625) - (x < -0.1875) - (x < -0.3125)}
-.func dval(m) {active(m) * ideal(step(m))}
-.func vlevel(m) {active(m) * step(m)}
+.func dval(m) {fullres(m) * 3 * polarity(m) + active(m) * ideal(step(m))}
+.func vlevel(m) {fullres(m) * full_input * polarity(m) + active(m) * step(m)}
 .include core_harness.sp
 
 * trapezoidal rule and a longest step of a hundredth of the period, as in the residue benches

@@ -1,12 +1,10 @@
 * Model parameters of the OTA in amplify
 * Included by the model's own decks after the corner header and the cell netlist. The loop is the one of
 * the loop bench (capacitor 0 in feedback, 1 to 3 on their reference switches, next-stage load), with a
-* sense source at each amplifier input for the input capacitance and the bottom plates of units 1 to 3
-* stepped for the settling run.
+* sense source at each amplifier input for the input capacitance.
 
 .param idle=0
 .param swing=0
-.param step=0.15
 
 * supplies and reference, phases held in amplify
 Vdd vdd 0 {vdd}
@@ -38,16 +36,14 @@ Vsense_n topn inn 0
 Vbp oap outp dc 0 ac 0
 Vbn oan outn dc 0 ac 0
 
-* capacitor 0 in feedback, 1 to 3 on the reference switches, which step by -/+ step/2 at 1 ns
+* capacitor 0 in feedback, 1 to 3 on the reference switches
 Xcap topp topn outp botp1 botp2 botp3 outn botn1 botn2 botn3 cap_array
-Vstep_p stepp vcm pulse(0 {-step/2} 1n 100p 100p 1 2)
-Vstep_n stepn vcm pulse(0 {step/2} 1n 100p 100p 1 2)
-Rp1 botp1 stepp 300
-Rp2 botp2 stepp 300
-Rp3 botp3 stepp 300
-Rn1 botn1 stepn 300
-Rn2 botn2 stepn 300
-Rn3 botn3 stepn 300
+Rp1 botp1 vcm 300
+Rp2 botp2 vcm 300
+Rp3 botp3 vcm 300
+Rn1 botn1 vcm 300
+Rn2 botn2 vcm 300
+Rn3 botn3 vcm 300
 
 * next-stage sampling capacitors behind closed switches
 Xswp outp vdd nsp 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
@@ -98,22 +94,4 @@ noise v(oap,oan) vbp dec 10 1k 10g
 setplot noise2
 let noise_uv = 1e6*onoise_total
 echo "amplify_noise_uv = $&noise_uv"
-alter vbp acmag=0
-
-* residue step of 3 step through the array, read 22 ns after it (the amplify window) and at 300 ns
-* Ties of 1e5 H, still open over the run, because 1e12 H left the floating top plates wandering by
-* millivolts under the integration.
-alter lip = 1e5
-alter lin = 1e5
-alter lctl = 1e5
-option reltol=1e-5
-tran 20p 300n 0 50p
-let swing_out = v(oap)-v(oan)
-meas tran early find swing_out at=0.9n
-meas tran windowed find swing_out at=23n
-meas tran settled find swing_out at=300n
-let settle = (windowed-early)/(settled-early)
-let settled_v = settled-early
-echo "settle = $&settle"
-echo "step_out_v = $&settled_v"
 .endc

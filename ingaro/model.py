@@ -16,6 +16,7 @@ from .measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "build" / "model" / "obj" / "model_top"
+MATCH = ROOT / "build" / "model" / "match" / "match_top"
 SEEDS = range(1, 21)
 BOLTZMANN = 1.380649e-23
 # cap_cmim mismatch of the kit: sigma(dC/C) = 1% / sqrt(area in um2)
@@ -27,6 +28,11 @@ SINE_CYCLES = 1983
 SINE_SAMPLES = 4096
 # Keep the residue rows' warm-up. With six, the harness's configuration words stayed low all run.
 WARM_UP_CONVERSIONS = 10
+# input of the core run's full residues, D = +/-3 at +/-0.49 V of residue
+FULL_INPUT = 0.4975
+FULL_CONVERSIONS = 8
+# trim and swap of the model testbench's runs: both, the swap alone, neither
+MODES = ("trimmed", "untrimmed", "held")
 
 # phases of the model testbench's log
 WARM_UP, TRIM, GAP, RAMP, SINE, FLUSH = range(6)
@@ -88,14 +94,12 @@ def includes(header, netlist, *files):
 
 
 def ota_parameters(folder, header, netlist):
-    """DC gain, input capacitance, settling factor and amplify noise of the OTA schematic."""
+    """DC gain, input capacitance and amplify noise of the OTA schematic."""
     log = simulate(folder, "ota", "OTA in amplify for the model",
                    includes(header, netlist, ROOT / "benches" / "model_ota.sp"))
-    found = figures(log, ["cm_offset_mv", "dc_gain_db", "cin_ff", "amplify_noise_uv", "settle", "step_out_v"])
+    found = figures(log, ["cm_offset_mv", "dc_gain_db", "cin_ff", "amplify_noise_uv"])
     if abs(found["cm_offset_mv"]) > 200:
         raise MeasureError(f"the OTA's operating point is off by {found['cm_offset_mv']:.0f} mV of common mode")
-    if found["step_out_v"] < 0.3:
-        raise MeasureError(f"the settling run reached only {found['step_out_v']:.3f} V")
     return found
 
 
@@ -109,13 +113,15 @@ def thresholds(folder, header, netlist):
     return [nominal + found[f"err_{name}_mv"] * 1e-3 for nominal, name in zip(THRESHOLDS, THRESHOLD_NAMES)]
 
 
-def core_record(folder, header, netlist, name, idle, ramp, warmup):
-    """Conversions of the extracted core: zero input in the four configurations, then the ramp if asked."""
+def core_record(folder, header, netlist, name, idle, ramp, warmup, full=1):
+    """Conversions of the extracted core: zero input in the four configurations, then the full residues
+    and the ramp if asked."""
     run = folder / name
     run.mkdir(exist_ok=True)
     spice_init(run, header)
     mode = "5 MS/s" if idle else "20 MS/s"
-    body = includes(header, netlist) + f"\n.param idle={idle}\n.param ramp={ramp}\n.param warmup={warmup}\n"
+    body = includes(header, netlist) + f"\n.param idle={idle}\n.param ramp={ramp}\n.param full={full}\n"
+    body += f".param warmup={warmup}\n"
     body += f".include {ROOT / 'benches' / 'model_core.sp'}"
     simulate(run, "core", f"extracted core at {mode}" + (" over the ramp" if ramp else " at zero input"), body)
     return post.conversions(measure.read_wave(run / "wave.txt"))
@@ -131,6 +137,74 @@ def zero_input_offsets(record):
             raise MeasureError(f"configuration {k} has no zero-input conversion")
         offsets.append(float(record["output"][chosen[-1]]))
     return offsets
+
+
+def full_residues(record):
+    """Indices of the core run's full-residue conversions, D = +3 and -3 in every configuration."""
+    chosen = np.nonzero(np.abs(np.abs(record["vin"]) - FULL_INPUT) < 1e-4)[0]
+    if chosen.size != FULL_CONVERSIONS:
+        raise MeasureError(f"the core run holds {chosen.size} full-residue conversions, not {FULL_CONVERSIONS}")
+    code = record["code"][chosen]
+    if np.any(code != np.where(record["vin"][chosen] > 0, 6, 0)):
+        raise MeasureError("a full-residue conversion does not carry D = +3 above zero and D = -3 below")
+    for k in range(4):
+        if sorted(code[record["config"][chosen] == k]) != [0, 6]:
+            raise MeasureError(f"configuration {k} lacks a full residue of each sign")
+    return chosen
+
+
+def model_residues(folder, name, stage_path, vin, config):
+    """The stage model's code and residue at each input and configuration."""
+    if not MATCH.exists():
+        raise MeasureError(f"no compiled stage model at {MATCH}; run make model")
+    inputs = folder / f"{name}_inputs.txt"
+    inputs.write_text("".join(f"{level:.9e} {int(k)}\n" for level, k in zip(vin, config)))
+    output = folder / f"{name}_model.txt"
+    run = subprocess.run([str(MATCH), f"+inputs={inputs}", f"+out={output}", f"+stage_params={stage_path}"],
+                         cwd=folder, capture_output=True, text=True)
+    if run.returncode != 0 or not output.exists():
+        raise MeasureError(f"the stage model failed: {(run.stdout + run.stderr).strip()[-300:]}")
+    rows = np.loadtxt(output, ndmin=2)
+    if rows.shape != (len(vin), 4):
+        raise MeasureError(f"the stage model gave {rows.shape[0]} conversions for {len(vin)} inputs")
+    return rows[:, 2], rows[:, 3]
+
+
+def settling_ratio(measured, finite):
+    """Least-squares ratio of the measured residues, offsets removed, to the model's finite-gain ones."""
+    measured = np.asarray(measured, dtype=float)
+    finite = np.asarray(finite, dtype=float)
+    if measured.size == 0 or measured.shape != finite.shape:
+        raise MeasureError(f"{measured.size} measured residues against {finite.size} of the model")
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(finite))):
+        raise MeasureError("a full residue is not finite")
+    if not (np.any(finite > 0.1) and np.any(finite < -0.1)):
+        raise MeasureError("the full residues do not reach 0.1 V of both signs")
+    ratio = float(np.sum(measured * finite) / np.sum(finite ** 2))
+    if not 0.5 < ratio < 2:
+        raise MeasureError(f"the core's full residues are {ratio:.4f} times the model's")
+    return ratio
+
+
+def settling(folder, record, offsets, units, ota):
+    """Settling factor of the amplify window, held at most 1, and the unclamped ratio behind it.
+
+    The extracted core's full residues, offsets removed, are compared with the model's own residue at
+    the OTA schematic's gain, so the factor takes the core's loss against that gain. It never takes a
+    gain above the OTA run's: the core is drawn and keeps its gain under a fault of the OTA schematic,
+    and a factor above 1 would hand that gain back to the model."""
+    chosen = full_residues(record)
+    stage = {"gain": 10 ** (ota["dc_gain_db"] / 20), "cin": ota["cin_ff"] * 1e-15, "settle": 1.0,
+             "vos": [0.0] * 4, "thresholds": THRESHOLDS, "noise_rms": 0.0}
+    stage_path = folder / "finite_gain.stage"
+    stage_file(stage_path, {net: value for net, (value, _, _) in units.items()}, stage, False, 1)
+    config = record["config"][chosen]
+    code, finite = model_residues(folder, "finite_gain", stage_path, record["vin"][chosen], config)
+    if np.any(code != record["code"][chosen]):
+        raise MeasureError("the model's stage code differs from the core's at a full residue")
+    measured = record["output"][chosen] - np.asarray(offsets)[config.astype(int)]
+    ratio = settling_ratio(measured, finite)
+    return min(1.0, ratio), ratio
 
 
 def trim_shift_mv(fast, idle):
@@ -202,19 +276,34 @@ def read_log(path):
     return {name: rows[:, index] for index, name in enumerate(names)}
 
 
-def corrections(log):
+def corrections(log, configs=range(4)):
     """The correction c_k of each configuration, in quarter LSB, read back from the words after trim."""
     after = (log["phase"] == RAMP) | (log["phase"] == SINE)
     word = log["word"][after]
     unclipped = (word > 0) & (word < 2047)
     found = 4 * (64 * log["d1"][after] + log["b"][after]) - word
     result = []
-    for k in range(4):
+    for k in configs:
         values = np.unique(found[unclipped & (log["config"][after] == k)])
         if values.size != 1:
             raise MeasureError(f"configuration {k} shows {values.size} corrections after trim")
         result.append(int(values[0]))
     return result
+
+
+def mode_corrections(log, mode):
+    """Corrections of a run, checked against its mode: none without the trim, configuration 0 alone
+    with the swap held."""
+    if mode not in MODES:
+        raise MeasureError(f"no model mode {mode}")
+    after = (log["phase"] == RAMP) | (log["phase"] == SINE)
+    held = np.all(log["config"][after] == 0)
+    if (mode == "held") != held:
+        raise MeasureError(f"a {mode} run {'rotated' if mode == 'held' else 'held'} its configuration")
+    trims = corrections(log, [0] if held else range(4))
+    if mode != "trimmed" and any(trims):
+        raise MeasureError(f"a {mode} run applied corrections {trims}")
+    return trims
 
 
 def converter_figures(log):
@@ -241,20 +330,22 @@ def block_parameters(folder, header, netlist, temperature):
     ota = ota_parameters(folder, header, netlist)
     levels = thresholds(folder, header, netlist)
     units = unit_capacitances(folder, header, netlist)
-    fast = zero_input_offsets(core_record(folder, header, netlist, "core_fast", 0, 0, WARM_UP_CONVERSIONS))
+    record = core_record(folder, header, netlist, "core_fast", 0, 0, WARM_UP_CONVERSIONS)
+    fast = zero_input_offsets(record)
+    settle, ratio = settling(folder, record, fast, units, ota)
 
     sampled = sum(value for net, (value, _, _) in units.items() if net.startswith("bot_p"))
     ktc = sampled_noise(temperature, sampled)
     noise = math.hypot(ota["amplify_noise_uv"] * 1e-6, ktc)
-    stage = {"gain": 10 ** (ota["dc_gain_db"] / 20), "cin": ota["cin_ff"] * 1e-15, "settle": ota["settle"],
-             "vos": fast, "thresholds": levels, "noise_rms": noise}
+    stage = {"gain": 10 ** (ota["dc_gain_db"] / 20), "cin": ota["cin_ff"] * 1e-15, "settle": settle,
+             "settle_ratio": ratio, "vos": fast, "thresholds": levels, "noise_rms": noise}
     return stage, units, ota, ktc
 
 
 def print_parameters(stage, units, ota, ktc):
     print(f"ota_gain_db = {ota['dc_gain_db']:.3f}")
     print(f"ota_cin_ff = {ota['cin_ff']:.3f}")
-    print(f"settle_error_ppm = {(1 - ota['settle']) * 1e6:.1f}")
+    print_settling(stage)
     for net, (value, _, _) in units.items():
         print(f"unit_{net[4:]}_ff = {value * 1e15:.4f}")
     for k in range(4):
@@ -270,17 +361,23 @@ def print_parameters(stage, units, ota, ktc):
     print(f"noise_residue_uv = {stage['noise_rms'] * 1e6:.1f}")
 
 
-def seed_runs(folder, stage, units, seeds, noise_on, options=()):
-    """Model runs over the seeds: DNL, INL, SNDR and the corrections of each."""
+def print_settling(stage):
+    # the factor is held at most 1, and the ratio behind it is printed unclamped
+    print(f"settle_error_ppm = {(1 - stage['settle']) * 1e6:.1f}")
+    print(f"settle_unclamped_ppm = {(1 - stage['settle_ratio']) * 1e6:.1f}")
+
+
+def seed_runs(folder, stage, units, seeds, noise_on, mode="trimmed"):
+    """Model runs over the seeds in one mode: DNL, INL, SNDR and the corrections of each."""
     results = []
     for seed in seeds:
-        name = f"seed{seed:02d}" + ("" if noise_on else "_quiet")
+        name = f"seed{seed:02d}" + ("" if noise_on else "_quiet") + ("" if mode == "trimmed" else f"_{mode}")
         stage_path = folder / f"{name}.stage"
         stage_file(stage_path, drawn_units(units, seed), stage, noise_on, seed)
-        log = run_model(folder, name, stage_path, options)
+        log = run_model(folder, name, stage_path, [f"+mode={mode}"])
         dnl, inl, sndr = converter_figures(log)
-        trims = corrections(log)
-        print(f"seed {seed:2d}{'' if noise_on else ' quiet'}: DNL {dnl:.3f} LSB, INL {inl:.3f} LSB, "
+        trims = mode_corrections(log, mode)
+        print(f"seed {seed:2d} {mode}{'' if noise_on else ' quiet'}: DNL {dnl:.3f} LSB, INL {inl:.3f} LSB, "
               f"SNDR {sndr:.2f} dB, corrections {trims} quarter LSB", flush=True)
         results.append((dnl, inl, sndr))
     return np.array(results)
@@ -308,32 +405,103 @@ def tone_trial(folder):
     return 0
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--tone", action="store_true",
-                        help="compare a trim run on a tone at fs/4 with one on the calibration sine")
-    options = parser.parse_args(argv)
-    if options.tone:
-        return tone_trial(ROOT / "build" / "model" / "tone")
+def print_offsets(offsets):
+    """Each configuration's offset, the same less the mean of the four, and the common offset."""
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.shape != (4,) or not np.all(np.isfinite(offsets)):
+        raise MeasureError("the offsets need four finite values")
+    for k, value in enumerate(offsets):
+        print(f"vos{k}_mv = {value * 1e3:.4f}")
+    for k, value in enumerate(offsets - offsets.mean()):
+        print(f"vos{k}_less_mean_mv = {value * 1e3:.4f}")
+    print(f"vos_common_mv = {offsets.mean() * 1e3:.4f}")
+    print(f"vos_spread_mv = {(offsets.max() - offsets.min()) * 1e3:.4f}")
 
+
+OFFSET_NAMES = [f"vos{k}_less_mean_mv" for k in range(4)] + ["vos_common_mv"]
+
+
+def offset_table(folder):
+    """Offsets less their mean and the common offset of every sample run of the offsets bench."""
+    runs = []
+    for path in Path(folder).glob("*_sample_*"):
+        match = re.fullmatch(r".*_sample_(\d+)", path.name)
+        if match and path.is_dir():
+            runs.append((int(match.group(1)), path))
+    if not runs:
+        raise MeasureError(f"no sample runs in {folder}")
+    rows = []
+    for seed, path in sorted(runs):
+        log = path / "command.log"
+        if not log.is_file():
+            raise MeasureError(f"sample {seed} has no {log.name}")
+        found = figures(log.read_text(), OFFSET_NAMES)
+        rows.append([seed] + [found[name] for name in OFFSET_NAMES])
+    return np.array(rows)
+
+
+def print_offset_table(rows):
+    print("seed   vos0 - mean  vos1 - mean  vos2 - mean  vos3 - mean  common (mV at the residue)")
+    for row in rows:
+        print(f"{int(row[0]):4d}  " + "  ".join(f"{value:+11.4f}" for value in row[1:5]) + f"  {row[5]:+9.3f}")
+    spread = np.abs(rows[:, 1:5])
+    worst = int(np.argmax(spread.max(axis=1)))
+    print(f"largest |offset less mean|: {spread.max():.4f} mV, seed {int(rows[worst, 0])}")
+    print(f"common offset: {rows[:, 5].min():+.3f} to {rows[:, 5].max():+.3f} mV over {len(rows)} seeds")
+
+
+def signoff_run():
+    """Corner folder, header and netlist of a command run of signoff."""
     for key in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_TEMP"):
         if not os.environ.get(key):
             raise MeasureError(f"{key} is not set")
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     spice_init(folder, header)
+    return folder, header, netlist
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--tone", action="store_true",
+                        help="compare a trim run on a tone at fs/4 with one on the calibration sine")
+    parser.add_argument("--offsets", action="store_true",
+                        help="print the configuration offsets of the extracted core at zero input alone")
+    parser.add_argument("--offset-table", metavar="FOLDER",
+                        help="tabulate the offsets of the sample runs of the offsets bench in FOLDER")
+    options = parser.parse_args(argv)
+    if options.tone:
+        return tone_trial(ROOT / "build" / "model" / "tone")
+    if options.offset_table:
+        print_offset_table(offset_table(options.offset_table))
+        return 0
+
+    folder, header, netlist = signoff_run()
+    if options.offsets:
+        record = core_record(folder, header, netlist, "core_offsets", 0, 0, WARM_UP_CONVERSIONS, full=0)
+        print_offsets(zero_input_offsets(record))
+        return 0
+
     stage, units, ota, ktc = block_parameters(folder, header, netlist, float(os.environ["SIGNOFF_TEMP"]))
     print_parameters(stage, units, ota, ktc)
 
     before = child_seconds()
     noisy = seed_runs(folder, stage, units, SEEDS, True)
     quiet = seed_runs(folder, stage, units, SEEDS, False)
+    untrimmed = seed_runs(folder, stage, units, SEEDS, True, "untrimmed")
+    held = seed_runs(folder, stage, units, SEEDS, True, "held")
     print(f"model runs: {child_seconds() - before:.1f} s of CPU", flush=True)
-    print(f"dnl_lsb = {linearity.worst(noisy[:, 0]):.4f}")
-    print(f"inl_lsb = {linearity.worst(noisy[:, 1]):.4f}")
-    print(f"sndr_db = {linearity.worst(noisy[:, 2], largest=False):.3f}")
+    print_converter(noisy, "")
     print(f"dnl_quiet_lsb = {linearity.worst(quiet[:, 0]):.4f}")
+    print_converter(untrimmed, "_untrimmed")
+    print_converter(held, "_held")
     return 0
+
+
+def print_converter(results, suffix):
+    print(f"dnl{suffix}_lsb = {linearity.worst(results[:, 0]):.4f}")
+    print(f"inl{suffix}_lsb = {linearity.worst(results[:, 1]):.4f}")
+    print(f"sndr{suffix}_db = {linearity.worst(results[:, 2], largest=False):.3f}")
 
 
 if __name__ == "__main__":

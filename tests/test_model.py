@@ -111,3 +111,150 @@ def test_trim_shift_needs_four_offsets_a_mode():
         model.trim_shift_mv([0.0, 0.0, 0.0], [0.0, 0.0, 0.0, 0.0])
     with pytest.raises(MeasureError):
         model.trim_shift_mv([0.0, 0.0, float("nan"), 0.0], [0.0, 0.0, 0.0, 0.0])
+
+
+def test_held_run_shows_configuration_zero_alone():
+    log = model.read_log(CASES / "model_log_held.txt")
+    assert model.mode_corrections(log, "held") == [0]
+    with pytest.raises(MeasureError, match="held its configuration"):
+        model.mode_corrections(log, "untrimmed")
+
+
+def test_modes_refuse_what_they_should_not_show():
+    log = model.read_log(CASES / "model_log.txt")
+    assert model.mode_corrections(log, "trimmed") == [3, -4, 2, -1]
+    with pytest.raises(MeasureError, match="applied corrections"):
+        model.mode_corrections(log, "untrimmed")
+    with pytest.raises(MeasureError, match="rotated"):
+        model.mode_corrections(log, "held")
+    with pytest.raises(MeasureError, match="no model mode"):
+        model.mode_corrections(log, "swapped")
+
+
+def test_settling_ratio_of_a_known_loss():
+    finite = np.array([0.49, -0.49, 0.48, -0.47])
+    assert model.settling_ratio(0.9995 * finite, finite) == pytest.approx(0.9995, abs=1e-12)
+    assert model.settling_ratio(1.01 * finite, finite) == pytest.approx(1.01, abs=1e-12)
+    # the fit is on the model's residue, so a halved core residue reads 0.5 and a doubled model too
+    assert model.settling_ratio(0.6 * finite, finite) == pytest.approx(0.6)
+    assert model.settling_ratio(finite, 1.6 * finite) == pytest.approx(1 / 1.6)
+
+
+def test_settling_ratio_weighs_the_conversions_by_their_residue():
+    finite = np.array([0.4, -0.1, 0.1, -0.4])
+    measured = finite + np.array([-0.4e-3, 0.0, 0.0, 0.4e-3])
+    # a loss of 1 mV in 1 V on the large residues, none on the small ones
+    assert model.settling_ratio(measured, finite) == pytest.approx(1 - 0.32e-3 / 0.34, rel=1e-9)
+    assert model.settling_ratio(measured[::-1], finite[::-1]) == pytest.approx(1 - 0.32e-3 / 0.34, rel=1e-9)
+
+
+def test_settling_ratio_rejects_garbled_residues():
+    finite = np.array([0.49, -0.49])
+    with pytest.raises(MeasureError):
+        model.settling_ratio([], [])
+    with pytest.raises(MeasureError):
+        model.settling_ratio([0.49], finite)
+    with pytest.raises(MeasureError):
+        model.settling_ratio([0.49, float("nan")], finite)
+    with pytest.raises(MeasureError, match="both signs"):
+        model.settling_ratio([0.49, 0.48], [0.49, 0.48])
+    # a residue of the wrong sign is no settling loss
+    with pytest.raises(MeasureError, match="times the model"):
+        model.settling_ratio(-finite, finite)
+
+
+def full_record(sign_of=None, drop=None):
+    """A core record with four zero-input conversions and the eight full residues of the core deck."""
+    vin, code, config = [0.0] * 4, [3] * 4, [0, 1, 2, 3]
+    for j in range(8):
+        sign = (1 - 2 * (j % 2)) * (1 if j < 4 else -1)
+        if sign_of is not None:
+            sign = sign_of(j, sign)
+        vin.append(sign * model.FULL_INPUT)
+        code.append(3 + 3 * sign)
+        config.append(j % 4)
+    record = {"vin": np.array(vin), "code": np.array(code), "config": np.array(config)}
+    if drop is not None:
+        record = {name: np.delete(values, drop) for name, values in record.items()}
+    return record
+
+
+def test_full_residues_are_found_in_every_configuration():
+    chosen = model.full_residues(full_record())
+    assert list(chosen) == list(range(4, 12))
+
+
+def test_full_residues_missing_or_one_sided_fail():
+    with pytest.raises(MeasureError, match="7 full-residue"):
+        model.full_residues(full_record(drop=6))
+    # configuration 1 with D = +3 twice
+    with pytest.raises(MeasureError, match="configuration 1"):
+        model.full_residues(full_record(sign_of=lambda j, sign: 1 if j % 4 == 1 else sign))
+    record = full_record()
+    record["code"][5] = 5
+    with pytest.raises(MeasureError, match="D = \\+3"):
+        model.full_residues(record)
+
+
+def finite_gain_residue(vin, gain, cin, unit=100e-15):
+    # four equal units, D = +/-3: (4 Vin - D Vref) / (1 + (4 C + Cin) / (A C))
+    d = 3 * np.sign(vin)
+    return (4 * vin - d * 0.5) / (1 + (4 * unit + cin) / (gain * unit))
+
+
+@pytest.mark.parametrize("loss, factor", [(0.9995, 0.9995), (1.002, 1.0)])
+def test_settling_factor_is_held_at_most_one(tmp_path, loss, factor):
+    if not model.MATCH.exists():
+        pytest.fail("build the model first: make model")
+    record = full_record()
+    offsets = [0.5e-3, -0.25e-3, 0.1e-3, 0.0]
+    ota = {"dc_gain_db": 60.0, "cin_ff": 50.0}
+    units = {net: (100e-15, 0.0, 67.24) for net in ("bot_p0", "bot_p1", "bot_p2", "bot_p3",
+                                                  "bot_n0", "bot_n1", "bot_n2", "bot_n3")}
+    finite = finite_gain_residue(record["vin"], 1000.0, 50e-15)
+    record["output"] = np.where(np.abs(record["vin"]) > 0, loss * finite, 0) + np.array(offsets)[record["config"]]
+    settle, ratio = model.settling(tmp_path, record, offsets, units, ota)
+    assert ratio == pytest.approx(loss, abs=1e-9)
+    assert settle == pytest.approx(factor, abs=1e-9)
+
+
+def write_sample(folder, seed, text):
+    run = folder / f"tt_sample_{seed}"
+    run.mkdir()
+    (run / "command.log").write_text(text)
+
+
+def offsets_text(values, common):
+    lines = [f"vos{k}_less_mean_mv = {value}" for k, value in enumerate(values)]
+    return "\n".join(lines + [f"vos_common_mv = {common}", ""])
+
+
+def test_offset_table_in_seed_order(tmp_path, capsys):
+    write_sample(tmp_path, 10, offsets_text([0.01, -0.02, 0.0, 0.01], 26.0))
+    write_sample(tmp_path, 2, offsets_text([-0.03, 0.01, 0.01, 0.01], -13.0))
+    rows = model.offset_table(tmp_path)
+    assert list(rows[:, 0]) == [2, 10]
+    assert list(rows[:, 5]) == [-13.0, 26.0]
+    model.print_offset_table(rows)
+    text = capsys.readouterr().out
+    assert "0.0300 mV, seed 2" in text
+    assert "-13.000 to +26.000 mV over 2 seeds" in text
+
+
+def test_offset_table_needs_every_figure(tmp_path):
+    with pytest.raises(MeasureError, match="no sample runs"):
+        model.offset_table(tmp_path)
+    write_sample(tmp_path, 1, offsets_text([0.01, -0.02, 0.0, 0.01], 26.0))
+    write_sample(tmp_path, 2, "vos0_less_mean_mv = 0.01\nvos_common_mv = 3\n")
+    with pytest.raises(MeasureError, match="vos1_less_mean_mv"):
+        model.offset_table(tmp_path)
+
+
+def test_offsets_print_less_their_mean(capsys):
+    model.print_offsets([1e-3, 2e-3, 3e-3, 6e-3])
+    found = model.figures(capsys.readouterr().out, model.OFFSET_NAMES + ["vos_spread_mv"])
+    assert [found[f"vos{k}_less_mean_mv"] for k in range(4)] == pytest.approx([-2.0, -1.0, 0.0, 3.0])
+    assert found["vos_common_mv"] == pytest.approx(3.0)
+    assert found["vos_spread_mv"] == pytest.approx(5.0)
+    with pytest.raises(MeasureError):
+        model.print_offsets([1e-3, 2e-3, float("nan"), 0.0])
