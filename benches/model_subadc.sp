@@ -115,20 +115,20 @@ xload5 t5 vdd 0 subadc_five_gates
 .nodeset v(t0)=0 v(tb0)={vdd} v(t1)=0 v(tb1)={vdd} v(t2)=0 v(tb2)={vdd} v(t3)=0 v(tb3)={vdd} v(t4)=0 v(tb4)={vdd} v(t5)=0 v(tb5)={vdd}
 .nodeset v(xc0.la)={vdd} v(xc0.lb)=0 v(xc1.la)={vdd} v(xc1.lb)=0 v(xc2.la)={vdd} v(xc2.lb)=0 v(xc3.la)={vdd} v(xc3.lb)=0 v(xc4.la)={vdd} v(xc4.lb)=0 v(xc5.la)={vdd} v(xc5.lb)=0
 
-
 .csparam slow = {idle}
 
 .control
 set num_threads=1
-* Hold the charge error of each step ten times below the default at 20 MS/s, because a few
-* mismatch samples stopped in phase_gen at the first clock edge with a timestep too small. No
-* idle sample did, and the tighter tolerance costs half as much again in idle.
-if slow < 0.5
-  option chgtol=1e-15
-end
+* The default charge tolerance: the tenfold tighter one of the mismatch bench, which a few of its
+* samples needed at the first clock edge, took 40% more time here for thresholds within 0.02 mV.
 save vd0 vd1 vd2 vd3 vd4 vd5 t0 t1 t2 t3 t4 t5
-* Hold every step to 2 ns, because longer steps in idle stopped at clock edges with a timestep too small.
-let tmax = 2n
+* Hold every step to 2 ns in idle, where longer steps stopped at clock edges with a timestep too
+* small, and to 5 ns at 20 MS/s, where the thresholds came out as with 2 ns.
+if slow > 0.5
+  let tmax = 2n
+else
+  let tmax = 5n
+end
 let tstop = start + 7.8 * per
 tran $&tmax $&tstop 0 $&tmax
 
