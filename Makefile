@@ -15,7 +15,7 @@ RTL := $(wildcard rtl/*.sv)
 
 .PHONY: all setup netlists cosim layout extracted layout-plot demo test bench signoff crossed area clean
 .PHONY: logic logic-sim logic-reset flow logic-plot
-.PHONY: model model-tone datasheet
+.PHONY: model model-tone model-offsets datasheet
 
 all: netlists cosim logic model layout extracted
 
@@ -108,6 +108,12 @@ build/model/match/match_top: model/match_top.sv model/stage_model.sv
 # trim runs with a tone at fs/4 against the calibration sine, on the model alone, outside CI
 model-tone: model
 	$(PYTHON) -m ingaro.model --tone
+
+# configuration offsets of the extracted core under the kit's mismatch, seeds 1 to 20 at tt, outside CI
+model-offsets: all
+	rm -rf build/model_offsets
+	signoff sim sweeps/model_offsets.toml model_offsets --corner tt --samples 20 -j 2 --out build/model_offsets
+	$(PYTHON) -m ingaro.model --offset-table build/model_offsets/spec/model_offsets
 
 # run one bench at one corner while designing: make bench BENCH=ota_loop CORNER=tt
 bench: all
