@@ -27,11 +27,12 @@
 .func vlevel(m) {fullres(m) * full_input * polarity(m) + active(m) * step(m)}
 .include core_harness.sp
 
-* trapezoidal rule and a longest step of a hundredth of the period, as in the residue benches
+* Trapezoidal rule as in the residue benches, but a longest step of a fiftieth of the period, which
+* moved model_match.residue_diff_mv by 0.02 mV at tt against a hundredth and took 20% less time.
 .option rshunt=1e12 method=trap
 .save v(ph2) v(vin_d) v(next_p) v(next_n) v(code2) v(code1) v(code0) v(cfg0) v(cfg1) v(cfg2) v(cfg3) v(outp) v(outn)
 * stop 20 ns after the last measured conversion, which its read-out needs
-.tran 0.1n {(warmup + measured) * period + 20n} {(warmup - 2) * period} {period / 100} uic
+.tran 0.1n {(warmup + measured) * period + 20n} {(warmup - 2) * period} {period / 50} uic
 
 .control
 set num_threads=1

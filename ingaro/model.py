@@ -367,20 +367,33 @@ def print_settling(stage):
     print(f"settle_unclamped_ppm = {(1 - stage['settle_ratio']) * 1e6:.1f}")
 
 
+def without_trim(log):
+    """The run's words with its corrections taken out. The trim acts on the words alone, so these are
+    exactly the words of the same run with the trim off."""
+    untrimmed = dict(log)
+    untrimmed["word"] = np.clip(4 * (64 * log["d1"] + log["b"]), 0, 2047)
+    return untrimmed
+
+
 def seed_runs(folder, stage, units, seeds, noise_on, mode="trimmed"):
-    """Model runs over the seeds in one mode: DNL, INL, SNDR and the corrections of each."""
-    results = []
+    """Model runs over the seeds in one mode: DNL, INL and SNDR of each, and for trimmed runs the same
+    of their words with the corrections taken out."""
+    results, untrimmed = [], []
     for seed in seeds:
         name = f"seed{seed:02d}" + ("" if noise_on else "_quiet") + ("" if mode == "trimmed" else f"_{mode}")
         stage_path = folder / f"{name}.stage"
         stage_file(stage_path, drawn_units(units, seed), stage, noise_on, seed)
         log = run_model(folder, name, stage_path, [f"+mode={mode}"])
-        dnl, inl, sndr = converter_figures(log)
         trims = mode_corrections(log, mode)
-        print(f"seed {seed:2d} {mode}{'' if noise_on else ' quiet'}: DNL {dnl:.3f} LSB, INL {inl:.3f} LSB, "
-              f"SNDR {sndr:.2f} dB, corrections {trims} quarter LSB", flush=True)
-        results.append((dnl, inl, sndr))
-    return np.array(results)
+        results.append(converter_figures(log))
+        line = (f"seed {seed:2d} {mode}{'' if noise_on else ' quiet'}: DNL {results[-1][0]:.3f} LSB, "
+                f"INL {results[-1][1]:.3f} LSB, SNDR {results[-1][2]:.2f} dB, corrections {trims} quarter LSB")
+        if mode == "trimmed":
+            untrimmed.append(converter_figures(without_trim(log)))
+            line += (f"; untrimmed DNL {untrimmed[-1][0]:.3f} LSB, INL {untrimmed[-1][1]:.3f} LSB, "
+                     f"SNDR {untrimmed[-1][2]:.2f} dB")
+        print(line, flush=True)
+    return np.array(results), np.array(untrimmed)
 
 
 def tone_trial(folder):
@@ -486,10 +499,9 @@ def main(argv=None):
     print_parameters(stage, units, ota, ktc)
 
     before = child_seconds()
-    noisy = seed_runs(folder, stage, units, SEEDS, True)
-    quiet = seed_runs(folder, stage, units, SEEDS, False)
-    untrimmed = seed_runs(folder, stage, units, SEEDS, True, "untrimmed")
-    held = seed_runs(folder, stage, units, SEEDS, True, "held")
+    noisy, untrimmed = seed_runs(folder, stage, units, SEEDS, True)
+    quiet, _ = seed_runs(folder, stage, units, SEEDS, False)
+    held, _ = seed_runs(folder, stage, units, SEEDS, True, "held")
     print(f"model runs: {child_seconds() - before:.1f} s of CPU", flush=True)
     print_converter(noisy, "")
     print(f"dnl_quiet_lsb = {linearity.worst(quiet[:, 0]):.4f}")

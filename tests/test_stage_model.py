@@ -3,6 +3,7 @@
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from ingaro import model
@@ -96,3 +97,16 @@ def test_held_swap_keeps_the_mismatch_that_the_rotation_spreads(tmp_path):
 def test_unknown_mode_stops_the_run(tmp_path):
     with pytest.raises(subprocess.CalledProcessError):
         converter_run(tmp_path, "swapped", IDEAL)
+
+
+def test_trim_taken_out_of_the_words_is_the_untrimmed_run(tmp_path):
+    # configuration offsets of +2.25, -1.5, +0.75 and -1.5 LSB at the residue, so the trim has work
+    lsb = 0.5 / 64
+    parameters = dict(IDEAL, vos0=2.25 * lsb, vos1=-1.5 * lsb, vos2=0.75 * lsb, vos3=-1.5 * lsb)
+    trimmed = converter_run(tmp_path, "trimmed", parameters)
+    untrimmed = converter_run(tmp_path, "untrimmed", parameters)
+    assert model.corrections(trimmed) == [9, -6, 3, -6]
+    assert model.mode_corrections(untrimmed, "untrimmed") == [0, 0, 0, 0]
+    after = trimmed["phase"] >= model.RAMP
+    assert np.array_equal(model.without_trim(trimmed)["word"][after], untrimmed["word"][after])
+    assert not np.array_equal(trimmed["word"][after], untrimmed["word"][after])
