@@ -16,10 +16,12 @@
 .param full_input = 0.4975
 .param measured = {ramp > 0.5 ? 76 : 4 + 8 * full}
 
-* signs of the full residues: + - + - in configurations 0 to 3, then - + - +
+* Signs of the full residues: + + - - in configurations 0 to 3, then - - + +. Each configuration
+* takes both, and the residue before each is of either sign about equally often, so the fit can tell
+* the memory of the last residue from the settling.
 .func fullres(m) {(m >= 4) * (m < 12) * full}
-.func parity(j) {j - 2 * floor(j / 2)}
-.func polarity(m) {(1 - 2 * parity(m - 4)) * (1 - 2 * (m >= 8))}
+.func pair(m) {floor((m - 4) / 2)}
+.func polarity(m) {1 - 2 * ((pair(m) == 1) + (pair(m) == 2))}
 .func active(m) {(m >= 12) * (m < 76) * ramp}
 .func step(m) {-0.5 + (m - 12 + 0.5) / 64}
 .func ideal(x) {(x > 0.0625) + (x > 0.1875) + (x > 0.3125) - (x < -0.0625) - (x < -0.1875) - (x < -0.3125)}

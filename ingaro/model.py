@@ -170,24 +170,29 @@ def model_residues(folder, name, stage_path, vin, config):
     return rows[:, 2], rows[:, 3]
 
 
-def settling_ratio(measured, finite):
-    """Least-squares ratio of the measured residues, offsets removed, to the model's finite-gain ones."""
-    measured = np.asarray(measured, dtype=float)
-    finite = np.asarray(finite, dtype=float)
-    if measured.size == 0 or measured.shape != finite.shape:
-        raise MeasureError(f"{measured.size} measured residues against {finite.size} of the model")
-    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(finite))):
+def settling_fit(measured, finite, previous):
+    """Fit of the measured full residues, offsets removed: ratio times the model's finite-gain residue,
+    plus memory times the residue of the conversion before, plus a common offset."""
+    measured, finite, previous = (np.asarray(values, dtype=float) for values in (measured, finite, previous))
+    if measured.size == 0 or measured.shape != finite.shape or measured.shape != previous.shape:
+        raise MeasureError(f"{measured.size} measured residues against {finite.size} of the model "
+                           f"and {previous.size} before them")
+    if not all(np.all(np.isfinite(values)) for values in (measured, finite, previous)):
         raise MeasureError("a full residue is not finite")
     if not (np.any(finite > 0.1) and np.any(finite < -0.1)):
         raise MeasureError("the full residues do not reach 0.1 V of both signs")
-    ratio = float(np.sum(measured * finite) / np.sum(finite ** 2))
+    design = np.column_stack([finite, previous, np.ones_like(finite)])
+    if measured.size < 4 or np.linalg.cond(design) > 100:
+        raise MeasureError("the full residues can't tell the settling from the memory and the offset")
+    (ratio, memory, offset), *_ = np.linalg.lstsq(design, measured, rcond=None)
     if not 0.5 < ratio < 2:
         raise MeasureError(f"the core's full residues are {ratio:.4f} times the model's")
-    return ratio
+    return float(ratio), float(memory), float(offset)
 
 
 def settling(folder, record, offsets, units, ota):
-    """Settling factor of the amplify window, held at most 1, and the unclamped ratio behind it.
+    """Settling factor of the amplify window, held at most 1, with the unclamped ratio and the memory
+    of the last residue that the fit takes out.
 
     The extracted core's full residues, offsets removed, are compared with the model's own residue at
     the OTA schematic's gain, so the factor takes the core's loss against that gain. It never takes a
@@ -203,8 +208,8 @@ def settling(folder, record, offsets, units, ota):
     if np.any(code != record["code"][chosen]):
         raise MeasureError("the model's stage code differs from the core's at a full residue")
     measured = record["output"][chosen] - np.asarray(offsets)[config.astype(int)]
-    ratio = settling_ratio(measured, finite)
-    return min(1.0, ratio), ratio
+    ratio, memory, _ = settling_fit(measured, finite, record["output"][chosen - 1])
+    return min(1.0, ratio), ratio, memory
 
 
 def trim_shift_mv(fast, idle):
@@ -332,13 +337,13 @@ def block_parameters(folder, header, netlist, temperature):
     units = unit_capacitances(folder, header, netlist)
     record = core_record(folder, header, netlist, "core_fast", 0, 0, WARM_UP_CONVERSIONS)
     fast = zero_input_offsets(record)
-    settle, ratio = settling(folder, record, fast, units, ota)
+    settle, ratio, memory = settling(folder, record, fast, units, ota)
 
     sampled = sum(value for net, (value, _, _) in units.items() if net.startswith("bot_p"))
     ktc = sampled_noise(temperature, sampled)
     noise = math.hypot(ota["amplify_noise_uv"] * 1e-6, ktc)
     stage = {"gain": 10 ** (ota["dc_gain_db"] / 20), "cin": ota["cin_ff"] * 1e-15, "settle": settle,
-             "settle_ratio": ratio, "vos": fast, "thresholds": levels, "noise_rms": noise}
+             "settle_ratio": ratio, "memory": memory, "vos": fast, "thresholds": levels, "noise_rms": noise}
     return stage, units, ota, ktc
 
 
@@ -365,6 +370,7 @@ def print_settling(stage):
     # the factor is held at most 1, and the ratio behind it is printed unclamped
     print(f"settle_error_ppm = {(1 - stage['settle']) * 1e6:.1f}")
     print(f"settle_unclamped_ppm = {(1 - stage['settle_ratio']) * 1e6:.1f}")
+    print(f"memory_ppm = {stage['memory'] * 1e6:.1f}")
 
 
 def without_trim(log):

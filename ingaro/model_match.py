@@ -37,9 +37,9 @@ def main():
     units = model.unit_capacitances(folder, header, netlist)
     record = model.core_record(folder, header, netlist, "core_ramp", 0, 1, model.WARM_UP_CONVERSIONS)
     offsets = model.zero_input_offsets(record)
-    settle, ratio = model.settling(folder, record, offsets, units, ota)
+    settle, ratio, memory = model.settling(folder, record, offsets, units, ota)
     stage = {"gain": 10 ** (ota["dc_gain_db"] / 20), "cin": ota["cin_ff"] * 1e-15, "settle": settle,
-             "settle_ratio": ratio, "vos": offsets, "thresholds": model.THRESHOLDS, "noise_rms": 0.0}
+             "settle_ratio": ratio, "memory": memory, "vos": offsets, "thresholds": model.THRESHOLDS, "noise_rms": 0.0}
     stage_path = folder / "match.stage"
     model.stage_file(stage_path, {net: value for net, (value, _, _) in units.items()}, stage, False, 1)
 

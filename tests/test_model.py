@@ -131,43 +131,71 @@ def test_modes_refuse_what_they_should_not_show():
         model.mode_corrections(log, "swapped")
 
 
-def test_settling_ratio_of_a_known_loss():
-    finite = np.array([0.49, -0.49, 0.48, -0.47])
-    assert model.settling_ratio(0.9995 * finite, finite) == pytest.approx(0.9995, abs=1e-12)
-    assert model.settling_ratio(1.01 * finite, finite) == pytest.approx(1.01, abs=1e-12)
-    # the fit is on the model's residue, so a halved core residue reads 0.5 and a doubled model too
-    assert model.settling_ratio(0.6 * finite, finite) == pytest.approx(0.6)
-    assert model.settling_ratio(finite, 1.6 * finite) == pytest.approx(1 / 1.6)
+SIGNS = np.array([1, 1, -1, -1, -1, -1, 1, 1])
 
 
-def test_settling_ratio_weighs_the_conversions_by_their_residue():
-    finite = np.array([0.4, -0.1, 0.1, -0.4])
-    measured = finite + np.array([-0.4e-3, 0.0, 0.0, 0.4e-3])
-    # a loss of 1 mV in 1 V on the large residues, none on the small ones
-    assert model.settling_ratio(measured, finite) == pytest.approx(1 - 0.32e-3 / 0.34, rel=1e-9)
-    assert model.settling_ratio(measured[::-1], finite[::-1]) == pytest.approx(1 - 0.32e-3 / 0.34, rel=1e-9)
+def full_case(ratio, memory, offset, signs=SIGNS):
+    """Model residues of the core deck's sign pattern, the core's residues and those before them."""
+    finite = 0.49 * signs + 0.002 * np.arange(signs.size)
+    measured, previous = np.zeros(signs.size), np.zeros(signs.size)
+    # the conversion before each is the one measured just before it, offsets and all
+    before = 0.5e-3
+    for j in range(signs.size):
+        previous[j] = before
+        measured[j] = ratio * finite[j] + memory * before + offset
+        before = measured[j]
+    return measured, finite, previous
 
 
-def test_settling_ratio_rejects_garbled_residues():
-    finite = np.array([0.49, -0.49])
+def test_settling_fit_of_a_known_loss():
+    ratio, memory, offset = model.settling_fit(*full_case(0.9995, 0.0, 0.0))
+    assert ratio == pytest.approx(0.9995, abs=1e-12)
+    assert memory == pytest.approx(0.0, abs=1e-12)
+    assert model.settling_fit(*full_case(1.01, 0.0, 0.0))[0] == pytest.approx(1.01, abs=1e-12)
+    # a halved core residue reads 0.5, and a model residue 1.6 times too large 1 / 1.6
+    assert model.settling_fit(*full_case(0.5 + 1e-9, 0.0, 0.0))[0] == pytest.approx(0.5, abs=1e-8)
+    measured, finite, previous = full_case(1.0, 0.0, 0.0)
+    assert model.settling_fit(measured, 1.6 * finite, previous)[0] == pytest.approx(1 / 1.6)
+
+
+def test_settling_fit_takes_out_memory_and_offset_of_either_sign():
+    for memory, offset in ((-4e-4, -0.16e-3), (4e-4, 0.16e-3)):
+        found = model.settling_fit(*full_case(0.9993, memory, offset))
+        assert found == pytest.approx((0.9993, memory, offset), abs=1e-12)
+    # the same conversions in the reverse order
+    measured, finite, previous = full_case(0.9993, -4e-4, 0.0)
+    assert model.settling_fit(measured[::-1], finite[::-1], previous[::-1])[0] == pytest.approx(0.9993)
+
+
+def test_settling_fit_rejects_garbled_residues():
+    measured, finite, previous = full_case(0.999, 0.0, 0.0)
     with pytest.raises(MeasureError):
-        model.settling_ratio([], [])
+        model.settling_fit([], [], [])
     with pytest.raises(MeasureError):
-        model.settling_ratio([0.49], finite)
+        model.settling_fit(measured[:-1], finite, previous)
     with pytest.raises(MeasureError):
-        model.settling_ratio([0.49, float("nan")], finite)
+        model.settling_fit(measured, finite, previous[:-1])
+    with pytest.raises(MeasureError):
+        model.settling_fit(np.where(np.arange(8) == 3, np.nan, measured), finite, previous)
     with pytest.raises(MeasureError, match="both signs"):
-        model.settling_ratio([0.49, 0.48], [0.49, 0.48])
+        model.settling_fit(np.abs(measured), np.abs(finite), previous)
     # a residue of the wrong sign is no settling loss
     with pytest.raises(MeasureError, match="times the model"):
-        model.settling_ratio(-finite, finite)
+        model.settling_fit(-measured, finite, -previous)
+
+
+def test_settling_fit_refuses_residues_that_follow_their_own_sign():
+    # each residue the same as the one before: memory and settling can't be told apart
+    finite = 0.49 * SIGNS
+    with pytest.raises(MeasureError, match="can't tell"):
+        model.settling_fit(finite, finite, finite)
 
 
 def full_record(sign_of=None, drop=None):
     """A core record with four zero-input conversions and the eight full residues of the core deck."""
     vin, code, config = [0.0] * 4, [3] * 4, [0, 1, 2, 3]
     for j in range(8):
-        sign = (1 - 2 * (j % 2)) * (1 if j < 4 else -1)
+        sign = int(SIGNS[j])
         if sign_of is not None:
             sign = sign_of(j, sign)
         vin.append(sign * model.FULL_INPUT)
@@ -213,9 +241,10 @@ def test_settling_factor_is_held_at_most_one(tmp_path, loss, factor):
                                                   "bot_n0", "bot_n1", "bot_n2", "bot_n3")}
     finite = finite_gain_residue(record["vin"], 1000.0, 50e-15)
     record["output"] = np.where(np.abs(record["vin"]) > 0, loss * finite, 0) + np.array(offsets)[record["config"]]
-    settle, ratio = model.settling(tmp_path, record, offsets, units, ota)
+    settle, ratio, memory = model.settling(tmp_path, record, offsets, units, ota)
     assert ratio == pytest.approx(loss, abs=1e-9)
     assert settle == pytest.approx(factor, abs=1e-9)
+    assert memory == pytest.approx(0.0, abs=1e-9)
 
 
 def write_sample(folder, seed, text):
