@@ -117,10 +117,13 @@ xload5 t5 vdd 0 subadc_five_gates
 
 .csparam slow = {idle}
 
+* Trapezoidal rule at the default charge tolerance. With the Gear rule and the tenfold tighter charge
+* tolerance of the mismatch bench, which a few of its samples needed at the first clock edge, the
+* search took three times as long here, and its thresholds differed by at most 1 mV (ss_cold).
+.option method=trap
+
 .control
 set num_threads=1
-* The default charge tolerance: the tenfold tighter one of the mismatch bench, which a few of its
-* samples needed at the first clock edge, took 40% more time here for thresholds within 0.02 mV.
 save vd0 vd1 vd2 vd3 vd4 vd5 t0 t1 t2 t3 t4 t5
 * Hold every step to 2 ns in idle, where longer steps stopped at clock edges with a timestep too
 * small, and to 5 ns at 20 MS/s, where the thresholds came out as with 2 ns.

@@ -382,8 +382,8 @@ def without_trim(log):
 
 
 def seed_runs(folder, stage, units, seeds, noise_on, mode="trimmed"):
-    """Model runs over the seeds in one mode: DNL, INL and SNDR of each, and for trimmed runs the same
-    of their words with the corrections taken out."""
+    """Model runs over the seeds in one mode: DNL, INL and SNDR of each, and for trimmed runs with noise
+    the same of their words with the corrections taken out."""
     results, untrimmed = [], []
     for seed in seeds:
         name = f"seed{seed:02d}" + ("" if noise_on else "_quiet") + ("" if mode == "trimmed" else f"_{mode}")
@@ -394,7 +394,7 @@ def seed_runs(folder, stage, units, seeds, noise_on, mode="trimmed"):
         results.append(converter_figures(log))
         line = (f"seed {seed:2d} {mode}{'' if noise_on else ' quiet'}: DNL {results[-1][0]:.3f} LSB, "
                 f"INL {results[-1][1]:.3f} LSB, SNDR {results[-1][2]:.2f} dB, corrections {trims} quarter LSB")
-        if mode == "trimmed":
+        if mode == "trimmed" and noise_on:
             untrimmed.append(converter_figures(without_trim(log)))
             line += (f"; untrimmed DNL {untrimmed[-1][0]:.3f} LSB, INL {untrimmed[-1][1]:.3f} LSB, "
                      f"SNDR {untrimmed[-1][2]:.2f} dB")
