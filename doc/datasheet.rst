@@ -327,6 +327,57 @@ the mean of the four moves by 0.013 mV at the residue between 20 and 5 MS/s at t
 (``idle_trim_shift_mv`` of ``model_match``, extracted core), far under the 1.95 mV of a quarter LSB
 there.
 
+In this design the swap buys linearity and the trim buys nothing that the model shows. With
+``swap_en`` held low, unit 0 stays in feedback and units 1 to 3 keep their DAC roles, so their mismatch
+stands as a step of the transfer at each threshold that they follow. The rotation spreads every unit
+over all four roles. The model gives these figures over its 20 seeds of unit mismatch with the noise
+draw on (``signoff sim`` of ``model`` at each corner on commit 6c46597, model with the block parameters
+of the extracted core and the OTA schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Logic
+     - DNL at tt (LSB)
+     - Worst DNL (LSB)
+     - INL at tt (LSB)
+     - Worst INL (LSB)
+     - SNDR at tt (dB)
+     - Lowest SNDR (dB)
+   * - Swap held
+     - 0.268
+     - 0.328 (ff_hot)
+     - 0.242
+     - 0.297 (ff_hot)
+     - 53.72
+     - 53.32 (ff_hot)
+   * - Swap, no trim
+     - 0.210
+     - 0.254 (ss_hot)
+     - 0.174
+     - 0.202 (ff_hot)
+     - 53.78
+     - 53.37 (ff_hot)
+   * - Swap and trim
+     - 0.210
+     - 0.254 (ss_hot)
+     - 0.174
+     - 0.202 (ff_hot)
+     - 53.78
+     - 53.37 (ff_hot)
+
+The swap takes 0.07 to 0.11 LSB off the worst INL at each corner and up to 0.10 LSB off the worst DNL,
+where the noise draw sets most of the DNL. The SNDR moves by at most 0.06 dB, because the estimated
+noise sets it. The trim changes no word, because the four offsets of the extracted core differ by at
+most 0.094 mV at the residue (ss_hot), under the 0.98 mV at which a correction of a quarter LSB begins,
+so every correction is zero. Device mismatch gives the trim no more to do. Under the kit's mismatch
+models for seeds 1 to 20 at tt (``make model-offsets`` on commit 6c46597, extracted core at 20 MS/s),
+the common offset of the four configurations ranged from -24.1 to +25.6 mV at the residue, while each
+configuration stayed within 0.047 mV of the mean of the four. In amplify every bottom plate is driven,
+and the configurations differ only in which unit closes the loop, so an offset of the OTA or of the
+switches moves all four together. The kit draws its own mismatch for each seed number, so seed n of
+that run is not the model's unit draw of seed n.
+
 Known limits
 ------------
 

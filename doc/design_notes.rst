@@ -522,6 +522,64 @@ Simulator limits of the model
    Icarus takes no array arguments to functions and no ``case`` on strings, so the model runs in
    Verilator only, and Icarus runs the reset test of the logic alone.
 
+Settling factor from a step of the OTA alone
+   The model took its settling factor from a 300 ns step of the OTA schematic, read 23 ns after the
+   step against its value at 300 ns. The figure followed the deck more than the circuit: -20 ppm at a
+   cold crossed corner, 18 or 2431 ppm at ss_cold with the same devices in another order, and -100 ppm
+   at tt (``signoff sim`` of ``model`` on commit 5737630), a factor above 1. The model now takes the
+   factor from its own run of the extracted core. Eight conversions near the full residue follow the
+   four at zero input, D = +3 at +0.4975 V and D = -3 at -0.4975 V (+/-0.49 V of residue), both in
+   every configuration. Each residue, less the zero-input residue of its configuration, is fitted
+   against the model's own residue at the same input and configuration with the OTA's AC gain and no
+   settling loss. The fit also takes out the part of the residue before (the memory that the reset
+   leaves) and a common offset. The fitted ratio, held at most 1, is the factor. The step run is gone.
+   In ``signoff sim`` of ``model`` on commit 6c46597 the core's full residues fell short of the
+   model's by 853 ppm at tt, 490 at ss_cold, 635 at ss_hot and 1401 at ff_hot (``settle_error_ppm``,
+   unclamped the same), 0.24 to 0.69 mV at 0.49 V. The shortfall grows faster than the residue,
+   so a factor taken at the full residue takes too much at half of it. Over the 64-step ramp at tt
+   ``model_match`` then gave 0.315 mV on commit 6c46597, where the step run's factor gave 0.484 mV on
+   commit 5737630.
+
+Factor from the drawn core against a fault in the OTA schematic
+   The planted cascode fault rebuilds only the OTA schematic, and the drawn core keeps its own OTA,
+   so the fault leaves the core run as it is. It takes the OTA's AC gain to 35 to 38 dB, and the
+   model's own residue at 0.49 V falls by 5.3 to 7.5% with it. A ratio of the core's residue to the
+   model's then rises above 1 by about as much, and a factor that followed it would give the model
+   the gain of the drawn core back and cancel the fault. The factor is therefore a loss only, held at most 1, so
+   under the fault the model keeps the whole finite-gain error of the OTA run less the nominal loss
+   (at most 0.14%). The unclamped ratio is printed as ``settle_unclamped_ppm``, which is negative
+   wherever the clamp acts. A fault that only slows the OTA schematic, such as the Miller capacitor
+   drawn at a fifth, no longer moves the model, because the settling now comes from the drawn core.
+   Under the cascode fault (``signoff sim`` of ``model`` at each corner on a copy of commit 6c46597
+   with the fault applied) the OTA run gave 35.0 to 38.3 dB, ``settle_unclamped_ppm`` -55671 (ff_hot)
+   to -80914 (ss_cold), and ``dnl_lsb`` 1.000 at every corner, with the noise draw off as well: the
+   gain error opens a gap of 3.5 to 4.8 codes at each threshold, so codes go missing. ``inl_lsb`` was
+   2.74 to 3.53 LSB. With the step run's factor the fault had given 1.72 to 2.98 LSB of DNL, most of
+   it through that factor, which the step of the faulted OTA put at 0.34 at tt and 0.31 at ss_cold
+   (``settle_error_ppm`` 657709 and 690032, copies of commit 5737630 with the fault applied).
+
+Full residues that alternated in sign
+   The first order of the full residues alternated their sign from one conversion to the next, so the
+   residue before each was mostly of the other sign. At ss_cold the end of amplify keeps about 0.04%
+   of the residue before, of the opposite sign, and a plain ratio of the residues took that memory for gain: a loss
+   of 216 ppm at ss_cold against 508 ppm with the memory fitted out of the same run (``signoff sim``
+   of ``model`` on commit cc3e3bc). The residues now run + + - - in configurations 0 to 3 and then
+   the opposite, so the residue before each takes both signs about equally, and the fit takes the
+   memory out (``memory_ppm``, -351 ppm at ss_cold and -47 to +2 ppm at the other corners on commit
+   6c46597). The model has no memory term.
+
+Trim with nothing to trim
+   The model took its configuration offsets from the nominal core, whose four offsets differ by at
+   most 0.095 mV at the residue, so every seed's corrections rounded to zero and no figure showed what
+   the swap and the trim buy. The model now also runs its 20 noisy seeds with ``swap_en`` held low
+   (``+mode=held``) and prints DNL, INL and SNDR for them and for the trimmed runs' words with their
+   corrections taken out, which are exactly the words of the same runs with the trim off (a test
+   compares them with a run of ``+mode=untrimmed``). The datasheet's Trim section gives the figures.
+   ``make model-offsets`` runs the core's zero-input conversions under the kit's mismatch models for
+   seeds 1 to 20 at tt. On commit 6c46597 it gave a common offset of -24.1 to +25.6 mV at the
+   residue and at most 0.047 mV between a configuration's offset and the mean of the four (seed 14),
+   in 2020 CPU-seconds, so the kit's mismatch gives the trim nothing to do either.
+
 Trim logic
 ----------
 
@@ -584,6 +642,41 @@ Gear at a relaxed tolerance inflated the ramp error
    worst ``function`` figure of the earlier runs; at 1e-3 it gave 0.335 LSB. The trapezoidal rule gave
    0.269 and 0.258 LSB at the same two tolerances, so most of the difference came from the integration,
    not from the stage. The row now reads the trapezoidal run.
+
+Model bench longer with the full residues
+   The eight full-residue conversions took the model's core run from 96 to 104 CPU-seconds a corner
+   to 142 to 147, though it now steps at a fiftieth of the period, and the runs with the swap held
+   added 20 model runs (about 6 s with their reading). Three changes paid for most of it. The OTA
+   step run went with the settling factor that it gave (9 to 13 s a corner). The threshold search of
+   the model runs with the trapezoidal rule at the default charge tolerance and 5 ns steps at 20 MS/s,
+   where the Gear rule with the tenfold tighter charge tolerance of the mismatch bench took three
+   times as long (64 against 25 s at tt). Its thresholds came out within 0.5 mV of nominal at every
+   corner, and at ss_cold those at +/-62.5 mV moved by 1 mV against the Gear run. The model's core
+   runs step at most a fiftieth of the period, where a hundredth took 20% more time and gave a
+   ``residue_diff_mv`` 0.022 mV higher at tt (0.326 against 0.304 mV, scratch runs of commit
+   7df8900). Each run below shared the machine with one other simulation of this work and with
+   other runs.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - Commit 5737630 (CPU-seconds)
+        - Commit 6c46597 (CPU-seconds)
+      * - ``model`` at tt, ss_cold, ss_hot, ff_hot
+        - 203, 217, 196, 191 (806)
+        - 206, 215, 205, 203 (829)
+      * - ``model`` under the cascode fault, same corners
+        - 201, 215, not run, not run
+        - 221, 210, 208, 207 (846)
+      * - ``model_match`` at tt
+        - 661
+        - 653
+
+   The model bench is 3% longer over the four corners, and ``model_match`` 1% shorter. Side by side,
+   ``model_match`` with the longest step at a hundredth and at a fiftieth of the period took 727 and
+   577 CPU-seconds (the scratch runs of commit 7df8900 above), so the machine's load moves these
+   figures by more than the change of a bench does.
 
 
 Datasheet
