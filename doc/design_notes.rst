@@ -555,8 +555,8 @@ Factor from the drawn core against a fault in the OTA schematic
    to -80914 (ss_cold), and ``dnl_lsb`` 1.000 at every corner, with the noise draw off as well: the
    gain error opens a gap of 3.5 to 4.8 codes at each threshold, so codes go missing. ``inl_lsb`` was
    2.74 to 3.53 LSB. With the step run's factor the fault had given 1.72 to 2.98 LSB of DNL, most of
-   it through that factor, which the step of the faulted OTA put at 0.34 at tt and 0.31 at ss_cold
-   (``settle_error_ppm`` 657709 and 690032, copies of commit 5737630 with the fault applied).
+   it through that factor, which the step of the faulted OTA put at 0.31 (ss_cold) to 0.45 (ff_hot)
+   (``settle_error_ppm`` 690032 to 547535, copies of commit 5737630 with the fault applied).
 
 Full residues that alternated in sign
    The first order of the full residues alternated their sign from one conversion to the next, so the
@@ -667,13 +667,14 @@ Model bench longer with the full residues
         - 203, 217, 196, 191 (806)
         - 206, 215, 205, 203 (829)
       * - ``model`` under the cascode fault, same corners
-        - 201, 215, not run, not run
+        - 201, 215, 206, 208 (831)
         - 221, 210, 208, 207 (846)
       * - ``model_match`` at tt
         - 661
         - 653
 
-   The model bench is 3% longer over the four corners, and ``model_match`` 1% shorter. Side by side,
+   The model bench is 3% longer over the four corners, 2% under the fault, and ``model_match`` 1%
+   shorter. Side by side,
    ``model_match`` with the longest step at a hundredth and at a fiftieth of the period took 727 and
    577 CPU-seconds (the scratch runs of commit 7df8900 above), so the machine's load moves these
    figures by more than the change of a bench does.
