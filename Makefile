@@ -132,7 +132,7 @@ signoff: all
 	signoff run $(CONFIG)
 
 # each block's shortest bench at the crossed corners, outside CI
-CROSSED_BENCHES := bias_startup ota_loop ota_cm comparator_gain comparator_skew phases sfdr
+CROSSED_BENCHES := bias_startup ota_loop ota_cm comparator_gain comparator_skew phases sfdr residue
 CROSSED_CORNERS := sf fs ss_cold_high ff_hot_low tt_wcs tt_bcs
 crossed: all
 	@mkdir -p build
