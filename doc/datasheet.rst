@@ -245,7 +245,7 @@ Power
 ~~~~~
 
 The stage draws 1.50 mW at 20 MS/s and 0.52 mW at 5 MS/s at tt (rows ``power`` and ``power_idle``,
-extracted core), the mean over 16 conversions at mid-scale after the warm-up, from the supply and every
+extracted core), the mean over 8 conversions at mid-scale after the warm-up, from the supply and every
 reference source.
 
 .. list-table::

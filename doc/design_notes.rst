@@ -768,34 +768,35 @@ CI over its time budget
 
 CI over the budget of a machine of 2 cores
    The clean-clone run of ``.ci/run`` of commit 5d173f8 took 431 CPU-minutes, and CI on a machine of
-   2 cores of the same speed needs at most 200. The CPU time of every process of the clean-clone run of
-   e32c8c7 was read every 3 s while other runs shared the 8 cores, which gives each bench's own cost
-   (seconds of CPU, all runs of the bench, that run):
+   2 cores of the same speed needs at most 200. The CPU time of every process of a clean-clone run of
+   e32c8c7 was read every 3 s from the process table while other runs shared the 8 cores, which gives
+   each bench's own cost (seconds of CPU, all runs of the bench). The run took 420 CPU-minutes in all.
 
-   ======================  ======  ==========================================================
-   Bench                   Runs    CPU time (s)
-   ======================  ======  ==========================================================
-   ``stage_ramp``          4       3832
-   ``sfdr``                4       2688
-   ``subadc_mc``           60      1962 for the 30 samples at 20 MS/s, about 30 s a sample in idle
-   ``phases``              8       2032
-   ``residue``             8       2020
-   ``ota_cm``              8       1808
-   ``comparator_skew``     8       1011
-   ``stage_sine``          1       937
-   ``stage_power``         2       774
-   ``mode_change``         1       717
-   ``model``               4       710
-   ``bias_startup``        4       561
-   ``model_match``         1       557
-   ``overrange``           1       210
-   ``comparator_gain``     8       120
-   ``ota_offset``          60      93
-   ``ota_loop``            8       53
-   ======================  ======  ==========================================================
-
-   The core's configuration and the faults had not run when the profile was read; by the clean-clone
-   run of 5d173f8 the flow takes 744 s and the model under ``cascode_bias`` 719 s.
+   ==========================  ======  ==========================================================
+   Bench                       Runs    CPU time (s)
+   ==========================  ======  ==========================================================
+   ``stage_ramp``              4       3832
+   ``subadc_mc``               60      3393, 1962 of them for the 30 samples at 20 MS/s
+   ``core_residue``            8       2836
+   ``sfdr``                    4       2688, one run stopped at 30 minutes (below)
+   ``phases``                  8       2032
+   ``residue``                 8       2020
+   ``ota_cm``                  8       1808
+   ``comparator_skew``         8       1011
+   ``stage_sine``              1       937
+   ``stage_power``             2       774
+   ``cascode_bias`` (fault)    4       727
+   ``mode_change``             1       717
+   ``model``                   4       710
+   ``logic_flow``              1       about 520
+   ``bias_startup``            4       561
+   ``model_match``             1       557
+   ``overrange``               1       210
+   ``comparator_gain``         8       120
+   ``ota_offset``              60      93
+   ``miller_fifth`` (fault)    8       55
+   ``ota_loop``                8       54
+   ==========================  ======  ==========================================================
 
    Under that load one run of a bench took up to 20% more CPU time than the same run with fewer runs
    beside it, so the changes below are judged by runs made side by side and by the time points that
@@ -879,6 +880,16 @@ CI over the budget of a machine of 2 cores
    ``comparator_skew``, ``sfdr`` and the model's benches) take about 300 of them, so the run is still
    over the 200 CPU-minutes of a machine of 2 cores, and ``ci_time`` stays open.
 
+Truncation tolerance held at 1 by the stage logic
+   ngspice lowers the truncation tolerance ``trtol`` from 7 to 1 in every deck that holds an XSPICE
+   device ("Reducing trtol to 1 for xspice 'A' devices" in each log), and every whole-stage bench and
+   ``phases`` hold the stage logic in d_cosim with its bridges. ``set xtrtol=7`` in the run's
+   ``.spiceinit`` (``[spice] init`` of the configuration) keeps 7. A scratch run of the first 16
+   conversions of ``stage_ramp`` at tt took 141 CPU-seconds with it against 259 s without, with 887
+   time points in the saved window against 1897, so the d_cosim benches, about 7400 CPU-seconds of the
+   run, would take about half as long. Its effect on the function, sine, power and phase figures was not
+   measured at the four corners, so it is not taken in this cut.
+
 Core bench stopped in idle with a 4 ns step
    With a longest step of 4 ns at 5 MS/s, ``core_residue`` at ss_cold (scratch run, extracted core) stopped with a time step too small
    at ``clk`` 5.41 us into the run, just after a clock edge, while ``residue`` with the same step ran at
@@ -895,6 +906,23 @@ Full-scale input step left on the output after ph1
    row is held with the input steps of ``residue`` (at most 0.25 V from one conversion to the next),
    and no row holds the output at the end of ph1 after a full-scale input step, which a sine near
    Nyquist makes.
+
+Sub-ADC samples at the default charge tolerance
+   ``subadc_mc`` holds the charge tolerance at 1e-15 at 20 MS/s, ten times below the default. A scratch
+   run of its 30 samples at tt at the default took 1168 CPU-seconds, about 40 s a sample against 66 s
+   with the tighter tolerance (three samples of each, side by side), and moved each threshold estimate
+   by under 0.05 mV, but sample 22 stopped with a time step too small at ``xphases.clkb`` 2.6 ns into
+   the run, at the first clock edge, as the tighter tolerance was set to prevent. Two ways round it
+   failed in scratch runs. The tolerance set again at a stop 10 ns into the run does not reach the
+   resumed transient, which took the same 2411 time points in sample 1 as the tight run. With the first
+   clock edge at 10 ns in place of 2 ns, samples 13 and 22 stopped at that edge in the same node. The
+   bench keeps the tighter tolerance.
+
+Sampled SFDR stopped at 30 minutes on a loaded machine
+   In a clean-clone run of e32c8c7 made while other simulations shared the eight cores (a load of 12 to
+   15), ``sfdr`` at ss_cold had not finished after the 30 minutes that a bench gets by default,
+   and the row ``sampled_sfdr`` had no figure there. A run of the bench takes about 600 CPU-seconds, so
+   the run stood more than half the time. The bench now gets 60 minutes, as the other long benches do.
 
 Gear at a relaxed tolerance inflated the ramp error
    With the Gear rule at a relative tolerance of 3e-3, ``stage_ramp`` gave 0.397 LSB at ss_hot, the

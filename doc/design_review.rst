@@ -336,3 +336,84 @@ names another run.
        point with the outputs held at 0.3 and 0.9 V still falls back at ss_cold at 20 MS/s, and that
        figure stands in ``signoff/pending`` (``ota_swing_gain``).
      - ``ota_loop`` at ss_cold, whose log in the clean-clone run shows no transient fallback.
+
+Review of the model, the logic and the datasheet
+------------------------------------------------
+
+The stage with every row of the specification met, its model, its trim logic through the flow and its
+datasheet were read from their netlists, from the waveforms of a clean-clone sign-off run of commit
+e32c8c7 and from scratch runs, and the work planned beyond the specification was worked through
+concrete cases. The cases of that review that concern the back end and the new modes are taken up with
+them. Figures below name their runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 34
+     - CI cannot land on a machine of 2 cores. The clean-clone run of 5d173f8 took 431 CPU-minutes and
+       61.5 minutes on 8 cores of a 2.0 GHz machine, at least 215 minutes on 2 cores, where CI has 120,
+       and every later step adds simulation.
+     - serious
+     - Each bench cut to what its row needs, with its figures before and after at every corner it
+       touches in the design notes (Simulation time): the core's own residue bench on four codes, the
+       residue, overrange and mode-change benches at a 1 ns step at 20 MS/s, a start-up bench that
+       steps with its ramp, the stage power over two turns of the swap, ``ota_cm`` at a hundredth of the
+       period, the model's threshold search on the trapezoidal rule. The run is still over 200
+       CPU-minutes, because the whole-stage benches, the sub-ADC's mismatch samples, ``sfdr``,
+       ``phases`` and the residue benches need their accuracy and conversions, and ``ci_time`` stays
+       open with the figure of each recorded attempt.
+     - The clean-clone run's CPU-minutes and wall time with the processor, and the CPU time of every
+       bench at every corner, in the README (Simulation time), and ``ci_time`` in ``signoff/pending``.
+   * - 35
+     - The trim is never exercised at the converter level: the model's configuration offsets come from
+       the nominal core, every correction rounds to zero, and no file shows what the swap and the trim
+       buy.
+     - serious
+     - ``model`` prints DNL, INL and SNDR over its 20 seeds of unit mismatch with the swap held, with
+       the swap and no trim, and with both. ``make model-offsets`` records the core's configuration
+       offsets under the kit's device mismatch for the same seeds, and the datasheet's Trim section
+       says what each buys.
+     - ``model`` (``dnl_held_lsb``, ``dnl_untrimmed_lsb`` and the others) at every corner, and the run
+       of ``make model-offsets`` on commit 6c46597 (common offset -24.1 to +25.6 mV at the residue, each
+       configuration within 0.047 mV of the mean of the four).
+   * - 36
+     - ``sfdr`` read the voltage across unit 0 0.5 ns after ph1 falls, when both plates float, though
+       amplify transfers only the differential top-plate charge fixed when ph1e falls. The row's 2.2 dB
+       of margin at ss_cold was the reading's, and the fall from 67.0 to 64.2 dBc after the OTA repair
+       was never explained.
+     - moderate
+     - The row reads the mean differential voltage across the four units of each side 0.1 ns after ph1e
+       falls, and the old reading stays printed as ``sfdr_floating_dbc``. The extracted core with its
+       code forced on the same sine follows the new reading (0.088 mV rms against 0.206 mV at ss_cold).
+       The fall came from the open-loop OTA of that bench, which settles more slowly with the larger
+       CMFB capacitors and drifts the floating top plates.
+     - Row ``sampled_sfdr`` (``sfdr``) at every corner, and ``make sfdr-residue`` at ss_cold and tt on
+       commit cbba3e8 (design notes, Sampled SFDR read on floating plates).
+   * - 37
+     - Up to 0.3 mV of the residue error at the hot corners is a level error of the DAC that no budget
+       line names: the error falls by about 0.1 mV for each step of the stage code.
+     - minor
+     - The residue benches print the slope per step of D and the gain error of a fit of the error.
+       Reference settling, leakage at 105 C and the top-plate switches' leakage were ruled out in
+       scratch runs, and the error is set in the top plates' differential charge early in amplify. The
+       device that causes it was not found and stands open. It takes 0.30 mV of the 2 mV budget, from
+       the 0.3 mV line of signal-dependent charge.
+     - ``dac_slope_mv`` and ``gain_error_pct`` of ``residue`` and ``core_residue`` at every corner in
+       both modes, and ``dac_level_source`` in ``signoff/pending``.
+   * - 38
+     - The model's settling factor came from a step run of the OTA schematic that gave 18 or 2431 ppm
+       at ss_cold with the same devices in another order.
+     - moderate
+     - The model's core run adds eight conversions at the full residue (D = -3 and +3, both signs, every
+       configuration), and the factor is the fitted ratio of their residue to the model's own
+       finite-gain residue at the OTA's AC gain, with the last residue's memory and a common offset
+       taken out, held at most 1. The step run is gone. Under the planted cascode fault the ratio rises
+       to 1.056 to 1.081, the factor stays 1, and the model keeps the fault's whole gain error.
+     - ``settle_error_ppm`` of ``model`` at every corner and of ``model_match``, the row
+       ``model_agreement``, and the fault ``cascode_bias`` on ``dnl_trimmed``.

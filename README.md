@@ -149,10 +149,21 @@ The residue rows run on the MDAC core with its bootstrapped switches, the stage'
 bias generator, and the next-stage input, while the bench forces the stage code and sets the control words
 through the decoder's own output gates (`benches/core_harness.sp`). `residue` forces the code one step off
 at a threshold, so the residue reaches +/-0.49 V at every code from -3 to +3, in every configuration and
-both signs, and the sign alternates from one conversion to the next. `overrange` holds 1.1 times full
-scale for four conversions, and `mode_change` converts at 5 MS/s, then 20 MS/s, then 5 MS/s. The
-whole-stage benches (`stage_ramp`, `stage_sine`, `stage_power`) run every block on transistors with the
-stage logic in d_cosim. `phases` runs the phase generator with the whole stage as its load.
+both signs, and the sign alternates from one conversion to the next. The core's own bench,
+`core_residue`, takes the codes -3, -1, +1 and +3 alone in the same pattern, which still covers the whole
+output range in both signs and every configuration. Both benches also fit the error to a common offset,
+a gain error and a level step for each step of D, and print the slope (`dac_slope_mv`) and the gain error
+(`gain_error_pct`). `overrange` holds 1.1 times full scale for four conversions, and `mode_change`
+converts at 5 MS/s, then 20 MS/s, then 5 MS/s. The whole-stage benches (`stage_ramp`, `stage_sine`,
+`stage_power`) run every block on transistors with the stage logic in d_cosim. `phases` runs the phase
+generator with the whole stage as its load.
+
+`sfdr` samples the sine through both bootstrapped switches onto the drawn core and reads the sampled
+value as amplify uses it: the mean differential voltage across the four units of each side 0.1 ns after
+ph1e falls, when the top plates are open and the bottom plates still track. The voltage across unit 0
+after ph1 falls, when both plates float, is printed beside it as `sfdr_floating_dbc`, which no row
+reads. `make sfdr-residue` runs the extracted core with its code forced on the same sine and shows that
+the amplified residue follows the first reading.
 
 The next-stage input of every stage and core bench (`benches/next_stage.sp`) is bottom-plate sampled: its
 top plates open on the clock edge that ends ph2 and its bottom plates at ph2 falling, with a 0.35 V input
@@ -162,17 +173,16 @@ next stage is printed beside it as `next_stage_error_mv`. The function rows read
 row reads.
 
 Every stage and core bench powers up from 0 V, because the operating point does not converge at ss_cold.
-The stage and core benches ramp their supplies over 30 ns, because over 20 ns some runs stopped with a time step too small in power-up. The residue benches
-warm up for 12 conversions (0.6 us at 20 MS/s, 2.4 us at 5 MS/s) and the others for 10, and the row
-`warm_up` holds that the core has settled by then. The whole-stage benches run with a relative tolerance of 3e-3, a longest step of
-2 ns (1 ns in `stage_ramp`, where 2 ns stopped the run at tt) and the KLU solver, which moved the held values by at most 0.15 mV in a ten-conversion ngspice trial
-of `stage_ramp` at tt and halved its run time. The residue benches keep the default tolerance and a
-longest step of a hundredth of the period, because a 2 ns step at 20 MS/s moved `error_mv` by 0.13 mV at
-tt. The whole-stage, residue, overrange, mode-change, `sfdr` and `phases` benches integrate with the
-trapezoidal rule, the others with the Gear rule of the configurations, and every ngspice run uses one
-thread. The trapezoidal rule moved the residue error by at most 0.04 mV at each corner in both modes; at
-ss_hot it gave a ramp error of 0.269 LSB where Gear gave 0.397, and with the tolerance tightened to 1e-3
-the two rules gave 0.258 and 0.335 LSB, so the Gear figure carried more error of the integration.
+The stage and core benches ramp their supplies over 30 ns, because over 20 ns some runs stopped with a
+time step too small in power-up. The residue benches warm up for 12 conversions (0.6 us at 20 MS/s,
+2.4 us at 5 MS/s) and the others for 10, and the row `warm_up` holds that the core has settled by then.
+The whole-stage benches run with a relative tolerance of 3e-3, a longest step of 2 ns (1 ns in
+`stage_ramp`, where 2 ns stopped the run at tt) and the KLU solver. The residue, overrange and
+mode-change benches keep the default tolerance with a longest step of 1 ns at 20 MS/s and 2 ns at
+5 MS/s, and `sfdr` a relative tolerance of 1e-4, because looser settings moved their figures by more
+than a tenth of their margins (design notes, Simulation time). The whole-stage, residue, overrange,
+mode-change, `sfdr` and `phases` benches integrate with the trapezoidal rule, the others with the Gear
+rule of the configurations, and every ngspice run uses one thread.
 
 ## Trim logic
 
@@ -205,8 +215,9 @@ The `model` bench (`ingaro.model`) takes every parameter from runs at the corner
 | Parameter | Run |
 |---|---|
 | C_i, eight units | the extracted core's unit capacitors (the kit's cap_cmim of the drawn size plus the wiring between its plates), with the kit's mismatch of 1% over the square root of the area in um2 drawn for 20 fixed seeds |
-| A, Cin, s | AC and transient runs of the OTA schematic in the amplify configuration with the next-stage load (`benches/model_ota.sp`) |
+| A, Cin | an AC run of the OTA schematic in the amplify configuration with the next-stage load (`benches/model_ota.sp`) |
 | Vos_k | ten conversions of warm-up and four at zero input of the extracted core at 20 MS/s (`benches/model_core.sp`) |
+| s | eight conversions of the same core run at the full residue (D = -3 and +3, both signs, every configuration), fitted against the model's own residue at the AC gain with the last residue's memory and a common offset taken out, held at most 1 |
 | Thresholds | one transient of the sub-ADC schematic (`benches/model_subadc.sp`) |
 | Noise | `.noise` of the OTA in amplify from 1 kHz to 10 GHz and kT/C of the sampling, an estimate |
 
@@ -214,7 +225,10 @@ For each seed the model takes a trim run on the calibration sine, then a code-de
 samples over 1.016 times full scale (67 a code) and a coherent -1 dBFS sine of 1983 cycles in 4096
 samples (0.484 fs). DNL is taken from the 9-bit code, INL from the output word (the mean word in each
 code-wide input bin against the best-fit line), and SNDR from the output word. `dnl_quiet_lsb` is the
-worst DNL with the noise draw off. `model_match` runs the extracted core with the stage code forced over
+worst DNL with the noise draw off. The same 20 noisy seeds also run with `swap_en` held low
+(`dnl_held_lsb`, `inl_held_lsb`, `sndr_held_db`) and with the swap and no trim (`dnl_untrimmed_lsb` and
+the others), so that what the swap and the trim buy is printed beside the trimmed figures. The settling
+factor is printed as `settle_error_ppm`, with the unclamped ratio and the memory beside it. `model_match` runs the extracted core with the stage code forced over
 the 64-step ramp of `stage_ramp`, reads the amplifier output 0.2 ns before ph2 falls, and compares the
 model's residue at the same inputs, codes and configurations with its noise draw off. It also takes the
 core's offsets at 5 MS/s and prints `idle_trim_shift_mv`, the largest change of a configuration's offset
@@ -241,11 +255,11 @@ Where the design departs from the plan, or a figure is not what it seems, it is 
   loads now that the core is drawn. The OTA cell extracted alone gave 67.0 and 65.8 degrees of phase
   margin at tt (one `signoff sim` of `ota_loop` with the OTA's layout listed), where the schematic gives
   70.2 and 69.2 degrees.
-- The sampled SFDR is 64.2 to 76.6 dBc on the extracted core with the repaired OTA (67.0 to 78.1 dBc
-  before the repair), where the schematic with its wire loads gave 81.4 dBc or more. A run at tt with
-  the core's extracted capacitors deleted gave 82.4 dBc, so the wiring capacitance of the drawn core
-  costs most of the difference. The row's 62 dBc holds by 2.2 dB at ss_cold, and what the repair cost
-  there was not broken down.
+- The sampled SFDR read as amplify uses it is at least 80.2 dBc on the extracted core (`sfdr` at
+  ss_cold, scratch run on commit cbba3e8), while the voltage across one unit after both plates float
+  gives 64.2 dBc there. The floating reading loses a further 3 dB to a slow drift of the bench's
+  open-loop OTA, which settles more slowly since the CMFB repair (design notes, Sampled SFDR fell after
+  the OTA repair).
 - Noise is an estimate from `.noise` of the OTA in amplify and kT/C of the sampling (the `model`
   bench), because ngspice has no periodic noise analysis and its devices are silent in transient.
 
@@ -391,10 +405,12 @@ Other targets:
 | `make cosim` | builds the Verilator library of the stage logic for d_cosim |
 | `make bench BENCH=ota_loop CORNER=tt` | runs one bench at one corner through `signoff sim` |
 | `make signoff` | runs `signoff run signoff/ingaro.toml`, every bench at every corner |
-| `make crossed` | runs each block's shortest bench at the crossed corners, outside CI |
+| `make crossed` | runs each block's shortest bench and the residue bench at the crossed corners, outside CI |
 | `make area` | prints the device area of every leaf cell |
 | `make model` | compiles the pipeline model and the model-match bench with Verilator |
 | `make model-tone` | takes trim runs with a tone at fs/4 and with the calibration sine on the model, outside CI |
+| `make model-offsets` | records the core's configuration offsets under the kit's device mismatch for the model's 20 seeds at tt, outside CI |
+| `make sfdr-residue` | runs the extracted core with its code forced on the sfdr bench's sine at ss_cold and tt, and compares the amplified residue with both readings of the sampled value, outside CI |
 | `make logic` | compiles the logic bench (Verilator) and the reset test (Icarus) |
 | `make logic-sim`, `make logic-reset` | runs the logic bench or the reset test |
 | `make flow` | takes the stage logic through the stock OpenROAD flow into `build/flow/` |
