@@ -1,7 +1,7 @@
 Ingaro first pipeline stage
 ===========================
 
-.. |run| replace:: clean-clone sign-off run of commit d659cd0
+.. |run| replace:: clean-clone sign-off run of commit b9d82af
 
 Ingaro is the first stage of a 9-bit pipelined ADC for the receive path of an industrial single-pair
 Ethernet PHY, on IHP SG13G2 at 1.2 V. It converts a differential input of 1.0 Vpp into a stage code from
@@ -38,7 +38,7 @@ The MDAC core (OTA, capacitor array and switches) is drawn and extracted. The bo
 sub-ADC, phase generator, bias generator and decoder are schematics of the kit's devices, and the stage
 logic is synthesisable SystemVerilog that the kit's standard cells implement.
 
-Every figure below comes from the |run| on an Intel Xeon processor at 2.0 GHz with 8 cores, unless its
+Every figure below comes from the |run| on 5 of the 8 cores of an Intel Xeon processor at 2.0 GHz, unless its
 line names another run.
 The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, resistors and capacitors at wcs), ss_hot
 (1.08 V, 105 C, wcs) and ff_hot (1.32 V, 105 C, bcs). Each figure says whether it comes from the model,
@@ -209,10 +209,10 @@ Figures of the same run that no row holds:
      - 75.4 dB (ff_hot) to 82.9 dB (ss_cold)
      - OTA schematic (``model``)
    * - Spread of the four configuration offsets
-     - at most 0.095 mV at the residue (ss_hot), so every seed trims to corrections of zero
+     - at most 0.094 mV at the residue (ss_hot), so every seed trims to corrections of zero
      - extracted core (``model``)
    * - Worst DNL with the noise draw off
-     - 0.074 LSB (``dnl_quiet_lsb``)
+     - 0.164 LSB (``dnl_quiet_lsb``, ff_hot), most of it from the core's gain loss that the settling factor carries
      - model
    * - Noise at the residue, an estimate
      - 0.93 to 1.26 mV rms, of which kT/C 0.57 mV rms at tt
@@ -225,8 +225,8 @@ stays under 1.3 mV at every corner in both modes.
    :alt: Residue error at each corner in both modes
 
 The largest residue of the residue bench (0.49 V at 20 MS/s) overshoots once and then rings about its
-final value. It stays within 2 mV of that value from 15.3 ns after ``ph2`` rises at ss_cold and from
-13.7 ns at ff_hot, of an amplify phase of 23.3 and 24.1 ns.
+final value. It stays within 2 mV of the value read 0.2 ns before ``ph2`` falls from 15.7 ns after
+``ph2`` rises at ss_cold and from 16.9 ns at ff_hot, of an amplify phase of 23.3 and 24.1 ns.
 
 .. image:: residue_waveform.png
    :alt: Residue of one conversion at ss_cold and ff_hot
@@ -255,7 +255,7 @@ reference source.
      - 20 MS/s (mW)
      - 5 MS/s (mW)
    * - ``vdd``
-     - 1.451
+     - 1.452
      - 0.476
    * - ``lrefp``, ``lrefn`` (ladder)
      - 0.045
@@ -267,7 +267,7 @@ reference source.
      - under 0.001
      - under 0.001
    * - Total
-     - 1.499
+     - 1.500
      - 0.522
 
 The ladder draws the same in both modes, so it takes 9% of the idle power. The stage logic runs in
@@ -288,11 +288,11 @@ After power-up the bias generator's outputs are within 5% of their final values 
 supply reaches 90% (row ``bias_startup``, schematic, worst at ss_hot, the worse of a 10 ns and a 100 us
 ramp). Discard the first 12 conversions after power-up (0.6 us at 20 MS/s, 2.4 us at 5 MS/s). The
 residue benches warm up for 12 conversions from a 30 ns supply ramp, after which two zero-input
-conversions of one configuration differ by at most 0.053 mV (row ``warm_up``, extracted core, every
+conversions of one configuration differ by at most 0.050 mV (row ``warm_up``, extracted core, every
 corner and both modes).
 
 After a change of ``idle``, discard 20 conversions. From the 21st conversion after a change from 5 to
-20 MS/s and again after the change back, the residue error is within 0.53 mV (row ``mode_recovery``,
+20 MS/s and again after the change back, the residue error is within 0.54 mV (row ``mode_recovery``,
 extracted core, tt only). The error of the first 20 conversions was not measured.
 
 Trim
@@ -323,7 +323,7 @@ the logic bench and the model run it with L = 5 only, so verify another latency 
 
 The output word keeps two fractional bits, so a correction under half an LSB is still applied. The
 9-bit code is (out + 2) >> 2. A change of ``idle`` needs no new trim run: a configuration's offset less
-the mean of the four moves by 0.013 mV at the residue between 20 and 5 MS/s at tt
+the mean of the four moves by 0.005 mV at the residue between 20 and 5 MS/s at tt
 (``idle_trim_shift_mv`` of ``model_match``, extracted core), far under the 1.95 mV of a quarter LSB
 there.
 
@@ -400,13 +400,16 @@ Back end
    stages on transistors were not built.
 
 Crossed corners
-   At ff with 1.08 V and 105 C, which the locked corners do not cross, the OTA's DC gain is 72.8 dB at
-   20 MS/s and 69.2 dB at 5 MS/s, and 69.1 and 66.5 dB with the outputs at +/-0.3 V (``signoff sim``
-   of ``ota_loop`` at that corner of ``sweeps/crossed.toml`` on commit f3b2d0a, schematic), under the
-   72 dB of ``ota_dc_gain``. The smallest Vgs of the sampling devices there is 1.591 V (``sfdr`` at that
-   corner, extracted core), against the 1.6 V that the design holds at ss_cold, where it is 1.622 V.
-   Both runs came after the last change to the OTA and the switches. The other crossed corners were
-   run before the repair of the OTA's reset and CMFB, and the README gives them.
+   Every row of the specification holds at the six crossings that the locked corners do not cover (sf
+   and fs at 1.2 V and 27 C, ss at 1.32 V and -40 C, ff at 1.08 V and 105 C, tt with wcs and bcs
+   passives; ``make crossed`` on commit f0c2e53, whose benches are those of the |run|). The residue
+   error of the extracted core is at most 1.55 mV there (ff at 1.08 V and 105 C, 5 MS/s). Three figures
+   of the project's own miss. At ff with 1.08 V and 105 C the OTA's DC gain is 72.8 dB at 20 MS/s and
+   69.2 dB at 5 MS/s (schematic), under the 72 dB of ``ota_dc_gain``, and the smallest Vgs of the
+   sampling devices is 1.591 V (extracted core), against the 1.6 V that the design holds at ss_cold,
+   where it is 1.622 V. At ss with 1.32 V and -40 C the output common mode of ``ota_cm`` ends 25.6 mV
+   from ``vcm`` at 20 MS/s, over the 25 mV of ``ota_cm_error`` (schematic). The README gives every
+   figure of those runs.
 
 Open items
    Every open item of the project stands in ``signoff/pending``, which is shown here as it is:

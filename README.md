@@ -32,7 +32,7 @@ stage into a converter.
 ## Results
 
 Figures from the `signoff run` of both configurations that `.ci/run` made on a clean clone of commit
-d659cd0 on this machine (Intel Xeon processor at 2.0 GHz, 8 cores), over the corners of
+b9d82af on this machine (Intel Xeon processor at 2.0 GHz, on 5 of its 8 cores), over the corners of
 `signoff/ingaro.limits.toml`: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C) and
 ff_hot (1.32 V, 105 C). Both configurations ended in SIGNOFF PASS. The tables are printed by
 `python3 -m ingaro.curves --markdown` from that run's `spec/values.csv`, the same lines as the
@@ -50,54 +50,57 @@ extracted core holds the extracted `mdac_core` with its 790 wiring capacitors.
 | `function_typical` | at most 1 LSB | 0.268 | 0.268 | tt | extracted core | `stage_ramp` |
 | `function_sine_typical` | at most 1 LSB | 0.349 | 0.349 | tt | extracted core | `stage_sine` |
 | `function` | at most 1 LSB | 0.268 | 0.270 | ff_hot | extracted core | `stage_ramp` |
-| `residue_error` | at most 2 mV | 0.655 | 1.13 | ff_hot, 20 MS/s | extracted core | `residue` |
+| `residue_error` | at most 2 mV | 0.651 | 1.08 | ff_hot, 20 MS/s | extracted core | `residue` |
 | `residue_error_idle` | at most 2 mV | 0.626 | 1.22 | ff_hot, 5 MS/s | extracted core | `residue` |
 | `phase_margin` | at least 55 deg | 67.5 | 63.6 | ff_hot, 20 MS/s | schematic | `ota_loop` |
 | `cm_phase_margin` | at least 45 deg | 55.8 | 53.2 | ss_cold, 20 MS/s | schematic | `ota_loop` |
-| `bias_startup` | at most 2 us | 0.0975 | 0.151 | ss_hot | schematic | `bias_startup` |
+| `bias_startup` | at most 2 us | 0.0937 | 0.147 | ss_hot | schematic | `bias_startup` |
 | `threshold_n5` | -40 to 40 mV | -8.26 | -8.26 | tt, 3sigma of 30 samples | schematic | `subadc_mc` |
 | `threshold_n3` | -40 to 40 mV | -8.39 | -8.39 | tt, 3sigma of 30 samples | schematic | `subadc_mc` |
 | `threshold_n1` | -40 to 40 mV | -8.04 | -8.04 | tt, 3sigma of 30 samples | schematic | `subadc_mc` |
 | `threshold_p1` | -40 to 40 mV | -8.16 | -8.16 | tt, 3sigma of 30 samples | schematic | `subadc_mc` |
 | `threshold_p3` | -40 to 40 mV | -8.44 | -8.44 | tt, 3sigma of 30 samples | schematic | `subadc_mc` |
 | `threshold_p5` | -40 to 40 mV | 10.1 | 10.1 | tt, 3sigma of 30 samples | schematic | `subadc_mc` |
-| `sampled_sfdr` | at least 62 dBc | 70.7 | 64.2 | ss_cold, 20 MS/s | extracted core | `sfdr` |
+| `sampled_sfdr` | at least 62 dBc | 90.3 | 80.2 | ss_cold, 20 MS/s | extracted core | `sfdr` |
 | `power` | at most 3 mW | 1.50 | 1.50 | tt, 20 MS/s | extracted core | `stage_power` |
 | `power_idle` | at most 0.9 mW | 0.522 | 0.522 | tt, 5 MS/s | extracted core | `stage_power` |
-| `dnl_trimmed` | at most 0.5 LSB | 0.195 | 0.225 | ss_hot | model | `model` |
-| `inl_trimmed` (stretch) | at most 0.75 LSB | 0.167 | 0.201 | ff_hot | model | `model` |
+| `dnl_trimmed` | at most 0.5 LSB | 0.210 | 0.254 | ss_hot | model | `model` |
+| `inl_trimmed` (stretch) | at most 0.75 LSB | 0.174 | 0.202 | ff_hot | model | `model` |
 | `sndr_nyquist` (stretch) | at least 53 dB | 53.8 | 53.4 | ff_hot | model | `model` |
-| `model_agreement` | at most 1 mV | 0.484 | 0.484 | tt | model and extracted core | `model_match` |
+| `model_agreement` | at most 1 mV | 0.315 | 0.315 | tt | model and extracted core | `model_match` |
 | `logic_bench` | at most 0 |  | 0 | no process corner | model and RTL | `logic_sim` |
 | `logic_checks` | at least 1000 |  | 327663 | no process corner | model and RTL | `logic_sim` |
 | `logic_reset` | at most 0 |  | 0 | no process corner | RTL | `logic_reset` |
 | `logic_route` | at most 0 |  | 0 | no process corner | routed logic | `logic_flow` |
 | `logic_setup_slack` | at least 0 ns |  | 20.2 | no process corner | routed logic | `logic_flow` |
 | `logic_hold_slack` | at least 0 ns |  | 0.0854 | no process corner | routed logic | `logic_flow` |
-| `core_residue_error` | at most 2 mV | 0.614 | 1.14 | ff_hot, 5 MS/s | extracted core | `core_residue` |
+| `core_residue_error` | at most 2 mV | 0.606 | 1.15 | ff_hot, 5 MS/s | extracted core | `core_residue` |
 
 The drawn core itself (`signoff/mdac_core.toml`) passes DRC, LVS and its extraction (SIGNOFF PASS in
 the same run), and its rows are the last of each table.
 
 The model's figures are the worst of 20 seeds of unit-capacitor mismatch with the noise draw on. The
-stretch SNDR row is met by 0.4 to 0.9 dB, and the noise estimate sets most of that margin. The figures
-of the same run that no row holds (the model's OTA gain, the spread of the configuration offsets, the
-noise estimate, the DNL with the noise draw off, the residue held by the next stage and the offsets'
-shift between the modes) are given once, in the datasheet under Electrical characteristics and Trim.
+stretch SNDR row is met by 0.4 to 0.9 dB, and the noise estimate sets most of that margin. The model now
+carries the core's own gain loss of 0.05 to 0.14% through its settling factor, which raised the worst
+DNL from 0.225 to 0.254 LSB and brought `model_agreement` from 0.484 to 0.315 mV. The figures of the
+same run that no row holds (the model's OTA gain, the spread of the configuration offsets, the noise
+estimate, the DNL with the noise draw off, the residue held by the next stage, the offsets' shift
+between the modes and what the swap and the trim each buy) are given once, in the datasheet under
+Electrical characteristics and Trim.
 
 Rows of the project's own:
 
 | Row | Limit | Typical (tt) | Worst | Worst at | From | Bench |
 |---|---|---|---|---|---|---|
-| `warm_up` | at most 0.1 mV | 0.0083 | 0.0530 | ss_hot, 20 MS/s | extracted core | `residue` |
-| `reset_fraction` | at most 0.05 | 0.0070 | 0.0235 | ss_cold, 20 MS/s | extracted core | `residue` |
+| `warm_up` | at most 0.1 mV | 0.0064 | 0.0495 | ss_hot, 20 MS/s | extracted core | `residue` |
+| `reset_fraction` | at most 0.05 | 0.0069 | 0.0241 | ss_cold, 20 MS/s | extracted core | `residue` |
 | `output_cm` | at most 25 mV | 3.98 | 20.5 | ff_hot, 5 MS/s | extracted core | `residue` |
-| `overrange_recovery` | at most 2 mV | 1.04 | 1.04 | tt | extracted core | `overrange` |
-| `mode_recovery` | at most 2 mV | 0.526 | 0.526 | tt | extracted core | `mode_change` |
+| `overrange_recovery` | at most 2 mV | 1.06 | 1.06 | tt | extracted core | `overrange` |
+| `mode_recovery` | at most 2 mV | 0.536 | 0.536 | tt | extracted core | `mode_change` |
 | `cfg_in_amplify` | at most 0 | 0 | 0 | tt | extracted core | `stage_ramp` |
 | `preamp_gain` | at least 3 | 3.92 | 3.55 | ss_hot, 20 MS/s | schematic | `comparator_gain` |
 | `ota_dc_gain` | at least 72 dB | 80.7 | 73.7 | ff_hot, 5 MS/s | schematic | `ota_loop` |
-| `ota_cm_recovery` | at most 100 mV | 73.6 | 90.8 | ff_hot, 20 MS/s | schematic | `ota_cm` |
+| `ota_cm_recovery` | at most 100 mV | 73.6 | 91.0 | ff_hot, 20 MS/s | schematic | `ota_cm` |
 | `boost_peak` | at most 3 V | 2.75 | 2.80 | ff_hot, 20 MS/s | extracted core | `sfdr` |
 | `comparator_skew` | at most 15 mV | 3.99 | 5.49 | ss_cold, 5 MS/s | schematic | `comparator_skew` |
 | `comparator_bandwidth` | at least 300 MHz | 836 | 403 | ss_cold, 20 MS/s | schematic | `comparator_gain` |
@@ -105,7 +108,7 @@ Rows of the project's own:
 | `phase_lead` | at least 0.1 ns | 0.344 | 0.258 | ff_hot, 5 MS/s | extracted core | `phases` |
 | `boot_turn_off` | at most 0.5 V | -0.0774 | 0.0307 | ss_hot, 5 MS/s | extracted core | `phases` |
 | `ota_offset` | -10 to 10 mV | -8.03 | -8.03 | tt, 20 MS/s, 3sigma of 30 samples | schematic | `ota_offset` |
-| `ota_cm_error` | at most 25 mV | 14.4 | 21.8 | ss_cold, 20 MS/s | schematic | `ota_cm` |
+| `ota_cm_error` | at most 25 mV | 14.3 | 21.9 | ss_cold, 20 MS/s | schematic | `ota_cm` |
 | `ota_bandwidth` | at least 70 MHz | 96.3 | 74.5 | ss_hot, 20 MS/s | schematic | `ota_loop` |
 | `threshold_n5_idle` | -40 to 40 mV | 6.97 | 6.97 | tt, 5 MS/s, 3sigma of 30 samples | schematic | `subadc_mc` |
 | `threshold_n3_idle` | -40 to 40 mV | -6.23 | -6.23 | tt, 5 MS/s, 3sigma of 30 samples | schematic | `subadc_mc` |
@@ -114,17 +117,18 @@ Rows of the project's own:
 | `threshold_p3_idle` | -40 to 40 mV | -6.82 | -6.82 | tt, 5 MS/s, 3sigma of 30 samples | schematic | `subadc_mc` |
 | `threshold_p5_idle` | -40 to 40 mV | -8.10 | -8.10 | tt, 5 MS/s, 3sigma of 30 samples | schematic | `subadc_mc` |
 | `unit_cap_match` | at most 20 aF | 4.03 | 4.03 | tt | extracted core | `unit_caps` |
-| `core_reset_fraction` | at most 0.05 | 0.0086 | 0.0261 | ss_cold, 20 MS/s | extracted core | `core_residue` |
-| `core_output_cm` | at most 25 mV | 4.87 | 21.0 | ff_hot, 5 MS/s | extracted core | `core_residue` |
+| `core_reset_fraction` | at most 0.05 | 0.0086 | 0.0250 | ss_cold, 20 MS/s | extracted core | `core_residue` |
+| `core_output_cm` | at most 25 mV | 4.84 | 20.7 | ff_hot, 5 MS/s | extracted core | `core_residue` |
 
 Every open row stands in `signoff/pending` with its figure, and no part of the specification is left
 unbuilt.
 Four faults are planted by `signoff run`: both Miller capacitors of the OTA at a fifth of their size fail
 `phase_margin` (42.1 degrees at ff_hot), the first-stage NMOS cascode gates on the sink bias net take the
 OTA gain of the model's OTA run to 35.0 to 38.3 dB and fail `dnl_trimmed`, a trim that subtracts the
-mean of configuration k alone fails `logic_bench`, and a
-unit capacitor of the array drawn 10% shorter fails `lvs` of the core. Under the cascode fault the model
-gave 1.72 to 2.98 LSB of DNL at the four corners, and 1.34 to 2.46 LSB with the noise draw off. All four were caught in the recorded run.
+mean of configuration k alone fails `logic_bench`, and a unit capacitor of the array drawn 10% shorter
+fails `lvs` of the core. Under the cascode fault the model's settling factor stays at 1, because the
+drawn core does not change, and the model gave 1.000 LSB of DNL (missing codes) at the four corners.
+All four were caught in the recorded run.
 
 ![Ramp and sine through the stage](doc/stage_demo.png)
 
@@ -302,56 +306,47 @@ extracted wiring between its own plates, match within 4.0 aF (`unit_caps`, row `
 
 ## Crossed corners
 
-Each block's shortest bench was run once outside CI at the crossings that the specification's ranges
-allow: sf and fs at 1.2 V and 27 C, ss at 1.32 V and -40 C, ff at 1.08 V and 105 C, and tt with the
-resistors and capacitors at wcs and at bcs (`make crossed`, configuration `sweeps/crossed.toml`). Figures
-are from the schematic, runs of `signoff sim` at each corner. Every run in the table came before the
-repair of the OTA's first-stage reset and of its CMFB. Of them only `ota_loop` and `sfdr` at ff with
-1.08 V and 105 C were repeated after it, on commit f3b2d0a, as the last paragraph of this section gives.
+Each block's shortest bench and the residue bench were run once outside CI at the crossings that the
+specification's ranges allow: sf and fs at 1.2 V and 27 C, ss at 1.32 V and -40 C, ff at 1.08 V and
+105 C, and tt with the resistors and capacitors at wcs and at bcs (`make crossed`, configuration
+`sweeps/crossed.toml`). Every figure below comes from one `signoff sim` of each bench at each corner on
+commit f0c2e53, whose benches are those of the clean-clone run that the Results section names, with the extracted
+core in `residue`, `sfdr` and `phases` and the schematics elsewhere. Every row of the specification
+holds at all six crossings.
 
-| Corner | bias_startup (us) | OTA gain, 20 / 5 MS/s (dB) | phase margin (deg) | CM phase margin (deg) | preamp gain | threshold shift under slope (mV) | shortest non-overlap (ns) | sampled SFDR (dBc) | boost peak (V) |
-|---|---|---|---|---|---|---|---|---|---|
-| sf, 1.2 V, 27 C | 0.102 | 81.8 / 82.2 | 69.2 | 57.0 | 4.04 | 3.99 | 0.616 | 96.1 | 2.724 |
-| fs, 1.2 V, 27 C | 0.094 | 80.8 / 78.5 | 68.9 | 57.4 | 3.83 | 3.99 | 0.635 | 88.3 | 2.688 |
-| ss, 1.32 V, -40 C | 0.101 | 85.5 / 88.0 | 69.2 | 55.7 | 4.75 | 4.44 | 0.561 | 92.8 | 2.927 |
-| ff, 1.08 V, 105 C | 0.122 | 72.8 / **69.2** | 69.7 | 59.9 | 3.23 | 3.49 | 0.672 | 92.8 | 2.519 |
-| tt, wcs passives | 0.104 | 81.6 / 80.4 | 69.9 | 56.3 | 3.91 | 4.49 | 0.626 | 90.7 | 2.704 |
-| tt, bcs passives | 0.090 | 81.0 / 81.2 | 67.8 | 58.2 | 4.14 | 2.99 | 0.626 | 89.3 | 2.703 |
+| Corner | bias_startup (us) | OTA gain, 20 / 5 MS/s (dB) | phase margin (deg) | CM phase margin (deg) | ota_cm error / recovery (mV) | preamp gain | threshold shift under slope (mV) | shortest non-overlap (ns) | sampled SFDR (dBc) | boost peak (V) | smallest Vgs (V) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| sf, 1.2 V, 27 C | 0.098 | 81.8 / 82.2 | 67.7 | 55.6 | 19.8 / 74.1 | 4.04 | 3.98 | 0.643 | 90.3 | 2.782 | 1.823 |
+| fs, 1.2 V, 27 C | 0.090 | 80.8 / 78.5 | 67.5 | 56.0 | 9.4 / 73.0 | 3.83 | 3.99 | 0.661 | 90.4 | 2.704 | 1.763 |
+| ss, 1.32 V, -40 C | 0.091 | 85.7 / 88.1 | 67.8 | 54.3 | **25.6** / 93.2 | 4.59 | 4.49 | 0.587 | 110.6 | 2.926 | 1.991 |
+| ff, 1.08 V, 105 C | 0.121 | 72.8 / **69.2** | 68.3 | 58.5 | 6.8 / 51.6 | 3.22 | 3.49 | 0.698 | 105.5 | 2.529 | **1.591** |
+| tt, wcs passives | 0.100 | 81.6 / 80.2 | 68.6 | 57.0 | 13.6 / 73.5 | 3.78 | 4.49 | 0.653 | 92.9 | 2.748 | 1.796 |
+| tt, bcs passives | 0.087 | 81.0 / 81.2 | 66.3 | 54.5 | 15.6 / 73.8 | 4.14 | 2.99 | 0.653 | 111.9 | 2.745 | 1.795 |
 
-Phase margins, common-mode margins, gains and shifts are the worse of the two modes. The OTA figures come
-from `ota_loop` before the first-stage reset switch was added, which is open in amplify. Four of the six
-threshold shifts come from a version of `comparator_skew` that differed only in its clock edge and
-read-out, which gave the same figure within 0.01 mV at the other two corners.
+Phase margins, common-mode margins, gains, shifts and non-overlaps are the worse of the two modes, and
+`ota_cm` gives the larger error and recovery of the two. The residue error of the extracted core at
+the same corners, against the 2 mV of `residue_error`:
 
-`residue` was run on the extracted core at the six crossed corners (`signoff sim` of a copy of
-`sweeps/crossed.toml`, 10 conversions of warm-up), with these residue errors against the 2 mV of
-`residue_error`. These runs came before the fingers of the extraction were merged and before the idle
-steps were lengthened to 2 ns, which moved the figures at tt by 0.02 mV, and before the residue benches took
-the trapezoidal rule (at most 0.04 mV at the locked corners). `ota_cm` was not run there.
+| Corner | 20 MS/s (mV) | 5 MS/s (mV) | warm_delta_mv, worse mode | reset_fraction, worse mode | output_cm_mv, worse mode |
+|---|---|---|---|---|---|
+| sf, 1.2 V, 27 C | 0.600 | 0.564 | 0.0031 | 0.0077 | 10.2 |
+| fs, 1.2 V, 27 C | 0.740 | 0.683 | 0.0027 | 0.0081 | 8.8 |
+| ss, 1.32 V, -40 C | 0.464 | 0.366 | 0.0040 | 0.0096 | 15.7 |
+| ff, 1.08 V, 105 C | 1.280 | 1.545 | 0.0097 | 0.0076 | 18.6 |
+| tt, wcs passives | 0.734 | 0.616 | 0.0008 | 0.0074 | 4.7 |
+| tt, bcs passives | 0.761 | 0.649 | 0.0014 | 0.0070 | 5.2 |
 
-| Corner | 20 MS/s (mV) | 5 MS/s (mV) | warm_delta_mv, worse mode |
-|---|---|---|---|
-| sf, 1.2 V, 27 C | 0.68 | 0.65 | 0.0063 |
-| fs, 1.2 V, 27 C | 0.72 | 0.72 | 0.0097 |
-| ss, 1.32 V, -40 C | 0.48 | 0.43 | 0.0143 |
-| ff, 1.08 V, 105 C | 1.14 | 1.63 | 0.0221 |
-| tt, wcs passives | 0.60 | 0.68 | 0.0119 |
-| tt, bcs passives | 0.77 | 0.70 | 0.0017 |
+Three figures of the project's own miss at a crossing, and each stands in `signoff/pending`:
 
-Two cases failed and one was mended:
+- At ff with 1.08 V and 105 C the OTA's gain is 69.2 dB in idle, under the 72 dB of `ota_dc_gain`
+  (`crossed_ota_gain`), and the smallest Vgs of the sampling devices is 1.591 V against the plan's
+  1.6 V, which the design holds at ss_cold (1.622 V there, `crossed_boot_vgs`).
+- At ss with 1.32 V and -40 C the output common mode of `ota_cm` ends 25.6 mV from `vcm` at 20 MS/s,
+  over the 25 mV of `ota_cm_error` (`crossed_ota_cm_error`). This crossing had not been run with
+  `ota_cm` before.
 
-- At ss with 1.32 V and -40 C the bias generator's start-up stayed half on and the loop oscillated between
-  10.2 and 13 uA (15 us to settle). A longer start-up load mended it; it is held by `bias_startup` at the
-  locked corners and was rerun at all six crossed corners.
-- At ff with 1.08 V and 105 C the OTA's gain falls to 69.2 dB in idle (68.7 and 66.5 dB at the ends of
-  the output swing), under the 72 dB of `ota_dc_gain`, and the smallest Vgs of the sampling devices is
-  1.590 V against the plan's 1.6 V. Both stand in `signoff/pending`.
-
-After the repair of the OTA, `signoff sim` of `ota_loop` and `sfdr` at that corner (commit f3b2d0a)
-gave an OTA gain of 72.8 dB at 20 MS/s and 69.2 dB in idle, 69.1 and 66.5 dB with the outputs at
-+/-0.3 V, phase margins of 68.9 and 68.3 degrees and common-mode margins of 58.5 and 59.0 degrees
-(schematic), and on the extracted core a sampled SFDR of 79.7 dBc, a boost peak of 2.53 V and a
-smallest Vgs of 1.591 V. The repair moved neither shortfall.
+The bias generator's start-up at ss with 1.32 V and -40 C, which once stayed half on, is held by
+`bias_startup` at the locked corners and started in 0.091 us here.
 
 ## Area
 
@@ -438,41 +433,61 @@ Other targets:
 
 ## Simulation time
 
-The clean-clone run of `.ci/run` of commit 5d173f8 took 61.5 minutes of wall time and 431
-CPU-minutes (user and system time of the whole run) on this machine, an Intel Xeon processor at 2.0 GHz
-with 8 cores, with an empty HOME and no other run on the cores. It exited with 0 and gave the same
-`spec/values.csv` in both configurations as the run of d659cd0 that the Results section names, which
-took 56.9 minutes and 399 CPU-minutes, so the same work cost 8% more CPU time in one run than in the
-other on this machine. The run of commit 55ed03c before them gave the same figures too, but exited with 1 because its
-step that draws the datasheet failed (design notes, Datasheet). An earlier clean-clone run of commit
-78f73b2, without the model, the logic and the repaired OTA, took 179 CPU-minutes and 23.4 minutes on a
-faster machine, and the same commit took 328 CPU-minutes and 43 minutes on a 2.0 GHz machine of the same
-kind, so CPU times are compared here only within one run. On a machine of 2 cores the run would take
-about 215 minutes, an estimate from the CPU time that was not run, which is over CI's 120 minutes and
-stands in `signoff/pending` (`ci_time`).
+The clean-clone run of `.ci/run` of commit b9d82af took 414.9 CPU-minutes (user and system time of
+the whole run: 413.0 user and 1.9 system) and 98.4 minutes of wall time on this machine, an Intel Xeon
+processor at 2.0 GHz, with an empty HOME. It ran on 5 of the machine's 8 cores (`taskset`), while the
+crossed-corner runs used the other three, so `signoff run` ran five simulations at a time. On a machine
+of 2 cores of the same speed the run would take about 207 minutes, an estimate from the CPU time that
+was not run, which is over CI's 120 minutes and over the 200 CPU-minutes that fit them, so `ci_time`
+stays in `signoff/pending`.
 
-The model, the logic and the flow cost, in CPU time of the run of 5d173f8:
+The CPU time of each bench at each corner in that run, read every 3 s from the process table (seconds
+of every run of the bench at the corner, 20 MS/s / 5 MS/s where the bench runs both modes, the 30
+mismatch samples of `subadc_mc` and `ota_offset` added up, the planted faults' reruns on rows of their
+own), the largest first:
 
-| Bench | CPU time |
-|---|---|
-| `model`, four corners | 680 s (11.3 minutes) of ngspice and model runs |
-| `model` under the planted fault `cascode_bias`, four corners | 719 s (12.0 minutes) |
-| `model_match` at tt | 639 s (10.7 minutes) |
-| `logic_flow` | 744 s (12.4 minutes), from the flow's own logs |
-| `logic_sim`, `logic_reset`, the fault `trim_mean` | under 1 minute, with the fault's rebuild of the bench |
+| Bench | Configuration | tt (s) | ss_cold (s) | ss_hot (s) | ff_hot (s) | All runs (min) |
+|---|---|---|---|---|---|---|
+| `stage_ramp` | stage | 1014 | 1122 | 993 | 1010 | 69.0 |
+| `subadc_mc` | stage | 1888 / 1272 |  |  |  | 52.7 |
+| `sfdr` | stage | 661 | 728 | 677 | 652 | 45.3 |
+| `residue` | stage | 254 / 308 | 244 / 326 | 246 / 303 | 240 / 310 | 37.2 |
+| `core_residue` | core | 222 / 291 | 245 / 297 | 228 / 272 | 217 / 274 | 34.1 |
+| `phases` | stage | 293 / 199 | 314 / 226 | 275 / 201 | 269 / 191 | 32.8 |
+| `ota_cm` | stage | 187 / 142 | 206 / 152 | 193 / 142 | 191 / 158 | 22.8 |
+| `stage_sine` | stage | 992 |  |  |  | 16.5 |
+| `comparator_skew` | stage | 122 / 100 | 144 / 121 | 110 / 112 | 100 / 109 | 15.3 |
+| `logic_flow` (OpenROAD and Yosys) | stage | 828 |  |  |  | 13.8 |
+| `model` | stage | 178 | 180 | 176 | 170 | 11.7 |
+| `model_match` | stage | 665 |  |  |  | 11.1 |
+| fault `cascode_bias` | stage | 184 | 160 | 171 | 138 | 10.9 |
+| `stage_power` | stage | 247 / 328 |  |  |  | 9.6 |
+| `mode_change` | stage | 499 |  |  |  | 8.3 |
+| `overrange` | stage | 179 |  |  |  | 3.0 |
+| `comparator_gain` | stage | 13 / 17 | 12 / 18 | 11 / 15 | 7 / 15 | 1.8 |
+| `ota_loop` | stage | 7 / 8 | 14 / 13 | 6 / 5 | 3 / 4 | 1.0 |
+| fault `miller_fifth` | stage | 7 / 6 | 11 / 14 | 6 / 7 | 4 / 3 | 1.0 |
+| `ota_offset` | stage | 19 / 16 |  |  |  | 0.6 |
+| `bias_startup` | stage | 6 | 6 | 6 | 9 | 0.5 |
+| DRC, LVS and extraction of the core | core |  |  |  |  | 0.5 |
+| `unit_caps`, `logic_sim`, `logic_reset`, the faults `trim_mean` and `short_unit_capacitor` | both |  |  |  |  | under 0.5 each |
 
-Together they add about 12% to the CPU time of the rest of the run. A `model` run takes about three
-CPU-minutes a corner, most of it in the extracted core's ten conversions of warm-up and four at zero
-input (about 100 s) and the sub-ADC's threshold search (about 50 s); the 40 model runs of 20 seeds take
-10 to 11 s. `model_match` spends 515 s in its 78-conversion core run over the ramp and 110 s in its core
-run at 5 MS/s. Detailed routing takes most of the flow. Drawing the datasheet's tables
-and curves at the end of the run takes under a minute.
+The build, the tests, the post steps, the datasheet's curves and processes shorter than the 3 s of a
+reading took the remaining 16 CPU-minutes. CPU time depends on the load of the machine: the same run of `stage_ramp` at tt took
+936 s in a clean-clone run of e32c8c7 that shared the cores with other simulations and 1014 s here,
+and that run of e32c8c7 took 420 CPU-minutes in all, so compare times only within one run. The cuts of
+this round (design notes, Simulation time) saved about 40 CPU-minutes in runs of the changed benches
+made side by side with their old decks, most of it in `core_residue`, `bias_startup`, `ota_cm`,
+`stage_power` and `mode_change`, and the load of this run took most of it back. The whole-stage
+benches, the sub-ADC's mismatch samples, `sfdr`, `phases` and the residue benches take three
+quarters of the run. The design notes give the lever measured for the next round: ngspice holds the
+truncation tolerance at 1 in every deck with the stage logic in d_cosim, and keeping its default of 7
+halved the CPU time of a short `stage_ramp` run at tt.
 
-A whole-stage conversion at 20 MS/s took about 7 s of one core while eight runs shared the cores, so a
-`stage_ramp` run of 75 conversions (10 of warm-up) takes about 9 to 16 minutes. A core conversion took
-about 6 s at 20 MS/s on this machine. A whole-stage bench holds at most 64 measured conversions after its
-warm-up, and a sub-ADC mismatch sample 8 conversions in one transient. Every ngspice run uses one
-thread; the rounds that brought the run under its budget are in the design notes under Simulation time.
+A whole-stage conversion at 20 MS/s takes about 13 s of one core, so a `stage_ramp` run of 75
+conversions (10 of warm-up) takes 16 to 19 minutes. A whole-stage bench holds at most 64 measured
+conversions after its warm-up, and a sub-ADC mismatch sample 8 conversions in one transient. Every
+ngspice run uses one thread.
 
 ## Continuous integration
 
