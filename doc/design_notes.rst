@@ -880,6 +880,12 @@ CI over the budget of a machine of 2 cores
    ``comparator_skew``, ``sfdr`` and the model's benches) take about 300 of them, so the run is still
    over the 200 CPU-minutes of a machine of 2 cores, and ``ci_time`` stays open.
 
+   The clean-clone run of b9d82af, with these cuts, the sampled-value reading of ``sfdr`` and the
+   model's new settling run, took 414.9 CPU-minutes on 5 of the 8 cores while the crossed corners ran
+   on the other three. Benches that no change reached took 5 to 10% more CPU time per run than in the
+   profiled run (``stage_ramp`` at tt 1014 s against 936 s), so the load took back most of what the
+   cuts saved, and the first of the three attempts at 200 CPU-minutes ends at 415.
+
 Truncation tolerance held at 1 by the stage logic
    ngspice lowers the truncation tolerance ``trtol`` from 7 to 1 in every deck that holds an XSPICE
    device ("Reducing trtol to 1 for xspice 'A' devices" in each log), and every whole-stage bench and

@@ -366,8 +366,9 @@ them. Figures below name their runs.
        steps with its ramp, the stage power over two turns of the swap, ``ota_cm`` at a hundredth of the
        period, the model's threshold search on the trapezoidal rule. The run is still over 200
        CPU-minutes, because the whole-stage benches, the sub-ADC's mismatch samples, ``sfdr``,
-       ``phases`` and the residue benches need their accuracy and conversions, and ``ci_time`` stays
-       open with the figure of each recorded attempt.
+       ``phases`` and the residue benches need their accuracy and conversions. The clean-clone run of
+       b9d82af took 414.9 CPU-minutes, and ``ci_time`` stays open with the figure of each recorded
+       attempt.
      - The clean-clone run's CPU-minutes and wall time with the processor, and the CPU time of every
        bench at every corner, in the README (Simulation time), and ``ci_time`` in ``signoff/pending``.
    * - 35

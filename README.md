@@ -387,10 +387,11 @@ make test    # install the Python packages and run the measurement tests
 ```
 
 `make demo` runs the two stage benches side by side on two cores, prints the code and residue of each of
-the 64 conversions of both runs as a table and writes `build/demo/stage_demo.png`. In the CI run the two
-benches at tt took 9.0 and 9.2 minutes each while eight runs shared the cores. On a fresh clone of
-commit 4892ab8 with an empty HOME, `make demo` took 7.9 minutes of wall time and 15.5 CPU-minutes,
-build included, on this machine with no other run.
+the 64 conversions of both runs as a table and writes `build/demo/stage_demo.png`. On a fresh clone of
+commit 5181986 (the benches of b9d82af) with an empty HOME, `make demo` took 20.0 minutes of wall time
+and 38.2 CPU-minutes, build included, on 3 cores of this machine while the clean-clone CI run used the
+other five. The two stage benches take about 16 CPU-minutes each, so the demo can't be much shorter
+until the whole-stage benches are.
 
 Other targets:
 
