@@ -260,8 +260,8 @@ Where the design departs from the plan, or a figure is not what it seems, it is 
   margin at tt (one `signoff sim` of `ota_loop` with the OTA's layout listed), where the schematic gives
   70.2 and 69.2 degrees.
 - The sampled SFDR read as amplify uses it is at least 80.2 dBc on the extracted core (`sfdr` at
-  ss_cold, scratch run on commit cbba3e8), while the voltage across one unit after both plates float
-  gives 64.2 dBc there. The floating reading loses a further 3 dB to a slow drift of the bench's
+  ss_cold in the clean-clone run of b9d82af), while the voltage across one unit after both plates
+  float gives 64.2 dBc there. The floating reading loses a further 3 dB to a slow drift of the bench's
   open-loop OTA, which settles more slowly since the CMFB repair (design notes, Sampled SFDR fell after
   the OTA repair).
 - Noise is an estimate from `.noise` of the OTA in amplify and kT/C of the sampling (the `model`
@@ -427,7 +427,7 @@ Other targets:
 | `flow/` | the flow script of the stage logic, its configuration, constraints and the OpenROAD steps that it adds |
 | `benches/` | ngspice testbenches; `stage_harness.sp` holds the sources and the logic of the whole-stage benches, `core_harness.sp` those of the core benches, `next_stage.sp` the next-stage input, `model_*.sp` the block runs of the model, `logic/` the logic bench and the reset test |
 | `ingaro/` | measurements of the stage benches (reconstruction, residue error, reset, common mode, recovery, sine fit, spectrum), the model's driver and linearity (DNL, INL, SNDR), the logic and flow readers, the device area and the demo |
-| `sweeps/` | the configuration of the crossed corners, run outside CI |
+| `sweeps/` | the configurations of the runs outside CI: the crossed corners, the sampled value against the amplified residue, and the core's offsets under the kit's mismatch |
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items |
 | `tests/` | tests of the measurements, and the planted faults |
 | `doc/` | the datasheet with its generated tables and curves, the layout pictures, the design review and the design notes |
