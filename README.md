@@ -485,6 +485,11 @@ quarters of the run. The design notes give the lever measured for the next round
 truncation tolerance at 1 in every deck with the stage logic in d_cosim, and keeping its default of 7
 halved the CPU time of a short `stage_ramp` run at tt.
 
+The two benches added outside CI cost, in scratch runs: `make sfdr-residue` 612 CPU-seconds at
+ss_cold and 538 s at tt (commit cbba3e8), and `make model-offsets` 2020 CPU-seconds for its 20 mismatch
+samples at tt (commit 6c46597). `make crossed` took 242 CPU-minutes for its 48 runs on commit
+f0c2e53, most of it in `sfdr`, `residue`, `phases` and `ota_cm`.
+
 A whole-stage conversion at 20 MS/s takes about 13 s of one core, so a `stage_ramp` run of 75
 conversions (10 of warm-up) takes 16 to 19 minutes. A whole-stage bench holds at most 64 measured
 conversions after its warm-up, and a sub-ADC mismatch sample 8 conversions in one transient. Every
