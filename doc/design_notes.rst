@@ -892,9 +892,17 @@ Truncation tolerance held at 1 by the stage logic
    ``phases`` hold the stage logic in d_cosim with its bridges. ``set xtrtol=7`` in the run's
    ``.spiceinit`` (``[spice] init`` of the configuration) keeps 7. A scratch run of the first 16
    conversions of ``stage_ramp`` at tt took 141 CPU-seconds with it against 259 s without, with 887
-   time points in the saved window against 1897, so the d_cosim benches, about 7400 CPU-seconds of the
-   run, would take about half as long. Its effect on the function, sine, power and phase figures was not
-   measured at the four corners, so it is not taken in this cut.
+   time points in the saved window against 1897. Scratch runs of the whole benches with it on a copy of
+   commit dab2bab (``signoff sim`` at each corner, extracted core) took 46% less CPU time, but moved
+   their figures too far. ``stage_ramp`` took 550 to 600 s against 993 to 1122 s, and its error went from
+   0.268, 0.250, 0.229 and 0.270 LSB to 0.335, 0.375, 0.209 and 0.172 LSB at tt, ss_cold, ss_hot and
+   ff_hot, against a tenth of the margin of 0.073 LSB. ``stage_sine`` at tt went from 0.349 to
+   0.784 LSB. ``phases`` took 255 to 273 s for both modes against 460 to 540 s, and its shortest
+   non-overlap moved by 4 ps at ff_hot but by 93 ps at ss_cold, and the gate drive at ph2 by up to
+   0.099 V (ss_cold at 5 MS/s), against a tenth of the margin of 0.047 V. ``stage_power`` moved by
+   0.4% at tt. The whole-stage figures carry integration error at the default truncation tolerance,
+   so it is not taken. A tolerance between the two, with each bench's figures checked at every
+   corner, is left for the next round.
 
 Core bench stopped in idle with a 4 ns step
    With a longest step of 4 ns at 5 MS/s, ``core_residue`` at ss_cold (scratch run, extracted core) stopped with a time step too small

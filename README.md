@@ -481,9 +481,10 @@ this round (design notes, Simulation time) saved about 40 CPU-minutes in runs of
 made side by side with their old decks, most of it in `core_residue`, `bias_startup`, `ota_cm`,
 `stage_power` and `mode_change`, and the load of this run took most of it back. The whole-stage
 benches, the sub-ADC's mismatch samples, `sfdr`, `phases` and the residue benches take three
-quarters of the run. The design notes give the lever measured for the next round: ngspice holds the
-truncation tolerance at 1 in every deck with the stage logic in d_cosim, and keeping its default of 7
-halved the CPU time of a short `stage_ramp` run at tt.
+quarters of the run. ngspice holds the truncation tolerance at 1 in every deck with the stage logic in
+d_cosim, and its default of 7 took 46% less CPU time in the whole-stage benches and `phases`, but moved
+the ramp error at ss_cold and the sine error at tt by more than a tenth of their margins (design notes,
+Truncation tolerance held at 1 by the stage logic), so it is not taken.
 
 The two benches added outside CI cost, in scratch runs: `make sfdr-residue` 612 CPU-seconds at
 ss_cold and 538 s at tt (commit cbba3e8), and `make model-offsets` 2020 CPU-seconds for its 20 mismatch
