@@ -173,6 +173,15 @@ Redraw of the CMFB
    the refresh capacitor's via, mended by raising the strap 0.2 um and aligning the via with the switch
    pin. The switch pitch grew from 4.0 to 4.2 um for Metal2 spacing, and the core keeps its 168 x 201 um.
 
+Common-mode error over its row at a crossed corner
+   ``ota_cm`` had not been run at the crossed corners before. At ss with 1.32 V and -40 C (``make
+   crossed`` on commit f0c2e53, schematic) the output common mode ended 25.6 mV from ``vcm`` at
+   20 MS/s, over the 25 mV of ``ota_cm_error``, and 19.8 mV in idle, while the locked corners give at
+   most 21.9 mV (ss_cold). The bench's longest step had just changed from a 250th to a hundredth of the
+   period, which moved the error by at most 0.15 mV at the locked corners, so the step is not the
+   cause. The cause was not traced and no fix is made yet, and the miss stands in ``signoff/pending``
+   (``crossed_ota_cm_error``).
+
 Comparator
 ----------
 
