@@ -1,101 +1,116 @@
-OTA loop gain in amplify
+* OTA loops of the drawn core in amplify
+* Included by ingaro.loop after the corner header, the cell netlist and its copy of the extracted core,
+* mdac_core_loop, whose input-pair and CMFB gates are on ports of their own (gate_p, gate_n, gate_cm)
+* beside the nets that drive them (top_p, top_n, ctl) and the refresh level (vref).
 
-.param idle=0
 .param swing=0
+.include next_stage.sp
 
-* supplies and reference, phases held in amplify
+* supplies and references through 10 ohm
 Vdd vdd 0 {vdd}
 Vddb vddb 0 {vdd}
+Vrefp vrefp_src 0 0.85
+Rrefp vrefp_src vrefp 10
+Vrefn vrefn_src 0 0.35
+Rrefn vrefn_src vrefn 10
 Vcm vcm_src 0 0.6
 Rcm vcm_src vcm 10
-Vph1 ph1 0 0
-Vph1b ph1b 0 {vdd}
-Vph2 ph2 0 {vdd}
-Vph2b ph2b 0 0
 Vidle idle 0 {idle*vdd}
 
-* bias from bias_gen on its own supply, comparator outputs into PMOS diodes
+* phases held in amplify
+Vph1 ph1 0 0
+Vph1b ph1b 0 {vdd}
+Vph1e ph1e 0 0
+Vph1eb ph1eb 0 {vdd}
+Vph2 ph2 0 {vdd}
+Vph2b ph2b 0 0
+
+* configuration 0 at D = 0: unit 0 in feedback, units 1 to 3 merged
+Vfb0 fb0 0 {vdd}
+Vfb1 fb1 0 0
+Vfb2 fb2 0 0
+Vfb3 fb3 0 0
+Vmz0 mz0 0 0
+Vmz1 mz1 0 {vdd}
+Vmz2 mz2 0 {vdd}
+Vmz3 mz3 0 {vdd}
+Vup up 0 0
+Vdn dn 0 0
+
+* bias from bias_gen on its own supply, the comparator outputs held at it
 Xbias vddb 0 idle ib ibc0 ibc1 ibc2 ibc3 ibc4 ibc5 bias_gen
-Xdc0 ibc0 ibc0 vddb vddb sg13_lv_pmos w=2u l=1u ng=1 m=1
-Xdc1 ibc1 ibc1 vddb vddb sg13_lv_pmos w=2u l=1u ng=1 m=1
-Xdc2 ibc2 ibc2 vddb vddb sg13_lv_pmos w=2u l=1u ng=1 m=1
-Xdc3 ibc3 ibc3 vddb vddb sg13_lv_pmos w=2u l=1u ng=1 m=1
-Xdc4 ibc4 ibc4 vddb vddb sg13_lv_pmos w=2u l=1u ng=1 m=1
-Xdc5 ibc5 ibc5 vddb vddb sg13_lv_pmos w=2u l=1u ng=1 m=1
+Vbc0 ibc0 vddb 0
+Vbc1 ibc1 vddb 0
+Vbc2 ibc2 vddb 0
+Vbc3 ibc3 vddb 0
+Vbc4 ibc4 vddb 0
+Vbc5 ibc5 vddb 0
 
-Xota vdd 0 inp inn oap oan vcm ib ph1 ph1b ph2 ph2b ota
+* sampling switches open, inputs at vcm through 50 ohm
+Vin in_src 0 0.6
+Rinp in_src inp 50
+Rinn in_src inn 50
+Xboot_p vddb 0 ph1 ph1b inp bot_p0 bot_p1 bot_p2 bot_p3 bootstrap_switch
+Xboot_n vddb 0 ph1 ph1b inn bot_n0 bot_n1 bot_n2 bot_n3 bootstrap_switch
 
-* loop break at the amplifier outputs
-Vbp oap outp dc 0 ac 0
-Vbn oan outn dc 0 ac 0
-Ibp 0 outp dc 0 ac 0
-Ibn 0 outn dc 0 ac 0
+Xcore vdd 0 bot_p0 bot_p1 bot_p2 bot_p3 bot_n0 bot_n1 bot_n2 bot_n3 outp outn
++ vrefp vrefn vcm ib ph1 ph1b ph1e ph1eb ph2 ph2b
++ fb0 fb1 fb2 fb3 up up up up dn dn dn dn mz0 mz1 mz2 mz3
++ ctl top_p top_n vref gate_p gate_n gate_cm mdac_core_loop
 
-* capacitor 0 in feedback, 1 to 3 on the reference switches
-Xcap inp inn outp botp1 botp2 botp3 outn botn1 botn2 botn3 cap_array
-Rp1 botp1 vcm 300
-Rp2 botp2 vcm 300
-Rp3 botp3 vcm 300
-Rn1 botn1 vcm 300
-Rn2 botn2 vcm 300
-Rn3 botn3 vcm 300
+* next stage sampling: its clock low, so its top plates are held at its common mode
+Vclk clk 0 0
+Vnext_cm next_cm_src 0 0.35
+Rnext_cm next_cm_src next_cm 10
+Xnext vddb 0 clk ph2 outp outn next_cm next_p next_n next_stage
 
-* next-stage sampling capacitors behind closed switches
-Xswp outp vdd nsp 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-Xswn outn vdd nsn 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-Xclp nsp 0 cap_cmim w=11.55e-6 l=11.55e-6 m=1
-Xcln nsn 0 cap_cmim w=11.55e-6 l=11.55e-6 m=1
+* loop breaks at the gates of the input pair and of the CMFB device
+Vbp top_p gate_p dc 0 ac 0
+Vbn top_n gate_n dc 0 ac 0
+Ibp 0 gate_p dc 0 ac 0
+Ibn 0 gate_n dc 0 ac 0
+Vbc ctl gate_cm dc 0 ac 0
+Ibc 0 gate_cm dc 0 ac 0
 
-* The top plates and the CMFB gate only float in ph2, so the operating point takes the charge state of a
-* settled converter through DC-only ties (1e12 H, open in the AC sweep): the top plates at vcm plus the
-* differential feedback of unity, and the CMFB gate at the output CM less vcm plus the refresh level.
-* The CMFB tie is not clamped to the rails, because a clamp opens the CM loop in the gmin steps of the
-* operating point, which then fail at ss_cold.
-Bip tie_p 0 v=v(vcm)+0.5*(v(oap)-v(oan)-v(swing))
-Bin tie_n 0 v=v(vcm)-0.5*(v(oap)-v(oan)-v(swing))
-Bctl tie_ctl 0 v=0.5*(v(oap)+v(oan))-v(vcm)+v(xota.vref)
+* The top plates and the CMFB gate float in ph2, so the operating point takes the charge state of a
+* settled converter through DC-only ties (1e12 H, open in the AC sweep): the top plates at vcm plus half
+* the differential output less the swing asked for, and ctl at the output CM less vcm plus the refresh
+* level. The ties are not clamped, because a clamp opens the loops in the gmin steps.
+Bip tie_p 0 v=v(vcm)+0.5*(v(outp)-v(outn)-v(swing))
+Bin tie_n 0 v=v(vcm)-0.5*(v(outp)-v(outn)-v(swing))
+Bctl tie_ctl 0 v=0.5*(v(outp)+v(outn))-v(vcm)+v(vref)
 Vswing swing 0 {swing}
-Lip tie_p inp 1e12
-Lin tie_n inn 1e12
-Lctl tie_ctl xota.ctl 1e12
-* The hints keep the first stage near its working point. Without them the operating point at ss_cold can
-* settle with the first stage collapsed and both outputs at the rail, so a common-mode offset over 200 mV
-* voids every figure. The bias and cascode nodes are hinted at their levels at ss_cold. The transient
-* fallback of the operating point can't stand in, because the ties above stay open in a transient, so it
-* lands on the collapsed state.
-.nodeset v(inp)=0.6 v(inn)=0.6 v(oap)={0.6+swing/2} v(oan)={0.6-swing/2} v(xota.o1p)=0.55 v(xota.o1n)=0.55 v(xota.ctl)=0.45
-.nodeset v(xota.tail)=0.2 v(xota.dp)=0.3 v(xota.dn)=0.3 v(xota.sn)=0.83 v(xota.sp)=0.83 v(xota.vpl)=0.63
-.nodeset v(xota.vplx)=0.83 v(xota.vpc)=0.36 v(xota.vnc)=0.69 v(xota.vbn)=0.35 v(xota.vbt)=0.29
+Lip tie_p top_p 1e12
+Lin tie_n top_n 1e12
+Lctl tie_ctl ctl 1e12
 
-* Shunt every node with 100 Gohm and start the operating point with the gmin or source steps, skipping
-* the plain Newton start, which wanders into the collapsed state at ss_cold. The shunt moves no figure:
-* the smallest node impedance it meets at 1 Hz is that of the top plates.
+* Hint the first stage near its working point: without the hints the operating point at ss_cold can
+* settle with the first stage collapsed and both outputs at a rail.
+.nodeset v(top_p)=0.6 v(top_n)=0.6 v(outp)={0.6+swing/2} v(outn)={0.6-swing/2} v(ctl)=0.45
+.nodeset v(xcore.xota_o1p)=0.55 v(xcore.xota_o1n)=0.55 v(xcore.xota_tail)=0.2 v(xcore.xota_dp)=0.3
+.nodeset v(xcore.xota_dn)=0.3 v(xcore.xota_sn)=0.83 v(xcore.xota_sp)=0.83 v(xcore.xota_vpl)=0.63
+.nodeset v(xcore.xota_vplx)=0.83 v(xcore.xota_vpc)=0.36 v(xcore.xota_vnc)=0.69 v(xcore.xota_vbn)=0.35
+.nodeset v(xcore.xota_vbt)=0.29
+
+* Shunt every node with 100 Gohm and start from the gmin or source steps, skipping the plain Newton
+* start, which wanders into the collapsed state at ss_cold.
 .option rshunt=1e11 noopiter
-
-* CM probe current into the CMFB gate, and the holding capacitors of the reference runs
-Ict 0 xota.ctl dc 0 ac 0
-Chp oap 0 1e-18
-Chn oan 0 1e-18
-Chip inp 0 1e-18
-Chin inn 0 1e-18
 
 .control
 set num_threads=1
 op
 let power_mw = -1e3*v(vdd)*i(vdd)
 echo "power_mw = $&power_mw"
-let cm_offset_mv = 1e3*(0.5*(v(oap)+v(oan))-v(vcm))
+let cm_offset_mv = 1e3*(0.5*(v(outp)+v(outn))-v(vcm))
 echo "cm_offset_mv = $&cm_offset_mv"
 let op_valid = abs(cm_offset_mv) lt 200
 
-* differential voltage injection
+* differential voltage and current injection at the input-pair gates
 alter vbp acmag=0.5
 alter vbn acmag=-0.5
 ac dec 20 1 10g
-let tv = -(v(oap)-v(oan))/(v(outp)-v(outn))
-let gain = (v(oap)-v(oan))/(v(inp)-v(inn))
-
-* differential current injection
+let tv = -(v(top_p)-v(top_n))/(v(gate_p)-v(gate_n))
+let gain = (v(outp)-v(outn))/(v(gate_p)-v(gate_n))
 alter vbp acmag=0
 alter vbn acmag=0
 alter ibp acmag=0.5
@@ -107,59 +122,31 @@ let tdm = (ac1.tv*ti-1)/(ac1.tv+ti+2)
 alter ibp acmag=0
 alter ibn acmag=0
 
-* positive CM loop through the array and the tail, by Tian's method at the output break with the CMFB closed
-alter vbp acmag=0.5
-alter vbn acmag=0.5
+* voltage and current injection at the CMFB gate, every other loop closed
+alter vbc acmag=1
 ac dec 20 1 10g
-let tv = -(v(oap)+v(oan))/(v(outp)+v(outn))
-alter vbp acmag=0
-alter vbn acmag=0
-alter ibp acmag=0.5
-alter ibn acmag=0.5
+let tv = -v(ctl)/v(gate_cm)
+alter vbc acmag=0
+alter ibc acmag=1
 ac dec 20 1 10g
-let iy = i(vbp)+i(vbn)
+let iy = i(vbc)
 let ti = -iy/(iy+1)
-let tpos = -(ac3.tv*ti-1)/(ac3.tv+ti+2)
-alter ibp acmag=0
-alter ibn acmag=0
+let tcm = (ac3.tv*ti-1)/(ac3.tv+ti+2)
+alter ibc acmag=0
 
-* The CMFB return ratio comes from Blackman's relation at the CMFB gate: the gate voltage with the output
-* CM held at AC ground over the live one, less one. With the top plates free it is the CMFB gain over one
-* less the positive loop, so the gain of the whole CM loop is rebuilt from it and the Tian run. A second
-* pair of runs holds the top plates and leaves the positive loop out, for comparison.
-alter ict acmag=1
-ac dec 20 1 10g
-alter chp c=1
-alter chn c=1
-ac dec 20 1 10g
-let tfree = ac6.v(xota.ctl)/ac5.v(xota.ctl)-1
-let lpos = ac4.tpos*(1+tfree)/(1+ac4.tpos*tfree)
-let tcm = (1+tfree)*(1-lpos)-1
-alter chp c=1e-18
-alter chn c=1e-18
-alter chip c=1
-alter chin c=1
-ac dec 20 1 10g
-alter chp c=1
-alter chn c=1
-ac dec 20 1 10g
-let tcm = ac8.v(xota.ctl)/ac7.v(xota.ctl)-1
-
-* gain with the outputs at 0.3 and 0.9 V, from a fresh operating point with its own hints
+* gain with the outputs at 0.3 and 0.9 V, from a fresh operating point
 alterparam swing=0.6
 reset
 op
-let swing_v = v(oap)-v(oan)
+let swing_v = v(outp)-v(outn)
 echo "swing_v = $&swing_v"
 if abs(swing_v-0.6) lt 0.01
   alter vbp acmag=0.5
   alter vbn acmag=-0.5
   ac dec 20 1 10
-  let swing_gain_db = db((v(oap)-v(oan))/(v(inp)-v(inn)))
+  let swing_gain_db = db((v(outp)-v(outn))/(v(gate_p)-v(gate_n)))
   let dc_gain_swing_db = swing_gain_db[0]
   echo "dc_gain_swing_db = $&dc_gain_swing_db"
-  alter vbp acmag=0
-  alter vbn acmag=0
 else
   echo "no dc_gain_swing_db: the outputs did not reach 0.3 and 0.9 V"
 end
@@ -168,12 +155,8 @@ end
 setplot ac2
 let dm_db = db(tdm)
 let dm_ph = 180/pi*cph(tdm)
-let cm_db = db(ac6.tcm)
-let cm_ph = 180/pi*cph(ac6.tcm)
-let held_db = db(ac8.tcm)
-let held_ph = 180/pi*cph(ac8.tcm)
-let pos_db = db(ac6.lpos)
-let pos_dc_db = pos_db[40]
+let cm_db = db(ac4.tcm)
+let cm_ph = 180/pi*cph(ac4.tcm)
 let cm_dc_db = cm_db[40]
 let gain_db = db(ac1.gain)
 let dc_gain_db = gain_db[0]*op1.op_valid
@@ -194,25 +177,15 @@ while k < n
       let cm_ugf_mhz = 1e-6*exp(ln(frequency[k-1])+x*(ln(frequency[k])-ln(frequency[k-1])))
     end
   end
-  if held_db[k-1] >= 0
-    if held_db[k] < 0
-      let x = held_db[k-1]/(held_db[k-1]-held_db[k])
-      let cm_pm_held_deg = 180+held_ph[k-1]+x*(held_ph[k]-held_ph[k-1])
-    end
-  end
   let k = k+1
 end
 let pm_deg = (pm_deg-360*floor((pm_deg+180)/360))*op1.op_valid
 let cm_pm_deg = (cm_pm_deg-360*floor((cm_pm_deg+180)/360))*op1.op_valid
-let cm_pm_held_deg = cm_pm_held_deg-360*floor((cm_pm_held_deg+180)/360)
 let ugf_mhz = ugf_mhz*op1.op_valid
 echo "pm_deg = $&pm_deg"
+echo "ugf_mhz = $&ugf_mhz"
 echo "cm_pm_deg = $&cm_pm_deg"
 echo "cm_ugf_mhz = $&cm_ugf_mhz"
-echo "cm_pm_held_deg = $&cm_pm_held_deg"
 echo "cm_gain_db = $&cm_dc_db"
-echo "pos_gain_db = $&pos_dc_db"
-echo "ugf_mhz = $&ugf_mhz"
 echo "dc_gain_db = $&dc_gain_db"
 .endc
-.end

@@ -44,7 +44,7 @@ Xclp nsp 0 cap_cmim w=11.55e-6 l=11.55e-6 m=1
 Xcln nsn 0 cap_cmim w=11.55e-6 l=11.55e-6 m=1
 
 * The top plates and the CMFB gate take the charge state of a settled converter at zero input through
-* DC-only ties (1e12 H) and the same hints as in ota_loop. With unity differential feedback the input
+* DC-only ties (1e12 H) and hints near the working point at ss_cold. With unity differential feedback the input
 * difference at the operating point is the amplifier's own offset.
 Bip tie_p 0 v=v(vcm)+0.5*(v(oap)-v(oan))
 Bin tie_n 0 v=v(vcm)-0.5*(v(oap)-v(oan))

@@ -25,7 +25,7 @@ SOURCES = {
     "stage_ramp": "extracted core", "stage_sine": "extracted core", "residue": "extracted core",
     "stage_power": "extracted core", "overrange": "extracted core", "mode_change": "extracted core",
     "sfdr": "extracted core", "phases": "extracted core", "core_residue": "extracted core",
-    "unit_caps": "extracted core", "ota_loop": "schematic", "ota_cm": "schematic",
+    "unit_caps": "extracted core", "ota_loop": "extracted core", "ota_cm": "schematic",
     "ota_offset": "schematic", "subadc_mc": "schematic", "comparator_gain": "schematic",
     "comparator_skew": "schematic", "bias_startup": "schematic", "model": "model",
     "model_match": "model and extracted core", "logic_sim": "model and RTL", "logic_reset": "RTL",

@@ -64,7 +64,7 @@ def test_table_line_has_typical_worst_and_source():
     assert line[1] == "at least 55 deg"
     assert line[2] == "69.2"
     assert line[3] == "63.6" and line[4] == "ff_hot, 5 MS/s"
-    assert line[5] == "schematic"
+    assert line[5] == "extracted core"
 
 
 def test_table_places_a_mismatch_row_and_a_logic_row():
@@ -83,7 +83,7 @@ def test_markdown_table_keeps_every_cell():
     values = curves.read_values(CASES / "values.csv")
     row = {"name": "phase_margin", "figure": "ota_loop.pm_deg", "min": 55, "unit": "deg"}
     text = curves.markdown_table(curves.table_lines([row], values))
-    assert text.splitlines()[2] == "| `phase_margin` | at least 55 deg | 69.2 | 63.6 | ff_hot, 5 MS/s | schematic | `ota_loop` |"
+    assert text.splitlines()[2] == "| `phase_margin` | at least 55 deg | 69.2 | 63.6 | ff_hot, 5 MS/s | extracted core | `ota_loop` |"
 
 
 def test_table_refuses_an_unknown_bench():
