@@ -182,6 +182,27 @@ Common-mode error over its row at a crossed corner
    cause. The cause was not traced and no fix is made yet, and the miss stands in ``signoff/pending``
    (``crossed_ota_cm_error``).
 
+Loops of the drawn core under their margins
+   The loop bench ran the OTA schematic without wire loads, on an idealised network, and rebuilt its
+   common-mode figure from Tian's run instead of taking it at the CMFB device. Broken at the input-pair
+   and CMFB gates of the extracted core, with the core's switches, the bootstrapped switches and the
+   next-stage load (``ota_loop``, scratch runs at the four corners), the common-mode loop had 35.7 to
+   42.9 degrees, the differential loop 50.7 degrees at ff_hot and its crossover 64.3 MHz at ss_hot.
+   The drawn OTA adds about 53 fF on each first-stage output, 46 fF on ``vpl`` and 53 fF on ``ctl``,
+   but a scratch run with every wiring capacitor taken out of the netlist gained only 2 to 5 degrees,
+   so the real network took the rest. The output sinks now run at 20 times MB2 (200 uA at tt), which
+   lifts the second pole, the nulling resistors are 36 squares of rppd (about 9.3 kOhm), which moves
+   the zero to about 200 MHz, and the load mirror M9, M10 and M16 is at L = 0.3 um, which takes 40% of
+   the gate capacitance off ``vpl``. The same runs then gave at least 48.4 degrees (common mode),
+   58.4 degrees (differential) and 72.1 MHz, and the OTA draws 0.68 mW at tt, not 0.54. A ``ctl``
+   capacitor of twice the area reached 48.7 degrees, but it slowed the refresh that lifts ``ctl`` from
+   0 V after power-up, and at ss_hot at 20 MS/s the output common mode left the rail only after 12
+   conversions (``residue``: 158 mV on ``output_cm_mv``, 0.41 mV on ``warm_delta_mv``).
+   The figures are those of the merged extraction that sign-off simulates. The finger-by-finger
+   extraction gives others (39.6 and 55.8 degrees at tt before the change, against 38.3 and 53.5). In
+   a scratch run at tt the kit's model gave one input-pair device of three fingers 6% less gate
+   capacitance than three devices of one finger.
+
 Comparator
 ----------
 

@@ -418,3 +418,9 @@ them. Figures below name their runs.
        to 1.056 to 1.081, the factor stays 1, and the model keeps the fault's whole gain error.
      - ``settle_error_ppm`` of ``model`` at every corner and of ``model_match``, the row
        ``model_agreement``, and the fault ``cascode_bias`` on ``dnl_trimmed``.
+   * - 39
+     - The loop bench ran the OTA schematic on an idealised network. The extracted core had 35.7
+       degrees of CM margin.
+     - serious
+     - Bench on the extracted core. Sinks at 200 uA, 9.3 kOhm zero resistors, loads at L = 0.3 um.
+     - ``phase_margin``, ``cm_phase_margin``

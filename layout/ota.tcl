@@ -444,17 +444,17 @@ proc draw_ota {} {
     # place the common-mode sink and tail bias
     ota_fet m15 sg13_lv_nmos ota_m15 4 2 3 0 38.6 $yn2 vss vpl ctl
     ota_fet mb10 sg13_lv_nmos ota_mb10 4.285 2 4 0 -47.0 $yn2 vss vbt vbt
-    ota_one mb2 sg13_lv_nmos ota_mb2 4 2 -52.5 $yn2 vss vbn vbn
+    ota_one mb2 sg13_lv_nmos ota_mb2 3 2 -52.5 $yn2 vss vbn vbn
 
     # place first-stage loads and drivers
     set w [ota_one_width sg13_lv_pmos ota_mrp 5 0.2]
     ota_one mrp sg13_lv_pmos ota_mrp 5 0.2 [expr {-$w / 2.0}] $yp1 o1n o1p ph1b
-    ota_fet_pair m9 m10 sg13_lv_pmos ota_m910 4.5 0.5 8 1 2.5 $yp1 {sn vdd vpl} {sp vdd vpl}
+    ota_fet_pair m9 m10 sg13_lv_pmos ota_m910 4.5 0.3 8 1 2.5 $yp1 {sn vdd vpl} {sp vdd vpl}
     ota_fet_pair m5 m6 sg13_lv_pmos ota_m56 5 0.5 12 1 14.5 $yp1 {sn o1n vpc} {sp o1p vpc}
     ota_fet_pair m12 m11 sg13_lv_pmos ota_m1112 5 0.3 32 1 30.1 $yp1 {vdd outn o1n} {vdd outp o1p}
 
     # place the pull-up and bias mirrors
-    ota_fet m16 sg13_lv_pmos ota_m16 4.5 0.5 8 0 -4.49 $yp2 vdd vplx vpl
+    ota_fet m16 sg13_lv_pmos ota_m16 4.5 0.3 8 0 -4.49 $yp2 vdd vplx vpl
     ota_fet m16c sg13_lv_pmos ota_m16c 5 0.5 12 0 6.0 $yp2 vplx vpl vpc
     set x -6.0
     foreach {name net} {mb0 ib mb1 vbn mb9 vbt mb3 vnc} {
@@ -483,7 +483,7 @@ proc draw_ota {} {
         ota_one ms${left}n sg13_lv_nmos $ncell $nw 0.3 [expr {-$x - $wn}] $yn3 {*}[ota_swnets $left n] 1
         set x [expr {$x + 4.2}]
     }
-    ota_one mb5 sg13_lv_nmos ota_mb5 1.2 2 -5.5 $yn3 vss vpc vbn
+    ota_one mb5 sg13_lv_nmos ota_mb5 0.9 2 -5.5 $yn3 vss vpc vbn
     ota_one mb8 sg13_lv_nmos ota_mb8 1.95 2 1.18 $yn3 vss vref vref
 
     # place the zero resistors at the ends
@@ -618,7 +618,7 @@ proc ota_route {ytop tracklist raillist} {
         set o [lindex {m12 m11} [expr {$side > 0}]]
         set s [lindex {m14 m13} [expr {$side > 0}]]
         set t [lindex {mtl mtr} [expr {$side > 0}]]
-        set xs {}; foreach x {9.0 6.0} {lappend xs [expr {$x * $side}]}
+        set xs {}; foreach x {8.7 5.6} {lappend xs [expr {$x * $side}]}
         ota_tie $l vdd $rail(2) $xs
         set xs {}; foreach x {34.0 40.0 50.0} {lappend xs [expr {$x * $side}]}
         ota_tie $o vdd $rail(2) $xs
@@ -629,7 +629,7 @@ proc ota_route {ytop tracklist raillist} {
     }
     ota_tie m15 vss $rail(1) {39.5 42.5}
     ota_tie mb10 vss $rail(1) {-44.0 -36.5}
-    ota_tie m16 vdd $rail(3) {-3.6 1.0}
+    ota_tie m16 vdd $rail(3) {-3.3 -1.0}
     ota_drop [ota_pinpt mb2 vss] $rail(1)
     foreach name {mb0 mb1 mb9 mb3 mb7 mb6} {ota_drop [ota_pinpt $name vdd] $rail(3)}
     foreach name {mb5 mb8} {ota_drop [ota_pinpt $name vss] $rail(4)}
@@ -648,10 +648,10 @@ proc ota_route {ytop tracklist raillist} {
     ota_track $tp21 [list [list 5.25 $tp21] [ota_gout m16 -1.8] [ota_pt m16c vpl 8.0]]
 
     # route the pull-up cascode node
-    set a [ota_pt m16 vplx 2.6]
+    set a [ota_pt m16 vplx 0.8]
     set yl [lindex $ota_dev(m16c,vplx) 2]
-    wire_v metal4 2.6 [lindex $a 1] $yl
-    ota_hop [list 2.6 $yl] [expr {[lindex $ota_dev(m16c,vplx) 0] + 0.3}]
+    wire_v metal4 0.8 [lindex $a 1] $yl
+    ota_hop [list 0.8 $yl] [expr {[lindex $ota_dev(m16c,vplx) 0] + 0.3}]
 
     # route the bias input
     set pts {}
@@ -752,7 +752,7 @@ proc ota_rects {cell pattern} {
 # place a poly resistor and record its ends
 proc ota_res {name x y} {
     global ota_dev
-    ota_mos $name rppd ota_rz {w 1 l 12 bar 0} $x $y
+    ota_mos $name rppd ota_rz {w 0.5 l 18 bar 0} $x $y
     set pads {}
     foreach r [ota_rects ota_rz {^polycont$}] {
         lassign $r a b c d
@@ -876,7 +876,7 @@ proc ota_caps {yn2 yp1 yp2 yn3} {
 proc ota_rz_cell {} {
     if {[lsearch [cellname list allcells] ota_rz] >= 0} return
     load ota_scratch -silent
-    place_device rppd ota_rz {w 1 l 12 bar 0} 0 0
+    place_device rppd ota_rz {w 0.5 l 18 bar 0} 0 0
     set poly {1e9 1e9 -1e9 -1e9}
     foreach r [ota_rects ota_rz {^(poly|polycont|ppolyres)$}] {
         lassign $poly p0 p1 p2 p3

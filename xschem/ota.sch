@@ -30,12 +30,12 @@ C {lab_pin.sym} 480 0 0 0 {name=l5 lab=ib}
 C {lab_pin.sym} 520 -30 0 1 {name=l6 lab=vdd}
 C {lab_pin.sym} 520 0 0 1 {name=l7 lab=vdd}
 T {W/L 4/1: 1:1 copy of the reference into MB2} 560 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MB2 l=2u w=4.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MB2 l=2u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 1 {name=l8 lab=vbn}
 C {lab_pin.sym} 980 0 0 0 {name=l9 lab=vbn}
 C {lab_pin.sym} 1020 30 0 1 {name=l10 lab=vss}
 C {lab_pin.sym} 1020 0 0 1 {name=l11 lab=vss}
-T {W/L 4/2: reference of the output sinks, L as M13} 1060 -50 0 0 0.2 0.2 {}
+T {W/L 3/2: reference of the output sinks at 1/20 of M13, L as M13} 1060 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=MB9 l=1u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 30 0 1 {name=l12 lab=vbt}
 C {lab_pin.sym} 1480 0 0 0 {name=l13 lab=ib}
@@ -60,12 +60,12 @@ C {lab_pin.sym} -20 260 0 0 {name=l25 lab=vnc}
 C {lab_pin.sym} 20 290 0 1 {name=l26 lab=tail}
 C {lab_pin.sym} 20 260 0 1 {name=l27 lab=vss}
 T {W/L 0.3/1: L as M3 at 5 times its current density, so vnc sits 0.56 V over the tail at tt and M1 stays saturated at 20 MS/s at every corner} 60 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 260 0 0 {name=MB5 l=2u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 260 0 0 {name=MB5 l=2u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 230 0 1 {name=l28 lab=vpc}
 C {lab_pin.sym} 480 260 0 0 {name=l29 lab=vbn}
 C {lab_pin.sym} 520 290 0 1 {name=l30 lab=vss}
 C {lab_pin.sym} 520 260 0 1 {name=l31 lab=vss}
-T {W/L 1.2/2: 3 uA into MB6} 560 210 0 0 0.2 0.2 {}
+T {W/L 0.9/2: 3 uA into MB6 from the sink bias} 560 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 260 0 0 {name=MB6 l=0.4u w=3.0u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 290 0 1 {name=l32 lab=vpc}
 C {lab_pin.sym} 980 260 0 0 {name=l33 lab=vpc}
@@ -127,25 +127,25 @@ C {lab_pin.sym} -20 960 0 0 {name=l69 lab=vpc}
 C {lab_pin.sym} 20 930 0 1 {name=l70 lab=sp}
 C {lab_pin.sym} 20 960 0 1 {name=l71 lab=vdd}
 T {W/L 60/0.5: PMOS cascode} 60 910 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 960 0 0 {name=M9 l=0.5u w=36.0u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 960 0 0 {name=M9 l=0.3u w=36.0u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 990 0 1 {name=l72 lab=sn}
 C {lab_pin.sym} 480 960 0 0 {name=l73 lab=vpl}
 C {lab_pin.sym} 520 930 0 1 {name=l74 lab=vdd}
 C {lab_pin.sym} 520 960 0 1 {name=l75 lab=vdd}
-T {W/L 36/0.5: the whole first-stage load, mirrored from M16, so the CMFB can take it to zero when the pair starves} 560 910 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 960 0 0 {name=M10 l=0.5u w=36.0u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {W/L 36/0.3: the whole first-stage load, mirrored from M16, so the CMFB can take it to zero when the pair starves; L 0.3 keeps the gate capacitance on vpl, and so the mirror pole of the CM loop, small} 560 910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 960 0 0 {name=M10 l=0.3u w=36.0u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 990 0 1 {name=l76 lab=sp}
 C {lab_pin.sym} 980 960 0 0 {name=l77 lab=vpl}
 C {lab_pin.sym} 1020 930 0 1 {name=l78 lab=vdd}
 C {lab_pin.sym} 1020 960 0 1 {name=l79 lab=vdd}
-T {W/L 36/0.5: load as M9} 1060 910 0 0 0.2 0.2 {}
+T {W/L 36/0.3: load as M9} 1060 910 0 0 0.2 0.2 {}
 T {second stage} 0 1280 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=M11 l=0.3u w=160.0u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1430 0 1 {name=l80 lab=outp}
 C {lab_pin.sym} -20 1400 0 0 {name=l81 lab=o1p}
 C {lab_pin.sym} 20 1370 0 1 {name=l82 lab=vdd}
 C {lab_pin.sym} 20 1400 0 1 {name=l83 lab=vdd}
-T {W/L 160/0.3: gm 2.7 mS at 158 uA at tt; wide for a small vdsat, so it stays saturated with the output at 0.9 V at 1.08 V; L 0.3 keeps the gate capacitance on the first-stage output small} 60 1350 0 0 0.2 0.2 {}
+T {W/L 160/0.3: gm 3.1 mS at 200 uA at tt; wide for a small vdsat, so it stays saturated with the output at 0.9 V at 1.08 V; L 0.3 keeps the gate capacitance on the first-stage output small} 60 1350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 1400 0 0 {name=M12 l=0.3u w=160.0u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 1430 0 1 {name=l84 lab=outn}
 C {lab_pin.sym} 480 1400 0 0 {name=l85 lab=o1n}
@@ -157,26 +157,26 @@ C {lab_pin.sym} 1020 1370 0 1 {name=l88 lab=outp}
 C {lab_pin.sym} 980 1400 0 0 {name=l89 lab=vbn}
 C {lab_pin.sym} 1020 1430 0 1 {name=l90 lab=vss}
 C {lab_pin.sym} 1020 1400 0 1 {name=l91 lab=vss}
-T {W/L 60/2: 158 uA sink at tt, 15 x MB2, long L for gain} 1060 1350 0 0 0.2 0.2 {}
+T {W/L 60/2: 200 uA sink at tt, 20 x MB2, so the second pole stays clear of the crossover under the drawn core's wiring; long L for gain} 1060 1350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1400 0 0 {name=M14 l=2u w=60.0u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 1370 0 1 {name=l92 lab=outn}
 C {lab_pin.sym} 1480 1400 0 0 {name=l93 lab=vbn}
 C {lab_pin.sym} 1520 1430 0 1 {name=l94 lab=vss}
 C {lab_pin.sym} 1520 1400 0 1 {name=l95 lab=vss}
-T {W/L 60/2: 158 uA sink} 1560 1350 0 0 0.2 0.2 {}
+T {W/L 60/2: 200 uA sink} 1560 1350 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 1400 0 0 {name=CC1 model=cap_cmim w=7.5e-6 l=7.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 1370 0 1 {name=l96 lab=outp}
 C {lab_pin.sym} 2000 1430 0 1 {name=l97 lab=zp}
-T {84 fF: loop crossover of 95 MHz at tt and 74 MHz at ss_hot with the array's feedback factor of 0.22} 2060 1350 0 0 0.2 0.2 {}
+T {84 fF: differential crossover of 72 MHz at ss_hot to 106 MHz at ff_hot on the drawn core, with the array's feedback factor of 0.22} 2060 1350 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2500 1400 0 0 {name=CC2 model=cap_cmim w=7.5e-6 l=7.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2500 1370 0 1 {name=l98 lab=outn}
 C {lab_pin.sym} 2500 1430 0 1 {name=l99 lab=zn}
 T {84 fF Miller} 2560 1350 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 1660 0 0 {name=RZ1 w=1e-6 l=12e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1660 0 0 {name=RZ1 w=0.5e-6 l=18e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1630 0 1 {name=l100 lab=zp}
 C {lab_pin.sym} 0 1690 0 1 {name=l101 lab=o1p}
-T {12 squares, about 3.1 kOhm: zero in the left half plane near the second pole, for 65 deg or more at every corner} 60 1610 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 500 1660 0 0 {name=RZ2 w=1e-6 l=12e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {0.5/18 um, 36 squares, about 9.3 kOhm: a left-half-plane zero near 200 MHz, which lifts the phase of both loops at their crossovers on the drawn core} 60 1610 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 500 1660 0 0 {name=RZ2 w=0.5e-6 l=18e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 1630 0 1 {name=l102 lab=zn}
 C {lab_pin.sym} 500 1690 0 1 {name=l103 lab=o1n}
 T {nulling resistor as RZ1} 560 1610 0 0 0.2 0.2 {}
@@ -187,12 +187,12 @@ C {lab_pin.sym} -20 2100 0 0 {name=l105 lab=ctl}
 C {lab_pin.sym} 20 2130 0 1 {name=l106 lab=vss}
 C {lab_pin.sym} 20 2100 0 1 {name=l107 lab=vss}
 T {W/L 12/2: CMFB control at the pair current, moderate inversion (gm 0.32 mS at 32 uA at tt), so a 10% current error moves the output CM by about 10 mV; its gate also sets the CM loop gain against the sense capacitors} 60 2050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 2100 0 0 {name=M16 l=0.5u w=36.0u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 2100 0 0 {name=M16 l=0.3u w=36.0u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 2130 0 1 {name=l108 lab=vplx}
 C {lab_pin.sym} 480 2100 0 0 {name=l109 lab=vpl}
 C {lab_pin.sym} 520 2070 0 1 {name=l110 lab=vdd}
 C {lab_pin.sym} 520 2100 0 1 {name=l111 lab=vdd}
-T {W/L 36/0.5: CMFB mirror diode, sized as M9} 560 2050 0 0 0.2 0.2 {}
+T {W/L 36/0.3: CMFB mirror diode, sized as M9} 560 2050 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2100 0 0 {name=M16C l=0.5u w=60.0u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 2130 0 1 {name=l112 lab=vpl}
 C {lab_pin.sym} 980 2100 0 0 {name=l113 lab=vpc}
@@ -202,7 +202,7 @@ T {W/L 60/0.5: replica of the cascode M5 on vpc, so M16 sees the drain voltage o
 C {sg13g2_pr/cap_cmim.sym} 500 2360 0 0 {name=CX model=cap_cmim w=17.5e-6 l=17.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 500 2330 0 1 {name=l124 lab=ctl}
 C {lab_pin.sym} 500 2390 0 1 {name=l125 lab=vss}
-T {460 fF from ctl to vss: with the gate of M15 it keeps the sense divider, and so the CM loop gain and its crossover of 25 to 35 MHz at 20 MS/s, of the 5 fF design; ctl is the top plate, so the vss plate screens it from the routing below} 560 2310 0 0 0.2 0.2 {}
+T {460 fF from ctl to vss: with the gate of M15 it keeps the sense divider, and so the CM loop gain, of the 5 fF design. A larger capacitor would slow the refresh that lifts ctl from 0 V after power-up. ctl is the top plate, so the vss plate screens it from the routing below} 560 2310 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 2360 0 0 {name=CS1 model=cap_cmim w=3.64e-6 l=3.64e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 2330 0 1 {name=l116 lab=outp}
 C {lab_pin.sym} 1000 2390 0 1 {name=l117 lab=ctl}

@@ -169,6 +169,15 @@ after ph1 falls, when both plates float, is printed beside it as `sfdr_floating_
 reads. `make sfdr-residue` runs the extracted core with its code forced on the same sine and shows that
 the amplified residue follows the first reading.
 
+`ota_loop` (`ingaro/loop.py`) holds the extracted core in amplify in configuration 0 with its own
+switches, both bootstrapped switches open, the bias generator and the next stage in its sampling state.
+It copies the core from the sign-off netlist with the gates of the input pair and of the CMFB device M15
+on ports of their own, and takes each return ratio by Middlebrook's double injection at those gates
+with every other loop closed: the differential loop at the input pair (`pm_deg`, `ugf_mhz`) and the
+common-mode loop at M15 (`cm_pm_deg`). The top plates and `ctl` take their operating point through
+DC-only ties (1e12 H), which are open in the AC sweep. The DC gain is the output over the input-pair
+gates at 1 Hz.
+
 The next-stage input of every stage and core bench (`benches/next_stage.sp`) is bottom-plate sampled: its
 top plates open on the clock edge that ends ph2 and its bottom plates at ph2 falling, with a 0.35 V input
 common mode. The residue rows read the amplifier output 0.2 ns before ph2 falls, and the value held by the
@@ -255,10 +264,8 @@ Where the design departs from the plan, or a figure is not what it seems, it is 
 - The comparator input capacitors are 80 fF, and the input path tracks at 403 MHz or more at 20 MS/s.
 - The stage logic runs in d_cosim, so its own power is not in `stage_power`. The kit buffers that drive
   the decoder are.
-- The OTA's own benches (`ota_loop`, `ota_cm`, `ota_offset`) run the OTA schematic, which has no wire
-  loads now that the core is drawn. The OTA cell extracted alone gave 67.0 and 65.8 degrees of phase
-  margin at tt (one `signoff sim` of `ota_loop` with the OTA's layout listed), where the schematic gives
-  70.2 and 69.2 degrees.
+- `ota_cm` and `ota_offset` run the OTA schematic, which has no wire loads now that the core is drawn.
+  `ota_loop` runs the extracted core.
 - The sampled SFDR read as amplify uses it is at least 80.2 dBc on the extracted core (`sfdr` at
   ss_cold in the clean-clone run of b9d82af), while the voltage across one unit after both plates
   float gives 64.2 dBc there. The floating reading loses a further 3 dB to a slow drift of the bench's
@@ -293,8 +300,8 @@ left. Supplies, clocks, `vcm` and the outputs run on Metal4 trunks down both sid
 `signoff/mdac_core.toml` checks DRC and LVS of the drawn core, extracts it (capacitance only) and runs
 the row `core_residue_error` on it. In `signoff/ingaro.toml` the core is listed with its layout, so every
 bench that instantiates `mdac_core` (`residue`, `overrange`, `mode_change`, `sfdr`, `phases` and the
-whole-stage benches) simulates the extracted core. The OTA's own benches (`ota_loop`, `ota_cm`,
-`ota_offset`) run the OTA schematic. In the core's bench the bootstrapped switches, the phase generator
+whole-stage benches) simulates the extracted core, and so does `ota_loop`, which takes it from the
+same netlist. `ota_cm` and `ota_offset` run the OTA schematic. In the core's bench the bootstrapped switches, the phase generator
 and the bias generator are a fixture on their schematics (`benches/core_residue.sp`), since only the core
 is drawn. The two configurations run the same residue deck, but their figures differ by up to 0.04 mV
 (1.17 and 1.21 mV at ff_hot in idle), because the delay cells of the phase generator are simulated from
