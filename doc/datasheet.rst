@@ -1,7 +1,7 @@
 Ingaro first pipeline stage
 ===========================
 
-.. |run| replace:: clean-clone sign-off run of commit b9d82af
+.. |run| replace:: clean-clone sign-off run of commit 2ce5c33
 
 Ingaro is the first stage of a 9-bit pipelined ADC for the receive path of an industrial single-pair
 Ethernet PHY, on IHP SG13G2 at 1.2 V. It converts a differential input of 1.0 Vpp into a stage code from
@@ -38,7 +38,7 @@ The MDAC core (OTA, capacitor array and switches) is drawn and extracted. The bo
 sub-ADC, phase generator, bias generator and decoder are schematics of the kit's devices, and the stage
 logic is synthesisable SystemVerilog that the kit's standard cells implement.
 
-Every figure below comes from the |run| on 5 of the 8 cores of an Intel Xeon processor at 2.0 GHz, unless its
+Every figure below comes from the |run| on 5 of the 8 cores of an AMD EPYC processor at 2.45 GHz, unless its
 line names another run.
 The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, resistors and capacitors at wcs), ss_hot
 (1.08 V, 105 C, wcs) and ff_hot (1.32 V, 105 C, bcs). Each figure says whether it comes from the model,
@@ -206,16 +206,16 @@ Figures of the same run that no row holds:
      - within 2.4 mV at every corner (``next_stage_error_mv`` of ``residue``)
      - extracted core
    * - OTA DC gain in the model
-     - 75.4 dB (ff_hot) to 82.9 dB (ss_cold)
+     - 75.4 dB (ss_hot) to 82.1 dB (ss_cold)
      - OTA schematic (``model``)
    * - Spread of the four configuration offsets
-     - at most 0.094 mV at the residue (ss_hot), so every seed trims to corrections of zero
+     - at most 0.039 mV at the residue (ss_hot), so every seed trims to corrections of zero
      - extracted core (``model``)
    * - Worst DNL with the noise draw off
-     - 0.164 LSB (``dnl_quiet_lsb``, ff_hot), most of it from the core's gain loss that the settling factor carries
+     - 0.164 LSB (``dnl_quiet_lsb``, ff_hot and ss_hot), most of it from the core's gain loss that the settling factor carries
      - model
    * - Noise at the residue, an estimate
-     - 0.93 to 1.26 mV rms, of which kT/C 0.57 mV rms at tt
+     - 1.05 to 1.36 mV rms, of which kT/C 0.57 mV rms at tt
      - ``.noise`` of the OTA schematic and kT/C (``model``)
 
 The curves below are drawn by the same command from the same run, and each names it. The residue error
@@ -224,9 +224,10 @@ stays under 1.3 mV at every corner in both modes.
 .. image:: residue_corners.png
    :alt: Residue error at each corner in both modes
 
-The largest residue of the residue bench (0.49 V at 20 MS/s) overshoots once and then rings about its
-final value. It stays within 2 mV of the value read 0.2 ns before ``ph2`` falls from 15.7 ns after
-``ph2`` rises at ss_cold and from 16.9 ns at ff_hot, of an amplify phase of 23.3 and 24.1 ns.
+The largest residue of the residue bench (0.49 V at 20 MS/s) overshoots by 40 mV at ff_hot and rings
+about its final value, and barely overshoots at ss_cold. It stays within 2 mV of the value read 0.2 ns
+before ``ph2`` falls from 10.7 ns after ``ph2`` rises at ss_cold and from 10.5 ns at ff_hot, of an
+amplify phase of 23.3 and 24.1 ns.
 
 .. image:: residue_waveform.png
    :alt: Residue of one conversion at ss_cold and ff_hot
@@ -244,7 +245,7 @@ the four configurations would fall.
 Power
 ~~~~~
 
-The stage draws 1.50 mW at 20 MS/s and 0.52 mW at 5 MS/s at tt (rows ``power`` and ``power_idle``,
+The stage draws 1.64 mW at 20 MS/s and 0.56 mW at 5 MS/s at tt (rows ``power`` and ``power_idle``,
 extracted core), the mean over 8 conversions at mid-scale after the warm-up, from the supply and every
 reference source.
 
@@ -255,8 +256,8 @@ reference source.
      - 20 MS/s (mW)
      - 5 MS/s (mW)
    * - ``vdd``
-     - 1.452
-     - 0.476
+     - 1.590
+     - 0.519
    * - ``lrefp``, ``lrefn`` (ladder)
      - 0.045
      - 0.045
@@ -267,10 +268,10 @@ reference source.
      - under 0.001
      - under 0.001
    * - Total
-     - 1.500
-     - 0.522
+     - 1.638
+     - 0.565
 
-The ladder draws the same in both modes, so it takes 9% of the idle power. The stage logic runs in
+The ladder draws the same in both modes, so it takes 8% of the idle power. The stage logic runs in
 co-simulation, so its own power is not included, but the kit buffers that drive ``cfg`` are.
 
 .. image:: power.png
@@ -288,7 +289,7 @@ After power-up the bias generator's outputs are within 5% of their final values 
 supply reaches 90% (row ``bias_startup``, schematic, worst at ss_hot, the worse of a 10 ns and a 100 us
 ramp). Discard the first 12 conversions after power-up (0.6 us at 20 MS/s, 2.4 us at 5 MS/s). The
 residue benches warm up for 12 conversions from a 30 ns supply ramp, after which two zero-input
-conversions of one configuration differ by at most 0.050 mV (row ``warm_up``, extracted core, every
+conversions of one configuration differ by at most 0.018 mV (row ``warm_up``, extracted core, every
 corner and both modes).
 
 After a change of ``idle``, discard 20 conversions. From the 21st conversion after a change from 5 to
@@ -323,7 +324,7 @@ the logic bench and the model run it with L = 5 only, so verify another latency 
 
 The output word keeps two fractional bits, so a correction under half an LSB is still applied. The
 9-bit code is (out + 2) >> 2. A change of ``idle`` needs no new trim run: a configuration's offset less
-the mean of the four moves by 0.005 mV at the residue between 20 and 5 MS/s at tt
+the mean of the four moves by 0.009 mV at the residue between 20 and 5 MS/s at tt
 (``idle_trim_shift_mv`` of ``model_match``, extracted core), far under the 1.95 mV of a quarter LSB
 there.
 
@@ -331,8 +332,8 @@ In this design the swap buys linearity and the trim buys nothing that the model 
 ``swap_en`` held low, unit 0 stays in feedback and units 1 to 3 keep their DAC roles, so their mismatch
 stands as a step of the transfer at each threshold that they follow. The rotation spreads every unit
 over all four roles. The model gives these figures over its 20 seeds of unit mismatch with the noise
-draw on (``signoff sim`` of ``model`` at each corner on commit 6c46597, model with the block parameters
-of the extracted core and the OTA schematic):
+draw on (``model`` at each corner in the |run|, model with the block parameters of the extracted core
+and the OTA schematic):
 
 .. list-table::
    :header-rows: 1
@@ -346,30 +347,30 @@ of the extracted core and the OTA schematic):
      - Lowest SNDR (dB)
    * - Swap held
      - 0.268
-     - 0.328 (ff_hot)
-     - 0.242
-     - 0.297 (ff_hot)
-     - 53.72
-     - 53.32 (ff_hot)
+     - 0.328 (ss_hot)
+     - 0.245
+     - 0.303 (ff_hot)
+     - 53.60
+     - 53.18 (ff_hot)
    * - Swap, no trim
-     - 0.210
-     - 0.254 (ss_hot)
-     - 0.174
-     - 0.202 (ff_hot)
-     - 53.78
-     - 53.37 (ff_hot)
+     - 0.254
+     - 0.268 (ss_hot)
+     - 0.168
+     - 0.223 (ff_hot)
+     - 53.66
+     - 53.24 (ff_hot)
    * - Swap and trim
-     - 0.210
-     - 0.254 (ss_hot)
-     - 0.174
-     - 0.202 (ff_hot)
-     - 53.78
-     - 53.37 (ff_hot)
+     - 0.254
+     - 0.268 (ss_hot)
+     - 0.168
+     - 0.223 (ff_hot)
+     - 53.66
+     - 53.24 (ff_hot)
 
-The swap takes 0.07 to 0.11 LSB off the worst INL at each corner and up to 0.10 LSB off the worst DNL,
-where the noise draw sets most of the DNL. The SNDR moves by at most 0.06 dB, because the estimated
+The swap takes 0.08 to 0.09 LSB off the worst INL at each corner and up to 0.06 LSB off the worst DNL,
+where the noise draw sets most of the DNL. The SNDR moves by at most 0.10 dB, because the estimated
 noise sets it. The trim changes no word, because the four offsets of the extracted core differ by at
-most 0.094 mV at the residue (ss_hot), under the 0.98 mV at which a correction of a quarter LSB begins,
+most 0.039 mV at the residue (ss_hot), under the 0.98 mV at which a correction of a quarter LSB begins,
 so every correction is zero. Device mismatch gives the trim no more to do. Under the kit's mismatch
 models for seeds 1 to 20 at tt (``make model-offsets`` on commit 6c46597, extracted core at 20 MS/s),
 the common offset of the four configurations ranged from -24.1 to +25.6 mV at the residue, while each
@@ -391,8 +392,8 @@ Tones at fs/4 and fs/2
 Noise
    ngspice has no periodic noise analysis and its devices are silent in transient, so the noise is an
    estimate from ``.noise`` of the OTA in amplify (1 kHz to 10 GHz) and kT/C of the sampling, drawn as
-   Gaussian noise in the model. It is 0.93 mV rms (ss_cold) to 1.26 mV rms (ff_hot) at the residue,
-   0.23 to 0.32 mV rms at the input, against 0.56 mV rms of 9-bit quantization noise. No transient
+   Gaussian noise in the model. It is 1.05 mV rms (ss_cold) to 1.36 mV rms (ff_hot) at the residue,
+   0.26 to 0.34 mV rms at the input, against 0.56 mV rms of 9-bit quantization noise. No transient
    figure of the stage holds noise, and the model's SNDR row holds the estimate.
 
 Back end
@@ -400,16 +401,18 @@ Back end
    stages on transistors were not built.
 
 Crossed corners
-   Every row of the specification holds at the six crossings that the locked corners do not cover (sf
-   and fs at 1.2 V and 27 C, ss at 1.32 V and -40 C, ff at 1.08 V and 105 C, tt with wcs and bcs
-   passives; ``make crossed`` on commit f0c2e53, whose benches are those of the |run|). The residue
-   error of the extracted core is at most 1.55 mV there (ff at 1.08 V and 105 C, 5 MS/s). Three figures
-   of the project's own miss. At ff with 1.08 V and 105 C the OTA's DC gain is 72.8 dB at 20 MS/s and
-   69.2 dB at 5 MS/s (schematic), under the 72 dB of ``ota_dc_gain``, and the smallest Vgs of the
-   sampling devices is 1.591 V (extracted core), against the 1.6 V that the design holds at ss_cold,
-   where it is 1.622 V. At ss with 1.32 V and -40 C the output common mode of ``ota_cm`` ends 25.6 mV
-   from ``vcm`` at 20 MS/s, over the 25 mV of ``ota_cm_error`` (schematic). The README gives every
-   figure of those runs.
+   Every row of the specification that was measured holds at the six crossings that the locked
+   corners do not cover (sf and fs at 1.2 V and 27 C, ss at 1.32 V and -40 C, ff at 1.08 V and 105 C,
+   tt with wcs and bcs passives; the 48 runs of ``make crossed`` on commit 2ce5c33, the commit of the
+   |run|). The residue error of the extracted core is at most 1.52 mV there (ff at 1.08 V and 105 C,
+   5 MS/s), and the loop margins are at least 58.9 degrees (differential) and 48.3 degrees (common
+   mode), both at tt with bcs passives. At tt with bcs passives at 5 MS/s the residue bench stopped
+   with a time step too small and gave no figure. Three figures of the project's own miss. At ff with
+   1.08 V and 105 C the OTA's DC gain is 73.1 dB at 20 MS/s and 69.4 dB at 5 MS/s (extracted core),
+   under the 72 dB of ``ota_dc_gain``, and the smallest Vgs of the sampling devices is 1.591 V
+   (extracted core), against the 1.6 V that the design holds at ss_cold, where it is 1.622 V. At ss
+   with 1.32 V and -40 C the output common mode of ``ota_cm`` ends 25.7 mV from ``vcm`` at 20 MS/s,
+   over the 25 mV of ``ota_cm_error`` (schematic). The README gives every figure of those runs.
 
 Open items
    Every open item of the project stands in ``signoff/pending``, which is shown here as it is:
@@ -436,7 +439,7 @@ Area
      - 30600
      - ``cell_area_um2`` of ``logic_flow``
 
-Device area of each leaf cell from its netlist (``make area`` on a clean clone of commit d659cd0):
+Device area of each leaf cell from its netlist (``make area`` on commit 2ce5c33):
 gate area W L of every MOS device, plate area of every MIM capacitor and resistor, and the footprint of every kit
 standard cell. Wiring, spacing and wells are not counted.
 
@@ -463,7 +466,7 @@ standard cell. Wiring, spacing and wells are not counted.
      - 212
    * - ota
      - 1
-     - 1361
+     - 1331
    * - comparator
      - 6
      - 275

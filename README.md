@@ -32,7 +32,7 @@ stage into a converter.
 ## Results
 
 Figures from the `signoff run` of both configurations that `.ci/run` made on a clean clone of commit
-b9d82af on this machine (Intel Xeon processor at 2.0 GHz, on 5 of its 8 cores), over the corners of
+2ce5c33 on this machine (AMD EPYC processor at 2.45 GHz, on 5 of its 8 cores), over the corners of
 `signoff/ingaro.limits.toml`: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C) and
 ff_hot (1.32 V, 105 C). Both configurations ended in SIGNOFF PASS. The tables are printed by
 `python3 -m ingaro.curves --markdown` from that run's `spec/values.csv`, the same lines as the
@@ -47,13 +47,13 @@ extracted core holds the extracted `mdac_core` with its 790 wiring capacitors.
 
 | Row | Limit | Typical (tt) | Worst | Worst at | From | Bench |
 |---|---|---|---|---|---|---|
-| `function_typical` | at most 1 LSB | 0.268 | 0.268 | tt | extracted core | `stage_ramp` |
-| `function_sine_typical` | at most 1 LSB | 0.349 | 0.349 | tt | extracted core | `stage_sine` |
-| `function` | at most 1 LSB | 0.268 | 0.270 | ff_hot | extracted core | `stage_ramp` |
-| `residue_error` | at most 2 mV | 0.651 | 1.08 | ff_hot, 20 MS/s | extracted core | `residue` |
-| `residue_error_idle` | at most 2 mV | 0.626 | 1.22 | ff_hot, 5 MS/s | extracted core | `residue` |
-| `phase_margin` | at least 55 deg | 67.5 | 63.6 | ff_hot, 20 MS/s | schematic | `ota_loop` |
-| `cm_phase_margin` | at least 45 deg | 55.8 | 53.2 | ss_cold, 20 MS/s | schematic | `ota_loop` |
+| `function_typical` | at most 1 LSB | 0.272 | 0.272 | tt | extracted core | `stage_ramp` |
+| `function_sine_typical` | at most 1 LSB | 0.393 | 0.393 | tt | extracted core | `stage_sine` |
+| `function` | at most 1 LSB | 0.272 | 0.272 | tt | extracted core | `stage_ramp` |
+| `residue_error` | at most 2 mV | 0.666 | 1.16 | ff_hot, 20 MS/s | extracted core | `residue` |
+| `residue_error_idle` | at most 2 mV | 0.627 | 1.19 | ff_hot, 5 MS/s | extracted core | `residue` |
+| `phase_margin` | at least 55 deg | 61.7 | 58.4 | ff_hot, 20 MS/s | extracted core | `ota_loop` |
+| `cm_phase_margin` | at least 45 deg | 50.1 | 48.4 | ss_cold, 20 MS/s | extracted core | `ota_loop` |
 | `bias_startup` | at most 2 us | 0.0937 | 0.147 | ss_hot | schematic | `bias_startup` |
 | `threshold_n5` | -40 to 40 mV | -8.26 | -8.26 | tt, 3sigma of 30 samples | schematic | `subadc_mc` |
 | `threshold_n3` | -40 to 40 mV | -8.39 | -8.39 | tt, 3sigma of 30 samples | schematic | `subadc_mc` |
@@ -61,28 +61,27 @@ extracted core holds the extracted `mdac_core` with its 790 wiring capacitors.
 | `threshold_p1` | -40 to 40 mV | -8.16 | -8.16 | tt, 3sigma of 30 samples | schematic | `subadc_mc` |
 | `threshold_p3` | -40 to 40 mV | -8.44 | -8.44 | tt, 3sigma of 30 samples | schematic | `subadc_mc` |
 | `threshold_p5` | -40 to 40 mV | 10.1 | 10.1 | tt, 3sigma of 30 samples | schematic | `subadc_mc` |
-| `sampled_sfdr` | at least 62 dBc | 90.3 | 80.2 | ss_cold, 20 MS/s | extracted core | `sfdr` |
-| `power` | at most 3 mW | 1.50 | 1.50 | tt, 20 MS/s | extracted core | `stage_power` |
-| `power_idle` | at most 0.9 mW | 0.522 | 0.522 | tt, 5 MS/s | extracted core | `stage_power` |
-| `dnl_trimmed` | at most 0.5 LSB | 0.210 | 0.254 | ss_hot | model | `model` |
-| `inl_trimmed` (stretch) | at most 0.75 LSB | 0.174 | 0.202 | ff_hot | model | `model` |
-| `sndr_nyquist` (stretch) | at least 53 dB | 53.8 | 53.4 | ff_hot | model | `model` |
-| `model_agreement` | at most 1 mV | 0.315 | 0.315 | tt | model and extracted core | `model_match` |
+| `sampled_sfdr` | at least 62 dBc | 95.8 | 91.7 | ff_hot, 20 MS/s | extracted core | `sfdr` |
+| `power` | at most 3 mW | 1.64 | 1.64 | tt, 20 MS/s | extracted core | `stage_power` |
+| `power_idle` | at most 0.9 mW | 0.565 | 0.565 | tt, 5 MS/s | extracted core | `stage_power` |
+| `dnl_trimmed` | at most 0.5 LSB | 0.254 | 0.268 | ss_hot | model | `model` |
+| `inl_trimmed` (stretch) | at most 0.75 LSB | 0.168 | 0.223 | ff_hot | model | `model` |
+| `sndr_nyquist` (stretch) | at least 53 dB | 53.7 | 53.2 | ff_hot | model | `model` |
+| `model_agreement` | at most 1 mV | 0.441 | 0.441 | tt | model and extracted core | `model_match` |
 | `logic_bench` | at most 0 |  | 0 | no process corner | model and RTL | `logic_sim` |
 | `logic_checks` | at least 1000 |  | 327663 | no process corner | model and RTL | `logic_sim` |
 | `logic_reset` | at most 0 |  | 0 | no process corner | RTL | `logic_reset` |
 | `logic_route` | at most 0 |  | 0 | no process corner | routed logic | `logic_flow` |
 | `logic_setup_slack` | at least 0 ns |  | 20.2 | no process corner | routed logic | `logic_flow` |
 | `logic_hold_slack` | at least 0 ns |  | 0.0854 | no process corner | routed logic | `logic_flow` |
-| `core_residue_error` | at most 2 mV | 0.606 | 1.15 | ff_hot, 5 MS/s | extracted core | `core_residue` |
+| `core_residue_error` | at most 2 mV | 0.668 | 1.12 | ff_hot, 20 MS/s | extracted core | `core_residue` |
 
 The drawn core itself (`signoff/mdac_core.toml`) passes DRC, LVS and its extraction (SIGNOFF PASS in
 the same run), and its rows are the last of each table.
 
 The model's figures are the worst of 20 seeds of unit-capacitor mismatch with the noise draw on. The
-stretch SNDR row is met by 0.4 to 0.9 dB, and the noise estimate sets most of that margin. The model now
-carries the core's own gain loss of 0.05 to 0.14% through its settling factor, which raised the worst
-DNL from 0.225 to 0.254 LSB and brought `model_agreement` from 0.484 to 0.315 mV. The figures of the
+stretch SNDR row is met by 0.24 to 0.77 dB, and the noise estimate sets most of that margin. The model
+carries the core's own gain loss of 0.05 to 0.15% through its settling factor. The figures of the
 same run that no row holds (the model's OTA gain, the spread of the configuration offsets, the noise
 estimate, the DNL with the noise draw off, the residue held by the next stage, the offsets' shift
 between the modes and what the swap and the trim each buy) are given once, in the datasheet under
@@ -92,24 +91,24 @@ Rows of the project's own:
 
 | Row | Limit | Typical (tt) | Worst | Worst at | From | Bench |
 |---|---|---|---|---|---|---|
-| `warm_up` | at most 0.1 mV | 0.0064 | 0.0495 | ss_hot, 20 MS/s | extracted core | `residue` |
-| `reset_fraction` | at most 0.05 | 0.0069 | 0.0241 | ss_cold, 20 MS/s | extracted core | `residue` |
-| `output_cm` | at most 25 mV | 3.98 | 20.5 | ff_hot, 5 MS/s | extracted core | `residue` |
-| `overrange_recovery` | at most 2 mV | 1.06 | 1.06 | tt | extracted core | `overrange` |
-| `mode_recovery` | at most 2 mV | 0.536 | 0.536 | tt | extracted core | `mode_change` |
+| `warm_up` | at most 0.1 mV | 0.0169 | 0.0178 | ss_hot, 20 MS/s | extracted core | `residue` |
+| `reset_fraction` | at most 0.05 | 0.0071 | 0.0234 | ss_cold, 20 MS/s | extracted core | `residue` |
+| `output_cm` | at most 25 mV | 5.08 | 20.0 | ff_hot, 5 MS/s | extracted core | `residue` |
+| `overrange_recovery` | at most 2 mV | 0.847 | 0.847 | tt | extracted core | `overrange` |
+| `mode_recovery` | at most 2 mV | 0.539 | 0.539 | tt | extracted core | `mode_change` |
 | `cfg_in_amplify` | at most 0 | 0 | 0 | tt | extracted core | `stage_ramp` |
 | `preamp_gain` | at least 3 | 3.92 | 3.55 | ss_hot, 20 MS/s | schematic | `comparator_gain` |
-| `ota_dc_gain` | at least 72 dB | 80.7 | 73.7 | ff_hot, 5 MS/s | schematic | `ota_loop` |
-| `ota_cm_recovery` | at most 100 mV | 73.6 | 91.0 | ff_hot, 20 MS/s | schematic | `ota_cm` |
+| `ota_dc_gain` | at least 72 dB | 80.4 | 74.4 | ff_hot, 5 MS/s | extracted core | `ota_loop` |
+| `ota_cm_recovery` | at most 100 mV | 74.4 | 92.2 | ff_hot, 20 MS/s | schematic | `ota_cm` |
 | `boost_peak` | at most 3 V | 2.75 | 2.80 | ff_hot, 20 MS/s | extracted core | `sfdr` |
 | `comparator_skew` | at most 15 mV | 3.99 | 5.49 | ss_cold, 5 MS/s | schematic | `comparator_skew` |
 | `comparator_bandwidth` | at least 300 MHz | 836 | 403 | ss_cold, 20 MS/s | schematic | `comparator_gain` |
 | `phase_nonoverlap` | at least 0.3 ns | 0.653 | 0.522 | ff_hot, 20 MS/s | extracted core | `phases` |
 | `phase_lead` | at least 0.1 ns | 0.344 | 0.258 | ff_hot, 5 MS/s | extracted core | `phases` |
-| `boot_turn_off` | at most 0.5 V | -0.0774 | 0.0307 | ss_hot, 5 MS/s | extracted core | `phases` |
-| `ota_offset` | -10 to 10 mV | -8.03 | -8.03 | tt, 20 MS/s, 3sigma of 30 samples | schematic | `ota_offset` |
-| `ota_cm_error` | at most 25 mV | 14.3 | 21.9 | ss_cold, 20 MS/s | schematic | `ota_cm` |
-| `ota_bandwidth` | at least 70 MHz | 96.3 | 74.5 | ss_hot, 20 MS/s | schematic | `ota_loop` |
+| `boot_turn_off` | at most 0.5 V | -0.0768 | 0.0184 | ss_hot, 5 MS/s | extracted core | `phases` |
+| `ota_offset` | -10 to 10 mV | -8.74 | -8.74 | tt, 20 MS/s, 3sigma of 30 samples | schematic | `ota_offset` |
+| `ota_cm_error` | at most 25 mV | 14.6 | 21.9 | ss_cold, 20 MS/s | schematic | `ota_cm` |
+| `ota_bandwidth` | at least 70 MHz | 98.7 | 72.1 | ss_hot, 20 MS/s | extracted core | `ota_loop` |
 | `threshold_n5_idle` | -40 to 40 mV | 6.97 | 6.97 | tt, 5 MS/s, 3sigma of 30 samples | schematic | `subadc_mc` |
 | `threshold_n3_idle` | -40 to 40 mV | -6.23 | -6.23 | tt, 5 MS/s, 3sigma of 30 samples | schematic | `subadc_mc` |
 | `threshold_n1_idle` | -40 to 40 mV | -6.21 | -6.21 | tt, 5 MS/s, 3sigma of 30 samples | schematic | `subadc_mc` |
@@ -117,14 +116,15 @@ Rows of the project's own:
 | `threshold_p3_idle` | -40 to 40 mV | -6.82 | -6.82 | tt, 5 MS/s, 3sigma of 30 samples | schematic | `subadc_mc` |
 | `threshold_p5_idle` | -40 to 40 mV | -8.10 | -8.10 | tt, 5 MS/s, 3sigma of 30 samples | schematic | `subadc_mc` |
 | `unit_cap_match` | at most 20 aF | 4.03 | 4.03 | tt | extracted core | `unit_caps` |
-| `core_reset_fraction` | at most 0.05 | 0.0086 | 0.0250 | ss_cold, 20 MS/s | extracted core | `core_residue` |
-| `core_output_cm` | at most 25 mV | 4.84 | 20.7 | ff_hot, 5 MS/s | extracted core | `core_residue` |
+| `core_reset_fraction` | at most 0.05 | 0.0072 | 0.0251 | ss_cold, 20 MS/s | extracted core | `core_residue` |
+| `core_output_cm` | at most 25 mV | 5.82 | 20.2 | ff_hot, 5 MS/s | extracted core | `core_residue` |
 
 Every open row stands in `signoff/pending` with its figure, and no part of the specification is left
 unbuilt.
-Four faults are planted by `signoff run`: both Miller capacitors of the OTA at a fifth of their size fail
-`phase_margin` (42.1 degrees at ff_hot), the first-stage NMOS cascode gates on the sink bias net take the
-OTA gain of the model's OTA run to 35.0 to 38.3 dB and fail `dnl_trimmed`, a trim that subtracts the
+Four faults are planted by `signoff run`: both Miller capacitors of the OTA drawn and netlisted at a
+fifth of their size fail `phase_margin` on the extracted core (29.0 degrees at ff_hot), the first-stage
+NMOS cascode gates on the sink bias net take the OTA gain of the model's OTA run to 37.4 to 40.9 dB and
+fail `dnl_trimmed`, a trim that subtracts the
 mean of configuration k alone fails `logic_bench`, and a unit capacitor of the array drawn 10% shorter
 fails `lvs` of the core. Under the cascode fault the model's settling factor stays at 1, because the
 drawn core does not change, and the model gave 1.000 LSB of DNL (missing codes) at the four corners.
@@ -266,11 +266,10 @@ Where the design departs from the plan, or a figure is not what it seems, it is 
   the decoder are.
 - `ota_cm` and `ota_offset` run the OTA schematic, which has no wire loads now that the core is drawn.
   `ota_loop` runs the extracted core.
-- The sampled SFDR read as amplify uses it is at least 80.2 dBc on the extracted core (`sfdr` at
-  ss_cold in the clean-clone run of b9d82af), while the voltage across one unit after both plates
-  float gives 64.2 dBc there. The floating reading loses a further 3 dB to a slow drift of the bench's
-  open-loop OTA, which settles more slowly since the CMFB repair (design notes, Sampled SFDR fell after
-  the OTA repair).
+- The sampled SFDR read as amplify uses it is at least 91.7 dBc on the extracted core (`sfdr` at
+  ff_hot in the clean-clone run of 2ce5c33), while the voltage across one unit after both plates
+  float gives 69.5 dBc there. In the run of b9d82af, before the change of the OTA's second stage,
+  nulling resistors and load mirror, the two readings were 80.2 and 64.2 dBc at ss_cold.
 - Noise is an estimate from `.noise` of the OTA in amplify and kT/C of the sampling (the `model`
   bench), because ngspice has no periodic noise analysis and its devices are silent in transient.
 
@@ -315,49 +314,57 @@ extracted wiring between its own plates, match within 4.0 aF (`unit_caps`, row `
 
 Each block's shortest bench and the residue bench were run once outside CI at the crossings that the
 specification's ranges allow: sf and fs at 1.2 V and 27 C, ss at 1.32 V and -40 C, ff at 1.08 V and
-105 C, and tt with the resistors and capacitors at wcs and at bcs (`make crossed`, configuration
-`sweeps/crossed.toml`). Every figure below comes from one `signoff sim` of each bench at each corner on
-commit f0c2e53, whose benches are those of the clean-clone run that the Results section names, with the extracted
-core in `residue`, `sfdr` and `phases` and the schematics elsewhere. Every row of the specification
-holds at all six crossings.
+105 C, and tt with the resistors and capacitors at wcs and at bcs (the 48 runs of `make crossed`,
+configuration `sweeps/crossed.toml`, here three at a time). Every figure below comes from one `signoff sim` of each bench at
+each corner on commit 2ce5c33, the commit of the clean-clone run that the Results section names, with
+the extracted core in `ota_loop`, `residue`, `sfdr` and `phases` and the schematics elsewhere. Every
+row of the specification that was measured holds at all six crossings. The residue bench stopped in
+one run, as said below.
 
 | Corner | bias_startup (us) | OTA gain, 20 / 5 MS/s (dB) | phase margin (deg) | CM phase margin (deg) | ota_cm error / recovery (mV) | preamp gain | threshold shift under slope (mV) | shortest non-overlap (ns) | sampled SFDR (dBc) | boost peak (V) | smallest Vgs (V) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| sf, 1.2 V, 27 C | 0.098 | 81.8 / 82.2 | 67.7 | 55.6 | 19.8 / 74.1 | 4.04 | 3.98 | 0.643 | 90.3 | 2.782 | 1.823 |
-| fs, 1.2 V, 27 C | 0.090 | 80.8 / 78.5 | 67.5 | 56.0 | 9.4 / 73.0 | 3.83 | 3.99 | 0.661 | 90.4 | 2.704 | 1.763 |
-| ss, 1.32 V, -40 C | 0.091 | 85.7 / 88.1 | 67.8 | 54.3 | **25.6** / 93.2 | 4.59 | 4.49 | 0.587 | 110.6 | 2.926 | 1.991 |
-| ff, 1.08 V, 105 C | 0.121 | 72.8 / **69.2** | 68.3 | 58.5 | 6.8 / 51.6 | 3.22 | 3.49 | 0.698 | 105.5 | 2.529 | **1.591** |
-| tt, wcs passives | 0.100 | 81.6 / 80.2 | 68.6 | 57.0 | 13.6 / 73.5 | 3.78 | 4.49 | 0.653 | 92.9 | 2.748 | 1.796 |
-| tt, bcs passives | 0.087 | 81.0 / 81.2 | 66.3 | 54.5 | 15.6 / 73.8 | 4.14 | 2.99 | 0.653 | 111.9 | 2.745 | 1.795 |
+| sf, 1.2 V, 27 C | 0.098 | 81.2 / 81.9 | 61.7 | 50.0 | 20.2 / 74.8 | 4.04 | 3.98 | 0.642 | 96.3 | 2.781 | 1.823 |
+| fs, 1.2 V, 27 C | 0.090 | 80.0 / 78.1 | 61.7 | 50.2 | 9.7 / 73.8 | 3.83 | 3.99 | 0.661 | 97.2 | 2.704 | 1.764 |
+| ss, 1.32 V, -40 C | 0.091 | 84.8 / 87.5 | 61.9 | 50.2 | **25.7** / 93.7 | 4.59 | 4.49 | 0.587 | 111.2 | 2.924 | 1.991 |
+| ff, 1.08 V, 105 C | 0.121 | 73.1 / **69.4** | 62.4 | 50.9 | 6.1 / 52.7 | 3.22 | 3.49 | 0.698 | 107.3 | 2.529 | **1.591** |
+| tt, wcs passives | 0.100 | 81.0 / 79.9 | 64.3 | 51.7 | 13.8 / 74.2 | 3.78 | 4.49 | 0.652 | 102.1 | 2.748 | 1.796 |
+| tt, bcs passives | 0.087 | 80.2 / 80.8 | 58.9 | 48.3 | 16.1 / 74.6 | 4.14 | 2.99 | 0.653 | 111.4 | 2.745 | 1.795 |
 
 Phase margins, common-mode margins, gains, shifts and non-overlaps are the worse of the two modes, and
-`ota_cm` gives the larger error and recovery of the two. The residue error of the extracted core at
-the same corners, against the 2 mV of `residue_error`:
+`ota_cm` gives the larger error and recovery of the two. The margins are the return ratios of
+`ota_loop` on the extracted core. The residue error of the extracted core at the same corners, against
+the 2 mV of `residue_error`:
 
 | Corner | 20 MS/s (mV) | 5 MS/s (mV) | warm_delta_mv, worse mode | reset_fraction, worse mode | output_cm_mv, worse mode |
 |---|---|---|---|---|---|
-| sf, 1.2 V, 27 C | 0.600 | 0.564 | 0.0031 | 0.0077 | 10.2 |
-| fs, 1.2 V, 27 C | 0.740 | 0.683 | 0.0027 | 0.0081 | 8.8 |
-| ss, 1.32 V, -40 C | 0.464 | 0.366 | 0.0040 | 0.0096 | 15.7 |
-| ff, 1.08 V, 105 C | 1.280 | 1.545 | 0.0097 | 0.0076 | 18.6 |
-| tt, wcs passives | 0.734 | 0.616 | 0.0008 | 0.0074 | 4.7 |
-| tt, bcs passives | 0.761 | 0.649 | 0.0014 | 0.0070 | 5.2 |
+| sf, 1.2 V, 27 C | 0.640 | 0.578 | 0.0045 | 0.0078 | 11.2 |
+| fs, 1.2 V, 27 C | 0.716 | 0.705 | 0.0037 | 0.0089 | 8.7 |
+| ss, 1.32 V, -40 C | 0.448 | 0.367 | 0.0009 | 0.0100 | 16.2 |
+| ff, 1.08 V, 105 C | 1.345 | 1.524 | 0.0068 | 0.0076 | 18.0 |
+| tt, wcs passives | 0.649 | 0.613 | 0.0004 | 0.0074 | 5.6 |
+| tt, bcs passives | 0.713 | stopped | 0.0017 (20 MS/s) | 0.0067 (20 MS/s) | 5.4 (20 MS/s) |
+
+At tt with bcs passives at 5 MS/s the residue bench stopped 6.41 us into its run, after 20 of its 32
+measured conversions, with ngspice's "Timestep too small" at `vrefp`, so it printed no figure. The
+residues of the conversions before it were normal. A scratch run of the same deck with the longest
+step of 1 ns, the bench's setting at 20 MS/s, in place of 2 ns ran through and gave 0.660 mV of
+residue error, 0.0010 mV of `warm_delta_mv`, 0.0060 of `reset_fraction` and 5.0 mV of `output_cm_mv`.
+The stop stands in `signoff/pending` (`crossed_residue_stop`).
 
 Three figures of the project's own miss at a crossing, and each stands in `signoff/pending`:
 
-- At ff with 1.08 V and 105 C the OTA's gain is 69.2 dB in idle, under the 72 dB of `ota_dc_gain`
+- At ff with 1.08 V and 105 C the OTA's gain is 69.4 dB in idle, under the 72 dB of `ota_dc_gain`
   (`crossed_ota_gain`), and the smallest Vgs of the sampling devices is 1.591 V against the plan's
   1.6 V, which the design holds at ss_cold (1.622 V there, `crossed_boot_vgs`).
-- At ss with 1.32 V and -40 C the output common mode of `ota_cm` ends 25.6 mV from `vcm` at 20 MS/s,
-  over the 25 mV of `ota_cm_error` (`crossed_ota_cm_error`). This crossing had not been run with
-  `ota_cm` before.
+- At ss with 1.32 V and -40 C the output common mode of `ota_cm` ends 25.7 mV from `vcm` at 20 MS/s,
+  over the 25 mV of `ota_cm_error` (`crossed_ota_cm_error`).
 
 The bias generator's start-up at ss with 1.32 V and -40 C, which once stayed half on, is held by
 `bias_startup` at the locked corners and started in 0.091 us here.
 
 ## Area
 
-Device area of each leaf cell from its netlist (`make area`, run on a clean clone of commit d659cd0):
+Device area of each leaf cell from its netlist (`make area`, run on commit 2ce5c33):
 gate area W L of every MOS device, plate area of every MIM capacitor and resistor, and the footprint of every kit standard cell. Wiring, spacing
 and wells are not counted, so the drawn cells will be larger.
 
@@ -368,7 +375,7 @@ and wells are not counted, so the drawn cells will be larger.
 | bootstrap_switch (one a side) | 22741 |
 | cap_array | 538 |
 | mdac_switches | 212 |
-| ota | 1361 |
+| ota | 1331 |
 | comparator (one of six) | 275 |
 | ref_ladder | 77 |
 | switch_decoder | 621 |
@@ -396,8 +403,8 @@ make test    # install the Python packages and run the measurement tests
 `make demo` runs the two stage benches side by side on two cores, prints the code and residue of each of
 the 64 conversions of both runs as a table and writes `build/demo/stage_demo.png`. On a fresh clone of
 commit 5181986 (the benches of b9d82af) with an empty HOME, `make demo` took 20.0 minutes of wall time
-and 38.2 CPU-minutes, build included, on 3 cores of this machine while the clean-clone CI run used the
-other five. The two stage benches take about 16 CPU-minutes each, so the demo can't be much shorter
+and 38.2 CPU-minutes, build included, on 3 cores of the 2.0 GHz Intel Xeon machine while a clean-clone
+CI run used the other five. The two stage benches take about 16 CPU-minutes each, so the demo can't be much shorter
 until the whole-stage benches are.
 
 Other targets:
@@ -441,18 +448,22 @@ Other targets:
 
 ## Simulation time
 
-The clean-clone run of `.ci/run` of commit b9d82af took 414.9 CPU-minutes (user and system time of
-the whole run: 413.0 user and 1.9 system) and 98.4 minutes of wall time on this machine, an Intel Xeon
-processor at 2.0 GHz, with an empty HOME. It ran on 5 of the machine's 8 cores (`taskset`), while the
-crossed-corner runs used the other three, so `signoff run` ran five simulations at a time. On a machine
-of 2 cores of the same speed the run would take about 207 minutes, an estimate from the CPU time that
-was not run, which is over CI's 120 minutes and over the 200 CPU-minutes that fit them, so `ci_time`
-stays in `signoff/pending`.
+The clean-clone run of `.ci/run` of commit 2ce5c33 took 196.7 CPU-minutes (user and system time of
+the whole run: 195.5 user and 1.2 system) and 47.3 minutes of wall time on this machine, an AMD EPYC
+processor at 2.45 GHz, with an empty HOME. It ran on 5 of the machine's 8 cores (`taskset`), while the
+crossed-corner runs used the other three for its first 38 minutes, so `signoff run` ran five
+simulations at a time. The 200 CPU-minutes that fit CI on 2 cores are set on a 2.0 GHz machine, and
+this run's figure was taken on a faster one, so it does not close `ci_time`, which stays in
+`signoff/pending` with the figures of that machine.
 
-The CPU time of each bench at each corner in that run, read every 3 s from the process table (seconds
-of every run of the bench at the corner, 20 MS/s / 5 MS/s where the bench runs both modes, the 30
-mismatch samples of `subadc_mc` and `ota_offset` added up, the planted faults' reruns on rows of their
-own), the largest first:
+The clean-clone run of commit b9d82af on a 2.0 GHz Intel Xeon machine took 414.9 CPU-minutes and
+98.4 minutes on 5 of its 8 cores. The CPU time of each bench at each corner in that run, read every 3 s
+from the process table (seconds of every run of the bench at the corner, 20 MS/s / 5 MS/s where the
+bench runs both modes, the 30 mismatch samples of `subadc_mc` and `ota_offset` added up, the planted
+faults' reruns on rows of their own), the largest first, is below. Its `ota_loop` and `miller_fifth`
+lines are those of the loop bench of that commit on the OTA schematic. In the run of 2ce5c33, `ota_loop`
+on the extracted core took 3 to 36 s a run (85 s over its eight runs) by its own count, and the Miller
+fault's runs 100 s after the fault's own build of the layout and the extraction.
 
 | Bench | Configuration | tt (s) | ss_cold (s) | ss_hot (s) | ff_hot (s) | All runs (min) |
 |---|---|---|---|---|---|---|
@@ -496,7 +507,8 @@ Truncation tolerance held at 1 by the stage logic), so it is not taken.
 The two benches added outside CI cost, in scratch runs: `make sfdr-residue` 612 CPU-seconds at
 ss_cold and 538 s at tt (commit cbba3e8), and `make model-offsets` 2020 CPU-seconds for its 20 mismatch
 samples at tt (commit 6c46597). `make crossed` took 242 CPU-minutes for its 48 runs on commit
-f0c2e53, most of it in `sfdr`, `residue`, `phases` and `ota_cm`.
+f0c2e53 on the 2.0 GHz machine, most of it in `sfdr`, `residue`, `phases` and `ota_cm`, and the same
+48 runs on commit 2ce5c33, three at a time on this machine, took 113.5 CPU-minutes and 38 minutes.
 
 A whole-stage conversion at 20 MS/s takes about 13 s of one core, so a `stage_ramp` run of 75
 conversions (10 of warm-up) takes 16 to 19 minutes. A whole-stage bench holds at most 64 measured
