@@ -17,7 +17,8 @@ Vcm vcm_src 0 0.6
 Rcm vcm_src vcm 10
 Vidle idle 0 {idle*vdd}
 
-* phases held in amplify
+* Phases and control words held in amplify. They are DC levels here, because the AC sweep sees only the
+* gate capacitance of the switches, which the stage's own drivers hold as firmly.
 Vph1 ph1 0 0
 Vph1b ph1b 0 {vdd}
 Vph1e ph1e 0 0

@@ -173,7 +173,7 @@ Operating conditions
    * - Overrange
      - 1.1 times full scale: the boosted gate then peaks at 2.80 V at ff_hot (row ``boost_peak``,
        extracted core, 3.0 V allowed, 3.3 V rating), and after four conversions held there the residue is back within
-       1.04 mV from the second conversion (row ``overrange_recovery``, tt)
+       0.85 mV from the second conversion (row ``overrange_recovery``, tt)
 
 The comparator thresholds are +/-62.5, +/-187.5 and +/-312.5 mV differential, taken from the ladder.
 The residue is 4 Vin - D Vref with D = D1 - 3, within +/-0.5 V. A threshold error of up to 62.5 mV at

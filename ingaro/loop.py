@@ -12,7 +12,8 @@ ROOT = Path(__file__).resolve().parent.parent
 NAMES = ["power_mw", "cm_offset_mv", "pm_deg", "ugf_mhz", "cm_pm_deg", "cm_ugf_mhz", "cm_gain_db", "dc_gain_db"]
 
 # Gates moved to ports of their own: (new port, gate net, the two channel nets) of the extracted core.
-# The driving nets come out as ports too, so the bench puts its injection sources between the two.
+# The driving nets come out as ports too, so the bench puts its injection sources between the two, and
+# so does the refresh level, which the bench's DC tie of ctl reads.
 BREAKS = [("gate_p", "top_p", {"xota_dp", "xota_tail"}),
           ("gate_n", "top_n", {"xota_dn", "xota_tail"}),
           ("gate_cm", "xota_ctl", {"xota_vpl", "vss"})]
