@@ -448,13 +448,15 @@ Other targets:
 
 ## Simulation time
 
-The clean-clone run of `.ci/run` of commit 2ce5c33 took 196.7 CPU-minutes (user and system time of
-the whole run: 195.5 user and 1.2 system) and 47.3 minutes of wall time on this machine, an AMD EPYC
-processor at 2.45 GHz, with an empty HOME. It ran on 5 of the machine's 8 cores (`taskset`), while the
-crossed-corner runs used the other three for its first 38 minutes, so `signoff run` ran five
-simulations at a time. The 200 CPU-minutes that fit CI on 2 cores are set on a 2.0 GHz machine, and
-this run's figure was taken on a faster one, so it does not close `ci_time`, which stays in
-`signoff/pending` with the figures of that machine.
+The clean-clone run of `.ci/run` of commit f856077 took 188.5 CPU-minutes (user and system time of
+the whole run: 187.4 user and 1.1 system) and 46.3 minutes of wall time on this machine, an AMD EPYC
+processor at 2.45 GHz, with an empty HOME. It ran on 5 of the machine's 8 cores (`taskset`) with nothing
+else running, so `signoff run` ran five simulations at a time. Its tables are the same as those of the
+run of 2ce5c33 in the Results section to the last digit, because f856077 changes only comments and the
+datasheet, and that run, with the crossed-corner runs on the other three cores for its first 38
+minutes, took 196.7 CPU-minutes and 47.3 minutes. The 200 CPU-minutes that fit CI on 2 cores are set on
+a 2.0 GHz machine, and these runs were taken on a faster one, so they do not close `ci_time`, which
+stays in `signoff/pending` with the figures of that machine.
 
 The clean-clone run of commit b9d82af on a 2.0 GHz Intel Xeon machine took 414.9 CPU-minutes and
 98.4 minutes on 5 of its 8 cores. The CPU time of each bench at each corner in that run, read every 3 s
